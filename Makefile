@@ -1,0 +1,73 @@
+# ==============================================================================
+# Makefile : builds and checks of the Lysca stage
+# ==============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
+BUILD     := build
+KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SYNTH_LIB := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+DONT_USE  := -dont_use *lpflow* -dont_use *probe*
+
+SEQUENCER_RTL := rtl/lysca_sequencer.sv
+SEQUENCER_PORTS := CLK=clk RST_N=rst_n SPHI1=phi1 SPHI1E=phi1e SPHI2=phi2 SPHI2E=phi2e \
+                   SPRESET=preset SRAMP=ramp SFINE=fine SCLSA=clsa SLATCH=latch
+
+.PHONY: all cosim synth logic flow test
+
+all: cosim synth
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim (Verilator through ngspice's vlnggen)
+# ------------------------------------------------------------------------------
+# vlnggen names its library after the first .v source, so with .sv sources it
+# writes a bare ".so", which is renamed here.
+
+cosim: $(BUILD)/cosim/lysca_sequencer.so
+
+$(BUILD)/cosim/lysca_sequencer.so: $(SEQUENCER_RTL) rtl/lysca_sequencer_cosim.sv
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+# ------------------------------------------------------------------------------
+# Sequencer on sky130_fd_sc_hd (Yosys), and as kit cells for SPICE
+# ------------------------------------------------------------------------------
+
+synth: $(BUILD)/synth/lysca_sequencer.v $(BUILD)/synth/lysca_sequencer_cells.spice
+
+$(BUILD)/synth/lysca_sequencer.v $(BUILD)/synth/lysca_sequencer.json &: $(SEQUENCER_RTL)
+	mkdir -p $(BUILD)/synth
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -p " \
+	    read_slang $(SEQUENCER_RTL) --top lysca_sequencer; \
+	    synth -top lysca_sequencer -flatten; \
+	    dfflibmap -liberty $(SYNTH_LIB) $(DONT_USE); \
+	    abc -liberty $(SYNTH_LIB) $(DONT_USE); \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean -purge; \
+	    stat -liberty $(SYNTH_LIB); \
+	    write_verilog -noattr $(BUILD)/synth/lysca_sequencer.v; \
+	    write_json $(BUILD)/synth/lysca_sequencer.json"
+
+$(BUILD)/synth/lysca_sequencer_cells.spice: $(BUILD)/synth/lysca_sequencer.json scripts/spice_cells.py
+	python3 scripts/spice_cells.py $< --top lysca_sequencer \
+	    --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice --name lysca_sequencer_cells \
+	    --supplies DVDD DVSS $(addprefix --port ,$(SEQUENCER_PORTS)) --output $@
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+logic: synth
+	python3 scripts/run_logic.py --check
+
+flow:
+	python3 flow/run_flow.py
+
+test:
+	python3 -m pytest -q tests

@@ -1,0 +1,85 @@
+.. ==============================================================================
+.. design_review.rst : review findings of the Lysca plan and how they are covered
+.. ==============================================================================
+
+=============
+Design review
+=============
+
+1. Findings on the plan
+=======================
+
+The plan was read before any design work by readers who had no part in it. They
+worked cases by hand, and nothing was simulated at that time. Every finding below
+was fixed in the plan before the circuits were written. The table gives the
+failing case, its severity, the fix and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At VIN = +0.2 V the CLS plates float during the ramp, the slope nearly
+       doubles and the plates reach 2.2 V and -0.4 V; the residue lands near
+       +0.07 V instead of +0.30 V.
+     - critical
+     - The plates are held at VCM while PRESET or RAMP is high (COARSE), open
+       before CLSA closes and float again after 15.5.
+     - stage bench, cls_excursion_mv; rows function_tt, residue_error
+   * - R2
+     - The ladder current through the DAC reference feed lowers Vref by 0.25%
+       and gives 4.7 mV of residue error that the fit cannot remove.
+     - critical
+     - The ladder has its own pins LREFP and LREFN, each fed through its own
+       20 ohm.
+     - stage bench, reference_error_mv
+   * - R3
+     - With the op-amp off its outputs drift, and after power-up the CMFB
+       capacitors hold arbitrary charge, so the first levels clip.
+     - major
+     - The op-amp is off at its cascode nodes, its outputs are held at VCM and
+       the CMFB capacitors recharged while FINE is low.
+     - startup bench, row opamp_startup; stage bench first levels
+   * - R4
+     - PHI2, FINE and LATCH fell on the residue sampling edge, so the C2 switch
+       charge could land in the sample.
+     - major
+     - PHI2E falls at tick 15 as the next stage's sampling phase; PHI2, FINE
+       and CLSA fall at 15.5 from falling-edge flops.
+     - stage bench, release_delay_ns; sequencer bench, phi2_release_ns
+   * - R5
+     - A strobe that leads the sampling instant kicks 1 to 2.5 mV into the
+       tracking plates, stepping with D.
+     - major
+     - The strobe is LATCH gated by the delayed complement of PHI1E in
+       lysca_drivers.
+     - stage bench, strobe_lag_ns; sequencer bench
+   * - R6
+     - With sigma of 10 mV and 10 mV systematic the worst-of-six statistic fails
+       on 69% of seed sets.
+     - major
+     - sigma at most 6.5 mV a comparator and systematic at most 8 mV.
+     - subadc bench, row comparator_threshold, error of each comparator
+   * - R7
+     - An op-amp of 600 MHz into 0.45 pF gives 3.4 time constants of settling.
+     - major
+     - f_u at least 650 MHz into 0.55 pF, turn-on ahead of CLSA, 10.9 ns of
+       settling.
+     - loop bench, rows loop_margin and cmfb_margin, f_u and tau
+   * - R8
+     - A fixed eight jobs on two cores time out the long runs.
+     - major
+     - signoff uses the cores it finds, long benches get 60 minutes, faults are
+       aimed at short rows.
+     - .ci/run prints the wall and CPU minutes of each sign-off run
+   * - R9
+     - The power split left out the sequencer and the preset charge.
+     - minor
+     - The power row runs the whole circuit with the synthesised sequencer as
+       kit cells and counts every supply and reference.
+     - power bench, row power

@@ -1,0 +1,141 @@
+# ==============================================================================
+# opamp.py : open-loop figures of the op-amp bench
+# ==============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.signal import SignalError, crossings, mean_between, settle_time, slope, value_at
+from measure.spice_data import SpiceDataError, read_wrdata
+
+SWING = 0.68          # differential op-amp output of the fine phase, V
+TOLERANCE = 0.01      # turn-on band, share of the final current
+SETTLED = 9e-9        # start of the final-current window after FINE rises, s
+WINDOW = 3e-9         # its length, s
+RESIDUE_LEAD = 1.5625e-9  # PHI2E falls half a tick before FINE
+
+
+# ------------------------------------------------------------------------------
+# DC transfer
+# ------------------------------------------------------------------------------
+
+def incremental_gain(sweep, vod, verr):
+    """Differential gain d(vod)/d(verr) at every point of a DC sweep."""
+    dvod = slope(sweep, vod)
+    dverr = slope(sweep, verr)
+    if np.any(dverr <= 0):
+        raise SignalError("input error does not rise with the sweep")
+    return dvod / dverr
+
+
+def dc_figures(sweep, vod, verr, vcmo, swing=SWING):
+    gain = incremental_gain(sweep, vod, verr)
+    vod = np.asarray(vod, dtype=float)
+    if np.any(np.diff(vod) <= 0):
+        raise SignalError("output does not rise with the sweep")
+    if not (vod[0] < -swing and swing < vod[-1]):
+        raise SignalError(f"sweep covers {vod[0]:g} .. {vod[-1]:g} V, not +-{swing:g} V")
+
+    peak = int(np.argmax(gain))
+    half = gain >= gain[peak] / 2
+    low = peak
+    while low > 0 and half[low - 1]:
+        low -= 1
+    high = peak
+    while high < len(gain) - 1 and half[high + 1]:
+        high += 1
+    single = np.asarray(vcmo) + vod / 2
+
+    return {
+        "dc_gain_db": 20 * math.log10(value_at(vod, gain, 0.0)),
+        "gain_swing_db": 20 * math.log10(min(value_at(vod, gain, -swing), value_at(vod, gain, swing))),
+        "out_low_v": float(single[low]),
+        "out_high_v": float(single[high]),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Frequency response
+# ------------------------------------------------------------------------------
+
+def ac_figures(frequency, real, imag):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    magnitude = 20 * np.log10(np.abs(response))
+    if magnitude[0] <= 0:
+        raise SignalError("gain is below unity at the lowest frequency")
+    logf = np.log10(frequency)
+    unity = crossings(logf, magnitude, 0.0, "fall")
+    if not unity:
+        raise SignalError("gain never falls through unity")
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    phase -= 360 * round(phase[0] / 360)
+    f_u = 10 ** unity[0]
+    gain = 10 ** (magnitude[0] / 20)
+    return {
+        "ac_gain_db": float(magnitude[0]),
+        "f_u_mhz": f_u / 1e6,
+        "pm_unity_deg": 180 + value_at(logf, phase, unity[0]),
+        "tau_ol_ns": gain / (2 * math.pi * f_u) * 1e9,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Turn-on and supply current
+# ------------------------------------------------------------------------------
+
+def tran_figures(time, current, supply, fine, output_cm, vcm):
+    time = np.asarray(time, dtype=float)
+    level = float(np.max(fine)) / 2
+    rises = crossings(time, fine, level, "rise")
+    falls = crossings(time, fine, level, "fall")
+    if len(rises) < 2 or len(falls) < 1 or not rises[0] < falls[0] < rises[1]:
+        raise SignalError("need FINE to rise, fall and rise again")
+    rise = rises[1]
+    period = rises[1] - rises[0]
+    on_time = falls[0] - rises[0]
+    fall = falls[1] if len(falls) > 1 else rise + on_time
+
+    on = mean_between(time, current, rise + SETTLED, rise + SETTLED + WINDOW)
+    off = mean_between(time, current, falls[0] + (rise - falls[0]) / 2, rise - 0.5e-9)
+    turn_on = settle_time(time, current, rise, rise + SETTLED + WINDOW, on, TOLERANCE * on)
+    volts = mean_between(time, supply, rises[0], rise)
+    sample = fall - RESIDUE_LEAD
+    return {
+        "turn_on_ns": turn_on * 1e9,
+        "i_on_ua": on * 1e6,
+        "i_off_ua": off * 1e6,
+        "power_mw": volts * (on * on_time + off * (period - on_time)) / period * 1e3,
+        "cm_error_mv": (value_at(time, output_cm, sample) - value_at(time, vcm, sample)) * 1e3,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Bench post-processing
+# ------------------------------------------------------------------------------
+
+def main(folder):
+    folder = Path(folder)
+    dc = read_wrdata(folder / "opamp_dc.txt", ["vod", "verr", "vcmo"])
+    ac = read_wrdata(folder / "opamp_ac.txt", ["gr", "gi"])
+    tran = read_wrdata(folder / "opamp_tran.txt", ["iop", "vsup", "fine", "vcmo", "vcm"])
+    sweep = dc[next(iter(dc))]
+
+    figures = {}
+    figures.update(dc_figures(sweep, dc["vod"], dc["verr"], dc["vcmo"]))
+    figures.update(ac_figures(ac["frequency"], ac["gr"], ac["gi"]))
+    figures.update(tran_figures(tran["time"], tran["iop"], tran["vsup"], tran["fine"],
+                                tran["vcmo"], tran["vcm"]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
+    except (IndexError, SignalError, SpiceDataError) as error:
+        sys.exit(f"opamp: {error}")

@@ -1,0 +1,67 @@
+* ==============================================================================
+* lysca_comparator.spice : StrongARM comparator with SR latch
+* ==============================================================================
+* OUT is high when INP - INN > REFP - REFN at the rise of STROBE. The SR latch
+* holds the decision while STROBE is low.
+
+.subckt lysca_comparator AVDD AVSS INP INN REFP REFN STROBE OUT OUTB
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+
+* tail, 0.9 ns for a 1 mV decision at tt and 1.35 ns at ss_cold
+XTAIL  TAIL  STROBE AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* signal and reference pairs, 3 um2 each for 4.4 mV of the 5.4 mV offset sigma
+* Larger devices kick the ladder taps harder with their channel charge.
+XSIGP  DP    INP    TAIL  AVSS  sky130_fd_pr__nfet_01v8 w=3   l=1    ad=0.87  as=0.87  pd=6.58 ps=6.58
+XSIGN  DN    INN    TAIL  AVSS  sky130_fd_pr__nfet_01v8 w=3   l=1    ad=0.87  as=0.87  pd=6.58 ps=6.58
+XREFN  DP    REFN   TAIL  AVSS  sky130_fd_pr__nfet_01v8 w=3   l=1    ad=0.87  as=0.87  pd=6.58 ps=6.58
+XREFP  DN    REFP   TAIL  AVSS  sky130_fd_pr__nfet_01v8 w=3   l=1    ad=0.87  as=0.87  pd=6.58 ps=6.58
+
+* cross-coupled latch, longer than minimum to keep its offset share near 2 mV
+XLNP   XP    XN     DP    AVSS  sky130_fd_pr__nfet_01v8 w=1   l=0.3  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XLNN   XN    XP     DN    AVSS  sky130_fd_pr__nfet_01v8 w=1   l=0.3  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XLPP   XP    XN     AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=1   l=0.3  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XLPN   XN    XP     AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=1   l=0.3  ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* precharge while STROBE is low, minimum width for the least strobe load
+XPXP   XP    STROBE AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPXN   XN    STROBE AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPDP   DP    STROBE AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPDN   DN    STROBE AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Output latch
+* ------------------------------------------------------------------------------
+
+* inverters, small so as to load XP and XN lightly
+* They give XP and XN the same load whatever the latch holds. A NAND latch on
+* XP and XN loads them unequally, by the state it holds, which favours the
+* previous decision.
+XIPP   XPB   XP     AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XIPN   XPB   XP     AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XINP   XNB   XN     AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XINN   XNB   XN     AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* NOR latch, series PMOS twice as wide to drive the sampler gates
+* XPB rises when the INP side wins, which clears OUTB and sets OUT.
+XSPA   SPA   XNB    AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XSPB   OUT   OUTB   SPA   AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XSNA   OUT   XNB    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSNB   OUT   OUTB   AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRPA   RPA   XPB    AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XRPB   OUTB  OUT    RPA   AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XRNA   OUTB  XPB    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRNB   OUTB  OUT    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire loads, estimated
+CWXP   XP    AVSS   1f
+CWXN   XN    AVSS   1f
+CWXPB  XPB   AVSS   1f
+CWXNB  XNB   AVSS   1f
+CWOUT  OUT   AVSS   2f
+CWOUTB OUTB  AVSS   2f
+
+.ends lysca_comparator

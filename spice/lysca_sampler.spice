@@ -1,0 +1,169 @@
+* ==============================================================================
+* lysca_sampler.spice : bottom-plate sampler and reference DAC
+* ==============================================================================
+* Eight 10 x 10 um MIM units a side. Units 0 to 5 are C1 and take a reference
+* by decision Dk in PHI2; units 6 and 7 are C2 and close on OUT. Top plates
+* face VX.
+
+.subckt lysca_sampler AVDD AVSS VINP VINN VCM VREFP VREFN VXP VXN OUTP OUTN
++ PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B D0 D1 D2 D3 D4 D5
+
+* ------------------------------------------------------------------------------
+* Side P
+* ------------------------------------------------------------------------------
+
+* unit capacitors
+XCP0     VXP  BP0  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCP1     VXP  BP1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCP2     VXP  BP2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCP3     VXP  BP3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCP4     VXP  BP4  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCP5     VXP  BP5  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCP6     VXP  BP6  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCP7     VXP  BP7  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* input switches, low-Vt because regular devices reach only 4 kohm at mid-range;
+* about 600 ohm, 0.13 ns with the unit
+XIPN0    BP0    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP0    BP0    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIPN1    BP1    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP1    BP1    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIPN2    BP2    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP2    BP2    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIPN3    BP3    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP3    BP3    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIPN4    BP4    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP4    BP4    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIPN5    BP5    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP5    BP5    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIPN6    BP6    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP6    BP6    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIPN7    BP7    PHI1   VINP   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPP7    BP7    PHI1B  VINP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* top-plate switch, low-Vt, 180 ohm so eight units settle in 0.4 ns
+XVPN     VXP    PHI1E  VCM    AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XVPP     VXP    PHI1EB VCM    AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* feedback switches on C2, CMOS because OUT spans the rails in the coarse phase;
+* low-Vt for 360 ohm at mid-range, a pole near 1 GHz with C2
+XFPN6    BP6    PHI2   OUTP   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFPP6    BP6    PHI2B  OUTP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFPN7    BP7    PHI2   OUTP   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFPP7    BP7    PHI2B  OUTP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference switches, 1.15 V of overdrive on both
+XRPP0    BP0    GUP0   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPN0    BP0    GDP0   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPP1    BP1    GUP1   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPN1    BP1    GDP1   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPP2    BP2    GUP2   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPN2    BP2    GDP2   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPP3    BP3    GUP3   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPN3    BP3    GDP3   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPP4    BP4    GUP4   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPN4    BP4    GDP4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPP5    BP5    GUP5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPN5    BP5    GDP5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wiring on VX (goes with the layout)
+CWP VXP AVSS 20f
+
+* ------------------------------------------------------------------------------
+* Side N
+* ------------------------------------------------------------------------------
+
+* unit capacitors
+XCN0     VXN  BN0  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN1     VXN  BN1  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN2     VXN  BN2  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN3     VXN  BN3  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN4     VXN  BN4  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN5     VXN  BN5  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN6     VXN  BN6  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN7     VXN  BN7  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* input switches, low-Vt because regular devices reach only 4 kohm at mid-range;
+* about 600 ohm, 0.13 ns with the unit
+XINN0    BN0    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP0    BN0    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN1    BN1    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP1    BN1    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN2    BN2    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP2    BN2    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN3    BN3    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP3    BN3    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN4    BN4    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP4    BN4    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN5    BN5    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP5    BN5    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN6    BN6    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP6    BN6    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN7    BN7    PHI1   VINN   AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINP7    BN7    PHI1B  VINN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* top-plate switch, low-Vt, 180 ohm so eight units settle in 0.4 ns
+XVNN     VXN    PHI1E  VCM    AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XVNP     VXN    PHI1EB VCM    AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* feedback switches on C2, CMOS because OUT spans the rails in the coarse phase;
+* low-Vt for 360 ohm at mid-range, a pole near 1 GHz with C2
+XFNN6    BN6    PHI2   OUTN   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFNP6    BN6    PHI2B  OUTN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFNN7    BN7    PHI2   OUTN   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFNP7    BN7    PHI2B  OUTN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference switches, 1.15 V of overdrive on both
+XRNP0    BN0    GUN0   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNN0    BN0    GDN0   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNP1    BN1    GUN1   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNN1    BN1    GDN1   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNP2    BN2    GUN2   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNN2    BN2    GDN2   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNP3    BN3    GUN3   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNN3    BN3    GDN3   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNP4    BN4    GUN4   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNN4    BN4    GDN4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNP5    BN5    GUN5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNN5    BN5    GDN5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wiring on VX (goes with the layout)
+CWN VXN AVSS 20f
+
+* ------------------------------------------------------------------------------
+* Decision gating
+* ------------------------------------------------------------------------------
+* GUPk low selects VREFP on side P when Dk is high; side N takes the complement.
+
+XDB0    D0 AVSS AVSS AVDD AVDD DB0 sky130_fd_sc_hd__inv_1
+XGUP0   PHI2 D0  AVSS AVSS AVDD AVDD GUP0 sky130_fd_sc_hd__nand2_1
+XGDP0   PHI2B D0 AVSS AVSS AVDD AVDD GDP0 sky130_fd_sc_hd__nor2_1
+XGUN0   PHI2 DB0 AVSS AVSS AVDD AVDD GUN0 sky130_fd_sc_hd__nand2_1
+XGDN0   PHI2B DB0 AVSS AVSS AVDD AVDD GDN0 sky130_fd_sc_hd__nor2_1
+XDB1    D1 AVSS AVSS AVDD AVDD DB1 sky130_fd_sc_hd__inv_1
+XGUP1   PHI2 D1  AVSS AVSS AVDD AVDD GUP1 sky130_fd_sc_hd__nand2_1
+XGDP1   PHI2B D1 AVSS AVSS AVDD AVDD GDP1 sky130_fd_sc_hd__nor2_1
+XGUN1   PHI2 DB1 AVSS AVSS AVDD AVDD GUN1 sky130_fd_sc_hd__nand2_1
+XGDN1   PHI2B DB1 AVSS AVSS AVDD AVDD GDN1 sky130_fd_sc_hd__nor2_1
+XDB2    D2 AVSS AVSS AVDD AVDD DB2 sky130_fd_sc_hd__inv_1
+XGUP2   PHI2 D2  AVSS AVSS AVDD AVDD GUP2 sky130_fd_sc_hd__nand2_1
+XGDP2   PHI2B D2 AVSS AVSS AVDD AVDD GDP2 sky130_fd_sc_hd__nor2_1
+XGUN2   PHI2 DB2 AVSS AVSS AVDD AVDD GUN2 sky130_fd_sc_hd__nand2_1
+XGDN2   PHI2B DB2 AVSS AVSS AVDD AVDD GDN2 sky130_fd_sc_hd__nor2_1
+XDB3    D3 AVSS AVSS AVDD AVDD DB3 sky130_fd_sc_hd__inv_1
+XGUP3   PHI2 D3  AVSS AVSS AVDD AVDD GUP3 sky130_fd_sc_hd__nand2_1
+XGDP3   PHI2B D3 AVSS AVSS AVDD AVDD GDP3 sky130_fd_sc_hd__nor2_1
+XGUN3   PHI2 DB3 AVSS AVSS AVDD AVDD GUN3 sky130_fd_sc_hd__nand2_1
+XGDN3   PHI2B DB3 AVSS AVSS AVDD AVDD GDN3 sky130_fd_sc_hd__nor2_1
+XDB4    D4 AVSS AVSS AVDD AVDD DB4 sky130_fd_sc_hd__inv_1
+XGUP4   PHI2 D4  AVSS AVSS AVDD AVDD GUP4 sky130_fd_sc_hd__nand2_1
+XGDP4   PHI2B D4 AVSS AVSS AVDD AVDD GDP4 sky130_fd_sc_hd__nor2_1
+XGUN4   PHI2 DB4 AVSS AVSS AVDD AVDD GUN4 sky130_fd_sc_hd__nand2_1
+XGDN4   PHI2B DB4 AVSS AVSS AVDD AVDD GDN4 sky130_fd_sc_hd__nor2_1
+XDB5    D5 AVSS AVSS AVDD AVDD DB5 sky130_fd_sc_hd__inv_1
+XGUP5   PHI2 D5  AVSS AVSS AVDD AVDD GUP5 sky130_fd_sc_hd__nand2_1
+XGDP5   PHI2B D5 AVSS AVSS AVDD AVDD GDP5 sky130_fd_sc_hd__nor2_1
+XGUN5   PHI2 DB5 AVSS AVSS AVDD AVDD GUN5 sky130_fd_sc_hd__nand2_1
+XGDN5   PHI2B DB5 AVSS AVSS AVDD AVDD GDN5 sky130_fd_sc_hd__nor2_1
+
+.ends lysca_sampler

@@ -1,0 +1,161 @@
+# ==============================================================================
+# test_stage.py : residue fit of the stage and gain benches
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from measure import stage
+from measure.spice_data import SpiceDataError
+
+VDD = 1.8
+PERIOD = 50e-9
+TICK = PERIOD / 16
+THRESHOLDS = [-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125]
+
+
+def pulse(time, rise, fall):
+    """Logic level high from tick rise to tick fall of every conversion."""
+    phase = np.mod(time, PERIOD) / TICK
+    return np.where((phase >= rise) & (phase < fall), VDD, 0.0)
+
+
+def waves(levels, gain=1.0, offset=0.0, bump=None, coarse_shift=0.05):
+    """Ideal stage waveforms on a 10 ps grid, one conversion per level."""
+    time = np.arange(0, PERIOD * len(levels), 10e-12)
+    cycle = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+    vin = np.array(levels)[cycle]
+    decision = sum((vin > t).astype(int) for t in THRESHOLDS) - 3
+    residue = gain * (4 * vin - decision * 0.5) + offset
+    if bump is not None:
+        residue = residue + np.where(cycle == bump[0], bump[1], 0.0)
+    phase = np.mod(time, PERIOD) / TICK
+    # OUT holds the residue from the hand-over to tick 15.25, then jumps away,
+    # so a reading on the wrong edge of PHI2E is far off
+    out = np.where((phase >= 11.6) & (phase < 15.25), residue, -1.0)
+    out = np.where((phase >= 9) & (phase < 11.6), residue + coarse_shift, out)
+    data = {
+        "time": time,
+        "phi1e": pulse(time, 0, 6), "phi2e": pulse(time, 8, 15), "phi2": pulse(time, 8, 15.5),
+        "clsa": pulse(time, 11.5, 15.5), "strobe": pulse(time, 6.1, 15), "ramp": pulse(time, 9, 11),
+        "stop": pulse(time, 10, 11),
+        "vinp": 0.9 + vin / 2, "vinn": 0.9 - vin / 2,
+        "outp": 0.9 + out / 2, "outn": 0.9 - out / 2,
+        "xp": np.full_like(time, 0.91), "xn": np.full_like(time, 0.88), "vcm": np.full_like(time, 0.9),
+        "vrefp": np.full_like(time, 1.1498), "vrefn": np.full_like(time, 0.65),
+    }
+    for k, threshold in enumerate(THRESHOLDS):
+        data[f"d{k}"] = np.where(vin > threshold, VDD, 0.0)
+    return data
+
+
+LEVELS = list(np.linspace(-0.49, 0.49, 12))
+
+
+def test_exact_stage_fits_to_zero():
+    figures, records, error = stage.report(waves(LEVELS), VDD, 2, "stage")
+    assert figures["conversions"] == 10
+    assert figures["residue_error_mv"] < 1e-6
+    assert figures["fitted_gain"] == pytest.approx(4.0)
+    assert figures["zcd_missed"] == 0
+    assert figures["cls_excursion_mv"] == pytest.approx(20.0)
+    assert figures["reference_error_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["coarse_error_max_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["release_delay_ns"] == pytest.approx(TICK / 2 * 1e9, abs=0.01)
+    assert figures["strobe_lag_ns"] == pytest.approx(0.1 * TICK * 1e9, abs=0.01)
+
+
+def test_one_level_off_is_seen():
+    # 3 mV on one level of ten: the fit spreads it, the largest error stays near 3 mV
+    figures, *_ = stage.report(waves(LEVELS, bump=(6, 3e-3)), VDD, 2, "stage")
+    assert 2.0 < figures["residue_error_mv"] < 3.0
+
+
+def test_gain_and_offset_are_removed():
+    figures, *_ = stage.report(waves(LEVELS, gain=0.99, offset=0.004), VDD, 2, "stage")
+    assert figures["residue_error_mv"] < 1e-6
+    assert figures["fitted_gain"] == pytest.approx(3.96)
+    assert figures["fitted_offset_mv"] == pytest.approx(4.0)
+
+
+def test_gain_error_sign_and_size():
+    levels = [c + d for c in (-0.25, 0.0, 0.25) for d in (-0.03, 0.0, 0.03)] * 2
+    low, *_ = stage.report(waves(levels, gain=0.995), VDD, 2, "gain")
+    high, *_ = stage.report(waves(levels, gain=1.01), VDD, 2, "gain")
+    assert low["gain_error_pct"] == pytest.approx(0.5)
+    assert high["gain_error_pct"] == pytest.approx(1.0)
+
+
+def test_missed_stop_is_counted():
+    data = waves(LEVELS)
+    data["stop"] = np.where(data["time"] > 5 * PERIOD, 0.0, data["stop"])
+    figures, *_ = stage.report(data, VDD, 2, "stage")
+    assert figures["zcd_missed"] == 7
+
+
+def test_fit_needs_points():
+    with pytest.raises(ValueError):
+        stage.fit_residue([0.1, 0.2], [0, 0], [0.4, 0.8])
+
+
+def test_too_few_conversions():
+    with pytest.raises(SpiceDataError):
+        stage.report(waves(LEVELS[:2]), VDD, 2, "stage")
+
+
+def test_missing_file(tmp_path):
+    assert stage.main(["stage", str(tmp_path / "none.txt"), "--vdd", "1.8"]) == 1
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "stage.txt"
+    path.write_text("time " + " ".join(stage.COLUMNS) + "\n0 1 2\n")
+    assert stage.main(["stage", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_no_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert stage.main(["stage", str(tmp_path / "none.txt")]) == 2
+
+
+def test_ripple_ratio():
+    data = waves([0.125] * 12)
+    time = data["time"]
+    ripple = 1e-3 * np.sin(2 * np.pi * 3.1e6 * time)
+    phase = np.mod(time, PERIOD) / TICK
+    coarse = (phase >= 9) & (phase < 11.6)
+    # the coarse output carries five times the ripple of the settled residue
+    shift = np.where(coarse, 5 * ripple, ripple)
+    data["outp"] = data["outp"] + shift / 2
+    data["outn"] = data["outn"] - shift / 2
+    figures, *_ = stage.report(data, VDD, 2, "ripple")
+    assert figures["rejection"] == pytest.approx(5.0, rel=0.05)
+    assert 0.5 < figures["ripple_mv"] < 2.0
+
+
+def test_ripple_flat_residue_fails():
+    with pytest.raises(ValueError):
+        stage.report(waves([0.125] * 12), VDD, 2, "ripple")
+
+
+def ratio_error_residue(levels, excess):
+    """Residue of a stage whose C2 is too large by the fraction excess."""
+    vin = np.array(levels)
+    decision = sum((vin > t).astype(int) for t in THRESHOLDS) - 3
+    residue = (8 + 2 * excess) / (2 + 2 * excess) * vin - decision * 0.5 / (1 + excess)
+    return vin, decision, residue
+
+
+def test_even_levels_hide_a_ratio_error():
+    # nine even levels over +-0.49 V see almost none of a 2% C2 error
+    vin, decision, residue = ratio_error_residue(np.linspace(-0.49, 0.49, 9), 0.02)
+    gain, *_ = stage.fit_residue(vin, decision, residue)
+    assert abs(gain - 1) < 0.005
+
+
+def test_gain_levels_see_a_ratio_error():
+    # the gain bench's levels give the true gain, 8.04/2.04 = 3.941
+    levels = [c + d for c in (-0.25, 0.0, 0.25) for d in (-0.03, 0.0, 0.03)]
+    vin, decision, residue = ratio_error_residue(levels, 0.02)
+    gain, *_ = stage.fit_residue(vin, decision, residue)
+    assert 4 * gain == pytest.approx(8.04 / 2.04, rel=1e-3)
