@@ -15,9 +15,20 @@ SEQUENCER_RTL := rtl/lysca_sequencer.sv
 SEQUENCER_PORTS := CLK=clk RST_N=rst_n SPHI1=phi1 SPHI1E=phi1e SPHI2=phi2 SPHI2E=phi2e \
                    SPRESET=preset SRAMP=ramp SFINE=fine SCLSA=clsa SLATCH=latch
 
-.PHONY: all cosim synth logic flow test
+.PHONY: all build stage cosim synth logic flow test
 
-all: cosim synth
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: stage
+
+build: cosim synth
+
+# ------------------------------------------------------------------------------
+# Stage at the typical corner
+# ------------------------------------------------------------------------------
+
+stage: cosim
+	signoff sim signoff/lysca.toml stage --corner tt
 
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim (Verilator through ngspice's vlnggen)
@@ -69,5 +80,17 @@ logic: synth
 flow:
 	python3 flow/run_flow.py
 
-test:
+# ------------------------------------------------------------------------------
+# What CI runs: unit tests, then every sign-off configuration whole
+# ------------------------------------------------------------------------------
+
+test: build
 	python3 -m pytest -q tests
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    /usr/bin/time -f "%e %U %S" -o $(BUILD)/signoff-time.txt signoff run $$config || status=1; \
+	    awk -v config=$$config '{ printf "%s: %.1f wall minutes, %.1f CPU minutes\n", \
+	        config, $$1 / 60, ($$2 + $$3) / 60 }' $(BUILD)/signoff-time.txt; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status

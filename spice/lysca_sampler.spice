@@ -46,25 +46,26 @@ XVPN     VXP    PHI1E  VCM    AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.
 XVPP     VXP    PHI1EB VCM    AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * feedback switches on C2, CMOS because OUT spans the rails in the coarse phase;
-* low-Vt for 360 ohm at mid-range, a pole near 1 GHz with C2
-XFPN6    BP6    PHI2   OUTP   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFPP6    BP6    PHI2B  OUTP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFPN7    BP7    PHI2   OUTP   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFPP7    BP7    PHI2B  OUTP   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low-Vt, 150 ohm at mid-range, so the ramp current through C2 moves VX by under 6 mV
+XFPN6    BP6    PHI2   OUTP   AVSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XFPP6    BP6    PHI2B  OUTP   AVDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XFPN7    BP7    PHI2   OUTP   AVSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XFPP7    BP7    PHI2B  OUTP   AVDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* reference switches, 1.15 V of overdrive on both
-XRPP0    BP0    GUP0   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPN0    BP0    GDP0   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPP1    BP1    GUP1   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPN1    BP1    GDP1   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPP2    BP2    GUP2   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPN2    BP2    GDP2   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPP3    BP3    GUP3   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPN3    BP3    GDP3   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPP4    BP4    GUP4   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPN4    BP4    GDP4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPP5    BP5    GUP5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPN5    BP5    GDP5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference switches, both near 300 ohm, so the plates lag VREFP and VREFN
+* equally while VX moves in the ramp
+XRPP0    BP0    GUP0   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRPN0    BP0    GDP0   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPP1    BP1    GUP1   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRPN1    BP1    GDP1   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPP2    BP2    GUP2   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRPN2    BP2    GDP2   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPP3    BP3    GUP3   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRPN3    BP3    GDP3   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPP4    BP4    GUP4   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRPN4    BP4    GDP4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPP5    BP5    GUP5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRPN5    BP5    GDP5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wiring on VX (goes with the layout)
 CWP VXP AVSS 20f
@@ -107,25 +108,26 @@ XVNN     VXN    PHI1E  VCM    AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.
 XVNP     VXN    PHI1EB VCM    AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * feedback switches on C2, CMOS because OUT spans the rails in the coarse phase;
-* low-Vt for 360 ohm at mid-range, a pole near 1 GHz with C2
-XFNN6    BN6    PHI2   OUTN   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFNP6    BN6    PHI2B  OUTN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFNN7    BN7    PHI2   OUTN   AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFNP7    BN7    PHI2B  OUTN   AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low-Vt, 150 ohm at mid-range, so the ramp current through C2 moves VX by under 6 mV
+XFNN6    BN6    PHI2   OUTN   AVSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XFNP6    BN6    PHI2B  OUTN   AVDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XFNN7    BN7    PHI2   OUTN   AVSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XFNP7    BN7    PHI2B  OUTN   AVDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* reference switches, 1.15 V of overdrive on both
-XRNP0    BN0    GUN0   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNN0    BN0    GDN0   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNP1    BN1    GUN1   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNN1    BN1    GDN1   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNP2    BN2    GUN2   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNN2    BN2    GDN2   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNP3    BN3    GUN3   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNN3    BN3    GDN3   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNP4    BN4    GUN4   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNN4    BN4    GDN4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNP5    BN5    GUN5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRNN5    BN5    GDN5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference switches, both near 300 ohm, so the plates lag VREFP and VREFN
+* equally while VX moves in the ramp
+XRNP0    BN0    GUN0   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRNN0    BN0    GDN0   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNP1    BN1    GUN1   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRNN1    BN1    GDN1   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNP2    BN2    GUN2   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRNN2    BN2    GDN2   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNP3    BN3    GUN3   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRNN3    BN3    GDN3   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNP4    BN4    GUN4   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRNN4    BN4    GDN4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNP5    BN5    GUN5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRNN5    BN5    GDN5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wiring on VX (goes with the layout)
 CWN VXN AVSS 20f
@@ -136,34 +138,34 @@ CWN VXN AVSS 20f
 * GUPk low selects VREFP on side P when Dk is high; side N takes the complement.
 
 XDB0    D0 AVSS AVSS AVDD AVDD DB0 sky130_fd_sc_hd__inv_1
-XGUP0   PHI2 D0  AVSS AVSS AVDD AVDD GUP0 sky130_fd_sc_hd__nand2_1
+XGUP0   PHI2 D0  AVSS AVSS AVDD AVDD GUP0 sky130_fd_sc_hd__nand2_2
 XGDP0   PHI2B D0 AVSS AVSS AVDD AVDD GDP0 sky130_fd_sc_hd__nor2_1
-XGUN0   PHI2 DB0 AVSS AVSS AVDD AVDD GUN0 sky130_fd_sc_hd__nand2_1
+XGUN0   PHI2 DB0 AVSS AVSS AVDD AVDD GUN0 sky130_fd_sc_hd__nand2_2
 XGDN0   PHI2B DB0 AVSS AVSS AVDD AVDD GDN0 sky130_fd_sc_hd__nor2_1
 XDB1    D1 AVSS AVSS AVDD AVDD DB1 sky130_fd_sc_hd__inv_1
-XGUP1   PHI2 D1  AVSS AVSS AVDD AVDD GUP1 sky130_fd_sc_hd__nand2_1
+XGUP1   PHI2 D1  AVSS AVSS AVDD AVDD GUP1 sky130_fd_sc_hd__nand2_2
 XGDP1   PHI2B D1 AVSS AVSS AVDD AVDD GDP1 sky130_fd_sc_hd__nor2_1
-XGUN1   PHI2 DB1 AVSS AVSS AVDD AVDD GUN1 sky130_fd_sc_hd__nand2_1
+XGUN1   PHI2 DB1 AVSS AVSS AVDD AVDD GUN1 sky130_fd_sc_hd__nand2_2
 XGDN1   PHI2B DB1 AVSS AVSS AVDD AVDD GDN1 sky130_fd_sc_hd__nor2_1
 XDB2    D2 AVSS AVSS AVDD AVDD DB2 sky130_fd_sc_hd__inv_1
-XGUP2   PHI2 D2  AVSS AVSS AVDD AVDD GUP2 sky130_fd_sc_hd__nand2_1
+XGUP2   PHI2 D2  AVSS AVSS AVDD AVDD GUP2 sky130_fd_sc_hd__nand2_2
 XGDP2   PHI2B D2 AVSS AVSS AVDD AVDD GDP2 sky130_fd_sc_hd__nor2_1
-XGUN2   PHI2 DB2 AVSS AVSS AVDD AVDD GUN2 sky130_fd_sc_hd__nand2_1
+XGUN2   PHI2 DB2 AVSS AVSS AVDD AVDD GUN2 sky130_fd_sc_hd__nand2_2
 XGDN2   PHI2B DB2 AVSS AVSS AVDD AVDD GDN2 sky130_fd_sc_hd__nor2_1
 XDB3    D3 AVSS AVSS AVDD AVDD DB3 sky130_fd_sc_hd__inv_1
-XGUP3   PHI2 D3  AVSS AVSS AVDD AVDD GUP3 sky130_fd_sc_hd__nand2_1
+XGUP3   PHI2 D3  AVSS AVSS AVDD AVDD GUP3 sky130_fd_sc_hd__nand2_2
 XGDP3   PHI2B D3 AVSS AVSS AVDD AVDD GDP3 sky130_fd_sc_hd__nor2_1
-XGUN3   PHI2 DB3 AVSS AVSS AVDD AVDD GUN3 sky130_fd_sc_hd__nand2_1
+XGUN3   PHI2 DB3 AVSS AVSS AVDD AVDD GUN3 sky130_fd_sc_hd__nand2_2
 XGDN3   PHI2B DB3 AVSS AVSS AVDD AVDD GDN3 sky130_fd_sc_hd__nor2_1
 XDB4    D4 AVSS AVSS AVDD AVDD DB4 sky130_fd_sc_hd__inv_1
-XGUP4   PHI2 D4  AVSS AVSS AVDD AVDD GUP4 sky130_fd_sc_hd__nand2_1
+XGUP4   PHI2 D4  AVSS AVSS AVDD AVDD GUP4 sky130_fd_sc_hd__nand2_2
 XGDP4   PHI2B D4 AVSS AVSS AVDD AVDD GDP4 sky130_fd_sc_hd__nor2_1
-XGUN4   PHI2 DB4 AVSS AVSS AVDD AVDD GUN4 sky130_fd_sc_hd__nand2_1
+XGUN4   PHI2 DB4 AVSS AVSS AVDD AVDD GUN4 sky130_fd_sc_hd__nand2_2
 XGDN4   PHI2B DB4 AVSS AVSS AVDD AVDD GDN4 sky130_fd_sc_hd__nor2_1
 XDB5    D5 AVSS AVSS AVDD AVDD DB5 sky130_fd_sc_hd__inv_1
-XGUP5   PHI2 D5  AVSS AVSS AVDD AVDD GUP5 sky130_fd_sc_hd__nand2_1
+XGUP5   PHI2 D5  AVSS AVSS AVDD AVDD GUP5 sky130_fd_sc_hd__nand2_2
 XGDP5   PHI2B D5 AVSS AVSS AVDD AVDD GDP5 sky130_fd_sc_hd__nor2_1
-XGUN5   PHI2 DB5 AVSS AVSS AVDD AVDD GUN5 sky130_fd_sc_hd__nand2_1
+XGUN5   PHI2 DB5 AVSS AVSS AVDD AVDD GUN5 sky130_fd_sc_hd__nand2_2
 XGDN5   PHI2B DB5 AVSS AVSS AVDD AVDD GDN5 sky130_fd_sc_hd__nor2_1
 
 .ends lysca_sampler
