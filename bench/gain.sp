@@ -38,7 +38,7 @@ RVINN VINN_SRC VINN 50
 set num_threads=1
 save v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa) v(xdut.strobe) v(xdut.ramp)
 + v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn) v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm)
-+ v(vrefp) v(vrefn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vavdd) i(vvrefp) i(vvrefn)
++ v(vrefp) v(vrefn) v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vavdd) i(vvrefp) i(vvrefn)
 + i(vlrefp) i(vlrefn) i(vvcm) v(avdd_src)
 run
 
@@ -47,7 +47,7 @@ set wr_vecnames
 wrdata gain.txt v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa)
 + v(xdut.strobe) v(xdut.ramp) v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn)
 + v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm) v(vrefp) v(vrefn)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
++ v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
 .endc
 

@@ -2,7 +2,9 @@
 
 .include bench/include/stage_fixture.sp
 .include bench/include/sequencer_cosim.sp
-.param reset_release=300n
+* RST_N stays low for 1 us after AVDD is up, because the op-amp's cascode and
+* CMFB references (2 pF each on 5 uA) need about 0.5 us to settle
+.param reset_release=1200n
 
 XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 + lysca_sequencer_cosim
@@ -16,7 +18,7 @@ VVINN VINN_SRC 0 DC 0.8375
 RVINP VINP_SRC VINP 50
 RVINN VINN_SRC VINN 50
 
-.tran 100p 480n
+.tran 100p 1380n
 
 .control
 set num_threads=1

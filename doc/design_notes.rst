@@ -86,6 +86,15 @@ block and kept in the order the failures were met.
    strong inversion. Fix: lower-density cascodes and a weaker VCASN diode, for
    40.5 to 44 dB.
 
+3.6 Op-amp output common mode 0.88 V low after power-up
+   Symptom: with RST_N released 100 ns after AVDD was up, the first fine
+   phases ended with both op-amp outputs near ground. Cause: the cascode and
+   CMFB references carry 2 pF each and are charged by 5 uA units, so they
+   settle about 0.5 us after AVDD; VBCM started at AVDD and held the loads
+   off. Fix: the start-up bench holds RST_N low for 1 us after AVDD is up, as
+   a power-on reset would, and the first fine phases then end within 7.3 mV
+   of VCM at tt.
+
 4. Sub-ADC
 ==========
 

@@ -15,7 +15,7 @@ VREF = 0.5
 # columns written by the stage and gain decks, in wrdata order
 COLUMNS = ["phi1e", "phi2e", "phi2", "clsa", "strobe", "ramp", "stop",
            "vinp", "vinn", "outp", "outn", "xp", "xn", "vcm", "vrefp", "vrefn",
-           "d0", "d1", "d2", "d3", "d4", "d5"]
+           "vxp", "vxn", "d0", "d1", "d2", "d3", "d4", "d5"]
 
 
 # ------------------------------------------------------------------------------
@@ -82,7 +82,10 @@ def conversions(data, vdd, warmup):
             raise SpiceDataError(f"RAMP has no fall before the residue at {instant:.4g} s")
         sampled = before[-1]
         decision = sum(at(time, data[f"d{k}"], instant) > half for k in range(6)) - 3
-        fired = np.any((stops > start[-1]) & (stops < end[0]))
+        stopped = stops[(stops > start[-1]) & (stops < end[0])]
+        crossed = crossings(time, data["vxp"] - data["vxn"], 0.0, falling=False)
+        crossed = crossed[(crossed > start[-1]) & (crossed < end[0])]
+        delay = stopped[0] - crossed[0] if len(stopped) and len(crossed) else np.nan
         window = (time >= start[-1]) & (time <= end[0])
         excursion = max(np.max(np.abs(data[side][window] - data["vcm"][window])) for side in ("xp", "xn"))
         records.append({
@@ -91,7 +94,8 @@ def conversions(data, vdd, warmup):
             "residue": at(time, data["outp"], instant) - at(time, data["outn"], instant),
             "coarse": at(time, data["outp"], handover[-1]) - at(time, data["outn"], handover[-1]),
             "reference": at(time, data["vrefp"], instant) - at(time, data["vrefn"], instant),
-            "fired": bool(fired),
+            "fired": bool(len(stopped)),
+            "zcd_delay": delay,
             "excursion": excursion,
         })
     if len(records) <= warmup:
@@ -145,11 +149,17 @@ def report(data, vdd, warmup, kind):
             "coarse_error_min_mv": 1e3 * np.min(coarse),
             "coarse_error_max_mv": 1e3 * np.max(coarse),
             "zcd_missed": sum(not r["fired"] for r in records),
+
             "cls_excursion_mv": 1e3 * max(r["excursion"] for r in records),
             "reference_error_mv": 1e3 * max(abs(r["reference"] - VREF) for r in records),
             "release_delay_ns": 1e9 * release,
             "strobe_lag_ns": 1e9 * lag,
         })
+        # delays exist only for conversions whose ZCD fired inside RAMP
+        delays = [r["zcd_delay"] for r in records if np.isfinite(r["zcd_delay"])]
+        if delays:
+            figures["zcd_delay_min_ns"] = 1e9 * min(delays)
+            figures["zcd_delay_max_ns"] = 1e9 * max(delays)
     elif kind == "ripple":
         coarse = np.array([r["coarse"] for r in records])
         settled = np.ptp(residue)

@@ -43,6 +43,8 @@ def waves(levels, gain=1.0, offset=0.0, bump=None, coarse_shift=0.05):
         "outp": 0.9 + out / 2, "outn": 0.9 - out / 2,
         "xp": np.full_like(time, 0.91), "xn": np.full_like(time, 0.88), "vcm": np.full_like(time, 0.9),
         "vrefp": np.full_like(time, 1.1498), "vrefn": np.full_like(time, 0.65),
+        # VX crosses 0.3 ticks before STOP rises
+        "vxp": 0.9 + np.where(phase >= 9.7, 0.01, -0.01), "vxn": np.full_like(time, 0.9),
     }
     for k, threshold in enumerate(THRESHOLDS):
         data[f"d{k}"] = np.where(vin > threshold, VDD, 0.0)
@@ -58,6 +60,8 @@ def test_exact_stage_fits_to_zero():
     assert figures["residue_error_mv"] < 1e-6
     assert figures["fitted_gain"] == pytest.approx(4.0)
     assert figures["zcd_missed"] == 0
+    assert figures["zcd_delay_min_ns"] == pytest.approx(0.3 * TICK * 1e9, abs=0.01)
+    assert figures["zcd_delay_max_ns"] == pytest.approx(0.3 * TICK * 1e9, abs=0.01)
     assert figures["cls_excursion_mv"] == pytest.approx(20.0)
     assert figures["reference_error_mv"] == pytest.approx(0.2, abs=1e-6)
     assert figures["coarse_error_max_mv"] == pytest.approx(50.0, abs=1e-6)
@@ -91,6 +95,15 @@ def test_missed_stop_is_counted():
     data["stop"] = np.where(data["time"] > 5 * PERIOD, 0.0, data["stop"])
     figures, *_ = stage.report(data, VDD, 2, "stage")
     assert figures["zcd_missed"] == 7
+    assert figures["zcd_delay_max_ns"] == pytest.approx(0.3 * TICK * 1e9, abs=0.01)
+
+
+def test_no_stop_leaves_no_delay():
+    data = waves(LEVELS)
+    data["stop"] = np.zeros_like(data["time"])
+    figures, *_ = stage.report(data, VDD, 2, "stage")
+    assert figures["zcd_missed"] == 10
+    assert "zcd_delay_max_ns" not in figures
 
 
 def test_fit_needs_points():

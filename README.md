@@ -1,0 +1,108 @@
+<!-- ========================================================================== -->
+<!-- README.md : Lysca front pipeline stage, datasheet summary                  -->
+<!-- ========================================================================== -->
+
+# Lysca
+
+Lysca is the fully differential front stage of a 10-bit, 20 MS/s pipelined ADC
+on SKY130. It resolves 2.5 bits with six StrongARM comparators, subtracts the
+decision times Vref and amplifies the difference by 4 with hybrid two-phase
+charge transfer. In the coarse phase cascoded current sources ramp the outputs
+until a zero-crossing detector (ZCD) stops them. In the fine phase a telescopic
+op-amp settles the residue through correlated level-shifting (CLS) capacitors,
+so the constant overshoot of the ramps and the supply error they carry are
+removed. The circuits are hand-written SPICE on the 1.8 V devices of the PDK,
+and the sequencer is SystemVerilog.
+
+```
+ VINP/VINN ──┬────────────► lysca_subadc (lysca_ladder on LREFP/LREFN, 6 x lysca_comparator) ──► D0..D5
+             │                                   │ decisions
+             ▼                                   ▼
+      lysca_sampler (2 x 8 units, bottom-plate switches, reference DAC on VREFP/VREFN)
+             │ VXP/VXN                           │ C2 on OUTP/OUTN
+             ├──► lysca_zcd ──STOP──► lysca_ramp_p / lysca_ramp_n ──► OUTP/OUTN
+             └──► lysca_opamp ──AMPP/AMPN──► lysca_cls (2 x 6 units) ──► OUTP/OUTN ──► next stage
+ CLK 320 MHz ─► lysca_sequencer (SV) ─► lysca_drivers ─► PHI1 PHI1E PHI2 PHI2E PRESET RAMP COARSE FINE CLSA STROBE
+ IBIAS 50 uA ─► lysca_bias ─► local mirrors in the ramps, the ZCD and the op-amp
+```
+
+## 1. Results
+
+The table below gives the figures of the whole circuit and its blocks at the
+typical corner (tt, 1.8 V, 27 C). RESULTS_RUN Every figure comes from
+transistor-level schematics with estimated wire loads. No block is drawn yet, so
+no figure comes from an extracted layout, and the real-number model is not
+built, so no figure comes from the model. Noise is an estimate from .noise.
+
+RESULTS_TABLE
+
+## 2. Use
+
+Two commands build and check the stage. `make` builds the sequencer for
+d_cosim and runs the stage bench at the typical corner, printing its figures.
+`make test` runs what CI runs: the unit tests of the measurement code, then
+`signoff run` whole on each configuration in signoff/, then prints the open
+items of signoff/pending.
+
+The following tools are needed, each on the PATH:
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with XSPICE and libngspice | every bench, d_cosim |
+| Verilator | the sequencer inside ngspice (vlnggen) |
+| Yosys with read_slang | synthesis of the sequencer onto sky130_fd_sc_hd |
+| Icarus Verilog and cocotb | the sequencer's self-checking bench and reset test |
+| OpenROAD flow scripts ($FLOW_HOME) | the sequencer's flow on sky130hd |
+| sky130A PDK ($PDK_ROOT) | device models and standard cells |
+| Python 3 with numpy and pytest | measurement scripts and their tests |
+| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+
+## 3. Ports
+
+The ports of lysca_stage are listed in the following table. The sequencer sits
+beside it and drives the S-prefixed inputs.
+
+| Port | Direction | Description |
+|---|---|---|
+| AVDD, AVSS | supply | 1.71 to 1.89 V analog supply and ground |
+| VINP, VINN | input | 1.0 Vpp differential around 0.9 V |
+| VREFP, VREFN | input | DAC references, 1.15 V and 0.65 V |
+| LREFP, LREFN | input | ladder references, same values, own pins |
+| VCM | input | 0.90 V |
+| IBIAS | input | 50 uA sunk into a diode-connected NMOS |
+| OUTP, OUTN | output | residue, +-0.5 V differential |
+| PHI2E | output | residue sampling phase of the next stage |
+| D0 to D5 | output | thermometer decisions, valid during PHI2 |
+| SPHI1 ... SLATCH | input | sequencer phases on DVDD |
+
+The sequencer (rtl/lysca_sequencer.sv) has the ports CLK, RST_N (active low,
+asynchronous) and the nine phases. It runs on DVDD.
+
+## 4. Operation
+
+One conversion takes 16 ticks of the 320 MHz clock. The phases are given in the
+following table; an edge written ".5" is retimed by a falling-edge flop.
+
+| Phase | Rises | Falls | Action |
+|---|---|---|---|
+| PHI1 | 0 | 7 | input plates track VIN |
+| PHI1E | 0 | 6 | VX held at VCM; its fall is the sampling instant |
+| LATCH | 6 | 15 | comparator window, strobe gated by PHI1E low |
+| PHI2 | 8 | 15.5 | DAC plates to the references, C2 to OUT |
+| PHI2E | 8 | 15 | next stage samples; its fall is the residue instant |
+| PRESET | 8 | 9 | OUTP to AVSS, OUTN to AVDD |
+| RAMP | 9 | 11 | ramps run until STOP |
+| FINE | 11 | 15.5 | op-amp on, outputs held at VCM until CLSA |
+| CLSA | 11.5 | 15.5 | CLS plates on the op-amp outputs |
+
+The transfer is OUT = 4 VIN - D Vref with Vref = VREFP - VREFN = 0.5 V and D
+from -3 to +3. The thresholds lie at +-62.5, +-187.5 and +-312.5 mV.
+
+## 5. Verification
+
+Every bench is a plain ngspice deck in bench/, judged by `signoff` against the
+specification's limits at tt, ss_cold, ss_hot and ff_hot. The residue is read
+at the fall of PHI2E, and one gain and one offset are fitted against
+4 VIN - D Vref with D from the comparators of the same conversion. The design
+review of the plan is in doc/design_review.rst, the design failures met so far
+in doc/design_notes.rst, and the open items in signoff/pending.
