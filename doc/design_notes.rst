@@ -37,6 +37,15 @@ block and kept in the order the failures were met.
    wiring, C2 in series with VX, switch and ramp drains), so four units gave
    gamma = 0.34. Fix: six CLS units a side, gamma = 0.44.
 
+1.5 Residue error of 4 mV at ss_cold (open)
+   Symptom: the stage meets 1.24 mV at tt and 1.88 mV at ff_hot but 3.21 mV
+   at ss_hot and 4.03 mV at ss_cold, where the fitted gain is 3.927. The error
+   is mostly proportional to the residue (-1.4% at ss_cold) and OUT still
+   moves 4 mV in the last 2 ns before PHI2E falls. Cause: not found yet. The
+   closed-loop time constant of 3.0 to 4.0 ns against the planned 2.35 ns
+   leaves the fine phase unsettled, but that part is nearly the same for every
+   level. Fix: open, listed in signoff/pending.
+
 2. Drivers
 ==========
 

@@ -83,3 +83,48 @@ failing case, its severity, the fix and the run that covers it now.
      - The power row runs the whole circuit with the synthesised sequencer as
        kit cells and counts every supply and reference.
      - power bench, row power
+
+2. Findings of the second reading
+=================================
+
+A second reading of the plan raised three cases, again without simulation. All
+three hold for the plan as it was. The table gives each case and where it
+stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 29 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Nine levels spread evenly over +-0.49 V put the fitted gain on the two
+       end levels, where nearly all C1 plates take the same reference. A C2
+       that is 2% too large (true gain 3.941) is then reported as -0.04%.
+     - major
+     - The gain bench takes -250, 0 and +250 mV, each with -30, 0 and +30 mV
+       added, so the ideal residue does not follow D and the fit sees the
+       ratio of C1 to C2.
+     - gain bench, row gain_error; unit test of the fit with a 2% C2 error
+   * - S2
+     - Only the model sees a fast input, and it has no term for the sampling
+       switches. A 53 ohm change of switch resistance over the swing at
+       ss_cold gives 0.56 mV rms of third harmonic and about 55 dB of SNDR,
+       while the model would report 61 dB.
+     - major
+     - Not built yet: a sampler bench measures the tracking delay against the
+       input level at every corner, and the model applies that delay to the
+       sampled input.
+     - open item on the model (signoff/pending)
+   * - S3
+     - The residue and ripple rows must hold on the extracted core, but no
+       configuration draws the core, so 5 fF between VX and one C1 plate
+       (2.4% on that unit, about 12 mV of residue step) would go unseen.
+     - major
+     - Not built yet: lysca_mdac gets a configuration of kind analog once it
+       is drawn, and the stage and ripple benches load its extracted netlist
+       for the rows residue_error and ripple.
+     - open item on the drawn core (signoff/pending)

@@ -29,12 +29,64 @@ and the sequencer is SystemVerilog.
 ## 1. Results
 
 The table below gives the figures of the whole circuit and its blocks at the
-typical corner (tt, 1.8 V, 27 C). RESULTS_RUN Every figure comes from
+typical corner (tt, 1.8 V, 27 C). The figures come from one `signoff run signoff/lysca.toml` of commit 92a46b6 on an 8-core machine of this project; the op-amp's own figures come from `signoff sim signoff/lysca.toml opamp --corner tt` of the same circuits. Every figure comes from
 transistor-level schematics with estimated wire loads. No block is drawn yet, so
 no figure comes from an extracted layout, and the real-number model is not
 built, so no figure comes from the model. Noise is an estimate from .noise.
 
-RESULTS_TABLE
+| Row or figure | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| function_tt, residue error after fit, 33 levels | 3.9 mV | 1.24 mV | | schematic |
+| function, the same at every corner | 3.9 mV | 1.24 mV | 4.03 mV at ss_cold (open) | schematic |
+| residue_error | 2 mV, extracted | 1.24 mV | 4.03 mV at ss_cold (open) | schematic |
+| gain_error, 10 mismatch samples | 0.5% | 0.29 to 0.47% | | schematic |
+| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 23.3 mV | | schematic |
+| noise, input-referred | 200 uV | 78 uV | 89 uV at ff_hot | schematic, estimate from .noise |
+| ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | 0.16 mV | 4.70 mV at ss_cold (open) | schematic |
+| supply_rejection (stretch) | 4 | 20.3 | 3.95 at ss_cold | schematic |
+| power, with the sequencer as kit cells | 2.5 mW | 1.31 mW | | schematic |
+| loop_margin | 60 deg | 89.9 deg | 89.9 deg at tt | schematic |
+| cmfb_margin | 45 deg | 84.7 deg | 84.1 deg at ff_hot | schematic |
+| opamp_startup | 10 mV | 7.3 mV | 14.2 mV at ss_cold (open) | schematic |
+| sndr | 56 dB | not built | | model |
+| model_agreement | 0.5 mV | not built | | model |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL and gate netlist |
+| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 0.109 ns, 0.241 ns, 0 | | sequencer layout |
+
+The following figures describe the design at tt and gate nothing.
+
+| Figure | tt | Bench |
+|---|---|---|
+| coarse-phase error (overshoot) over the 33 levels | 152 to 170 mV | stage |
+| ZCD delay, VX crossing to STOP | 0.44 to 0.45 ns | stage |
+| strobe lag after PHI1E, release delay after PHI2E | 0.33 ns, 1.64 ns | stage |
+| op-amp DC gain, unity-gain frequency into 0.55 pF | 57.8 dB, 705 MHz | opamp |
+| fine-phase loop gain, crossover, closed-loop tau | 36.4 dB, 50 MHz, 3.07 ns | loop |
+| analog power in the stage bench (AVDD and references) | 1.18 mW | stage |
+| sequencer power on DVDD | 0.12 mW | power |
+
+Each run is single-threaded, so its minutes are CPU minutes. The minutes per
+run below were taken from the run folders of the same sign-off run, on a
+machine that shared its cores with other simulations.
+
+| Bench | Runs | Minutes per run |
+|---|---|---|
+| stage | 4 corners | 18 to 19 |
+| ripple | 4 corners | 15 to 16 |
+| startup | 4 corners | 9 to 10 |
+| gain | 10 samples at tt | 6 |
+| power | tt | 5 |
+| subadc | 30 samples at tt | 1 |
+| loop, noise | 4 corners | under 1 |
+
+The plot below shows the transfer and the error after the fit at tt, from the
+same run (drawn by scripts/plot_stage.py from the stage bench's table).
+
+![Stage transfer and residue error at tt](doc/stage_tt.png)
+
+The open rows are listed with their figures and attempts in signoff/pending.
+At the slow corners the residue carries an error proportional to itself and
+the fine phase has not fully settled, which also raises the ripple figure.
 
 ## 2. Use
 
