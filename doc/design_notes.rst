@@ -46,6 +46,14 @@ block and kept in the order the failures were met.
    leaves the fine phase unsettled, but that part is nearly the same for every
    level. Fix: open, listed in signoff/pending.
 
+1.6 A broken stage passed the residue fit
+   Symptom: with the ZCD inputs swapped the ramps never run and OUT stays
+   near -1.1 V, yet the stage bench reported 2.07 mV of residue error.
+   Cause: the fit of one gain and one offset took a gain of 0.37 and absorbed
+   the flat output. Fix: the planted fault is judged by the gain row, and the
+   stage bench prints fitted_gain beside the error, so a fit far from 4 is
+   seen in its table.
+
 2. Drivers
 ==========
 
