@@ -88,7 +88,7 @@ test: build
 	python3 -m pytest -q tests
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	    /usr/bin/time -f "%e %U %S" -o $(BUILD)/signoff-time.txt signoff run $$config || status=1; \
+	    /usr/bin/time -q -f "%e %U %S" -o $(BUILD)/signoff-time.txt signoff run $$config || status=1; \
 	    awk -v config=$$config '{ printf "%s: %.1f wall minutes, %.1f CPU minutes\n", \
 	        config, $$1 / 60, ($$2 + $$3) / 60 }' $(BUILD)/signoff-time.txt; \
 	done; \
