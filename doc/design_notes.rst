@@ -7,7 +7,10 @@ Design notes
 ============
 
 Each note gives the symptom, its cause and the fix. The notes are grouped by
-block and kept in the order the failures were met.
+block and kept in the order the failures were met. Figures at a single corner
+come from `signoff sim signoff/lysca.toml BENCH --corner CORNER` runs of the
+bench named while the circuit was changed, and figures over the corners from
+the sign-off run of commit 92a46b6.
 
 1. Sampler and level-shifting capacitors
 ========================================
