@@ -69,6 +69,7 @@ def conversions(data, vdd, warmup):
     ramp_starts = crossings(time, data["ramp"], half, falling=False)
     ramp_ends = crossings(time, data["ramp"], half, falling=True)
     stops = crossings(time, data["stop"], half, falling=False)
+    vx_crossings = crossings(time, data["vxp"] - data["vxn"], 0.0, falling=False)
 
     records = []
     for instant in residues:
@@ -83,8 +84,7 @@ def conversions(data, vdd, warmup):
         sampled = before[-1]
         decision = sum(at(time, data[f"d{k}"], instant) > half for k in range(6)) - 3
         stopped = stops[(stops > start[-1]) & (stops < end[0])]
-        crossed = crossings(time, data["vxp"] - data["vxn"], 0.0, falling=False)
-        crossed = crossed[(crossed > start[-1]) & (crossed < end[0])]
+        crossed = vx_crossings[(vx_crossings > start[-1]) & (vx_crossings < end[0])]
         delay = stopped[0] - crossed[0] if len(stopped) and len(crossed) else np.nan
         window = (time >= start[-1]) & (time <= end[0])
         excursion = max(np.max(np.abs(data[side][window] - data["vcm"][window])) for side in ("xp", "xn"))
@@ -149,7 +149,6 @@ def report(data, vdd, warmup, kind):
             "coarse_error_min_mv": 1e3 * np.min(coarse),
             "coarse_error_max_mv": 1e3 * np.max(coarse),
             "zcd_missed": sum(not r["fired"] for r in records),
-
             "cls_excursion_mv": 1e3 * max(r["excursion"] for r in records),
             "reference_error_mv": 1e3 * max(abs(r["reference"] - VREF) for r in records),
             "release_delay_ns": 1e9 * release,
