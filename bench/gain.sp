@@ -1,6 +1,6 @@
-* Lysca gain: nine levels around three decision centres
+* Lysca gain: six levels around three decision centres, decisions from the deck
 
-.include bench/include/stage_fixture.sp
+.include bench/include/mdac_fixture.sp
 .include bench/include/sequencer_cosim.sp
 .param reset_release=10n
 
@@ -9,20 +9,46 @@ XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 
 VAVDD AVDD_SRC 0 {vdd}
 
-* input staircase through 50 ohm (lines from scripts/staircase.py gain)
+* input and decisions (lines from scripts/staircase.py gain)
 VVINP VINP_SRC 0 PWL(0.000n 0.760000 40.500n 0.760000 40.600n 0.760000 90.500n 0.760000
-+ 90.600n 0.760000 140.500n 0.760000 140.600n 0.775000 190.500n 0.775000
-+ 190.600n 0.790000 240.500n 0.790000 240.600n 0.885000 290.500n 0.885000
-+ 290.600n 0.900000 340.500n 0.900000 340.600n 0.915000 390.500n 0.915000
-+ 390.600n 1.010000 440.500n 1.010000 440.600n 1.025000 490.500n 1.025000
-+ 490.600n 1.040000
++ 90.600n 0.760000 140.500n 0.760000 140.600n 0.790000 190.500n 0.790000
++ 190.600n 0.885000 240.500n 0.885000 240.600n 0.915000 290.500n 0.915000
++ 290.600n 1.010000 340.500n 1.010000 340.600n 1.040000
 + )
 VVINN VINN_SRC 0 PWL(0.000n 1.040000 40.500n 1.040000 40.600n 1.040000 90.500n 1.040000
-+ 90.600n 1.040000 140.500n 1.040000 140.600n 1.025000 190.500n 1.025000
-+ 190.600n 1.010000 240.500n 1.010000 240.600n 0.915000 290.500n 0.915000
-+ 290.600n 0.900000 340.500n 0.900000 340.600n 0.885000 390.500n 0.885000
-+ 390.600n 0.790000 440.500n 0.790000 440.600n 0.775000 490.500n 0.775000
-+ 490.600n 0.760000
++ 90.600n 1.040000 140.500n 1.040000 140.600n 1.010000 190.500n 1.010000
++ 190.600n 0.915000 240.500n 0.915000 240.600n 0.885000 290.500n 0.885000
++ 290.600n 0.790000 340.500n 0.790000 340.600n 0.760000
++ )
+VD0 D0_SRC 0 PWL(0.000n {vdd} 82.800n {vdd} 82.900n {vdd} 132.800n {vdd}
++ 132.900n {vdd} 182.800n {vdd} 182.900n {vdd} 232.800n {vdd}
++ 232.900n {vdd} 282.800n {vdd} 282.900n {vdd} 332.800n {vdd}
++ 332.900n {vdd} 382.800n {vdd} 382.900n {vdd}
++ )
+VD1 D1_SRC 0 PWL(0.000n 0 82.800n 0 82.900n 0 132.800n 0
++ 132.900n 0 182.800n 0 182.900n 0 232.800n 0
++ 232.900n {vdd} 282.800n {vdd} 282.900n {vdd} 332.800n {vdd}
++ 332.900n {vdd} 382.800n {vdd} 382.900n {vdd}
++ )
+VD2 D2_SRC 0 PWL(0.000n 0 82.800n 0 82.900n 0 132.800n 0
++ 132.900n 0 182.800n 0 182.900n 0 232.800n 0
++ 232.900n {vdd} 282.800n {vdd} 282.900n {vdd} 332.800n {vdd}
++ 332.900n {vdd} 382.800n {vdd} 382.900n {vdd}
++ )
+VD3 D3_SRC 0 PWL(0.000n 0 82.800n 0 82.900n 0 132.800n 0
++ 132.900n 0 182.800n 0 182.900n 0 232.800n 0
++ 232.900n 0 282.800n 0 282.900n 0 332.800n 0
++ 332.900n {vdd} 382.800n {vdd} 382.900n {vdd}
++ )
+VD4 D4_SRC 0 PWL(0.000n 0 82.800n 0 82.900n 0 132.800n 0
++ 132.900n 0 182.800n 0 182.900n 0 232.800n 0
++ 232.900n 0 282.800n 0 282.900n 0 332.800n 0
++ 332.900n {vdd} 382.800n {vdd} 382.900n {vdd}
++ )
+VD5 D5_SRC 0 PWL(0.000n 0 82.800n 0 82.900n 0 132.800n 0
++ 132.900n 0 182.800n 0 182.900n 0 232.800n 0
++ 232.900n 0 282.800n 0 282.900n 0 332.800n 0
++ 332.900n 0 382.800n 0 382.900n 0
 + )
 RVINP VINP_SRC VINP 50
 RVINN VINN_SRC VINN 50
@@ -31,24 +57,7 @@ RVINN VINN_SRC VINN 50
 * Run
 * ==============================================================================
 
-.options klu
-.tran 100p 575n
-
-.control
-set num_threads=1
-save v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa) v(xdut.strobe) v(xdut.ramp)
-+ v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn) v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm)
-+ v(vrefp) v(vrefn) v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vavdd) i(vvrefp) i(vvrefn)
-+ i(vlrefp) i(vlrefn) i(vvcm) v(avdd_src)
-run
-
-set wr_singlescale
-set wr_vecnames
-wrdata gain.txt v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa)
-+ v(xdut.strobe) v(xdut.ramp) v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn)
-+ v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm) v(vrefp) v(vrefn)
-+ v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-
-.endc
+.tran 100p 415n
+.include bench/include/residue_run.sp
 
 .end

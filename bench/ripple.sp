@@ -1,6 +1,6 @@
 * Lysca ripple: fixed input, 20 mV pp at 3.1 MHz on AVDD
 
-.include bench/include/stage_fixture.sp
+.include bench/include/mdac_fixture.sp
 .include bench/include/sequencer_cosim.sp
 .param reset_release=10n
 
@@ -15,28 +15,19 @@ VVINN VINN_SRC 0 DC 0.8375
 RVINP VINP_SRC VINP 50
 RVINN VINN_SRC VINN 50
 
+* decisions of D = +1
+VD0 D0_SRC 0 {vdd}
+VD1 D1_SRC 0 {vdd}
+VD2 D2_SRC 0 {vdd}
+VD3 D3_SRC 0 {vdd}
+VD4 D4_SRC 0 0
+VD5 D5_SRC 0 0
+
 * ==============================================================================
 * Run
 * ==============================================================================
 
-.options klu
 .tran 100p 1775n
-
-.control
-set num_threads=1
-save v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa) v(xdut.strobe) v(xdut.ramp)
-+ v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn) v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm)
-+ v(vrefp) v(vrefn) v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vavdd) i(vvrefp) i(vvrefn)
-+ i(vlrefp) i(vlrefn) i(vvcm) v(avdd_src)
-run
-
-set wr_singlescale
-set wr_vecnames
-wrdata ripple.txt v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa)
-+ v(xdut.strobe) v(xdut.ramp) v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn)
-+ v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm) v(vrefp) v(vrefn)
-+ v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-
-.endc
+.include bench/include/residue_run.sp
 
 .end

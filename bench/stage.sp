@@ -10,43 +10,43 @@ XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 VAVDD AVDD_SRC 0 {vdd}
 
 * input staircase through 50 ohm (lines from scripts/staircase.py stage)
-VVINP VINP_SRC 0 PWL(0.000n 0.655000 40.500n 0.655000 40.600n 0.655000 90.500n 0.655000
-+ 90.600n 0.655000 140.500n 0.655000 140.600n 0.670313 190.500n 0.670313
-+ 190.600n 0.685625 240.500n 0.685625 240.600n 0.700937 290.500n 0.700937
-+ 290.600n 0.716250 340.500n 0.716250 340.600n 0.731563 390.500n 0.731563
-+ 390.600n 0.746875 440.500n 0.746875 440.600n 0.762188 490.500n 0.762188
-+ 490.600n 0.777500 540.500n 0.777500 540.600n 0.792813 590.500n 0.792813
-+ 590.600n 0.808125 640.500n 0.808125 640.600n 0.823438 690.500n 0.823438
-+ 690.600n 0.838750 740.500n 0.838750 740.600n 0.854063 790.500n 0.854063
-+ 790.600n 0.869375 840.500n 0.869375 840.600n 0.884688 890.500n 0.884688
-+ 890.600n 0.900000 940.500n 0.900000 940.600n 0.915312 990.500n 0.915312
-+ 990.600n 0.930625 1040.500n 0.930625 1040.600n 0.945938 1090.500n 0.945938
-+ 1090.600n 0.961250 1140.500n 0.961250 1140.600n 0.976562 1190.500n 0.976562
-+ 1190.600n 0.991875 1240.500n 0.991875 1240.600n 1.007188 1290.500n 1.007188
-+ 1290.600n 1.022500 1340.500n 1.022500 1340.600n 1.037813 1390.500n 1.037813
-+ 1390.600n 1.053125 1440.500n 1.053125 1440.600n 1.068437 1490.500n 1.068437
-+ 1490.600n 1.083750 1540.500n 1.083750 1540.600n 1.099063 1590.500n 1.099063
-+ 1590.600n 1.114375 1640.500n 1.114375 1640.600n 1.129687 1690.500n 1.129687
-+ 1690.600n 1.145000
+VVINP VINP_SRC 0 PWL(0.000n 0.650000 40.500n 0.650000 40.600n 0.650000 90.500n 0.650000
++ 90.600n 0.650000 140.500n 0.650000 140.600n 0.675000 190.500n 0.675000
++ 190.600n 0.690000 240.500n 0.690000 240.600n 0.705000 290.500n 0.705000
++ 290.600n 0.720000 340.500n 0.720000 340.600n 0.735000 390.500n 0.735000
++ 390.600n 0.750000 440.500n 0.750000 440.600n 0.765000 490.500n 0.765000
++ 490.600n 0.780000 540.500n 0.780000 540.600n 0.795000 590.500n 0.795000
++ 590.600n 0.810000 640.500n 0.810000 640.600n 0.825000 690.500n 0.825000
++ 690.600n 0.840000 740.500n 0.840000 740.600n 0.855000 790.500n 0.855000
++ 790.600n 0.870000 840.500n 0.870000 840.600n 0.885000 890.500n 0.885000
++ 890.600n 0.900000 940.500n 0.900000 940.600n 0.915000 990.500n 0.915000
++ 990.600n 0.930000 1040.500n 0.930000 1040.600n 0.945000 1090.500n 0.945000
++ 1090.600n 0.960000 1140.500n 0.960000 1140.600n 0.975000 1190.500n 0.975000
++ 1190.600n 0.990000 1240.500n 0.990000 1240.600n 1.005000 1290.500n 1.005000
++ 1290.600n 1.020000 1340.500n 1.020000 1340.600n 1.035000 1390.500n 1.035000
++ 1390.600n 1.050000 1440.500n 1.050000 1440.600n 1.065000 1490.500n 1.065000
++ 1490.600n 1.080000 1540.500n 1.080000 1540.600n 1.095000 1590.500n 1.095000
++ 1590.600n 1.110000 1640.500n 1.110000 1640.600n 1.125000 1690.500n 1.125000
++ 1690.600n 1.150000
 + )
-VVINN VINN_SRC 0 PWL(0.000n 1.145000 40.500n 1.145000 40.600n 1.145000 90.500n 1.145000
-+ 90.600n 1.145000 140.500n 1.145000 140.600n 1.129687 190.500n 1.129687
-+ 190.600n 1.114375 240.500n 1.114375 240.600n 1.099063 290.500n 1.099063
-+ 290.600n 1.083750 340.500n 1.083750 340.600n 1.068437 390.500n 1.068437
-+ 390.600n 1.053125 440.500n 1.053125 440.600n 1.037813 490.500n 1.037813
-+ 490.600n 1.022500 540.500n 1.022500 540.600n 1.007188 590.500n 1.007188
-+ 590.600n 0.991875 640.500n 0.991875 640.600n 0.976562 690.500n 0.976562
-+ 690.600n 0.961250 740.500n 0.961250 740.600n 0.945937 790.500n 0.945937
-+ 790.600n 0.930625 840.500n 0.930625 840.600n 0.915312 890.500n 0.915312
-+ 890.600n 0.900000 940.500n 0.900000 940.600n 0.884688 990.500n 0.884688
-+ 990.600n 0.869375 1040.500n 0.869375 1040.600n 0.854062 1090.500n 0.854062
-+ 1090.600n 0.838750 1140.500n 0.838750 1140.600n 0.823438 1190.500n 0.823438
-+ 1190.600n 0.808125 1240.500n 0.808125 1240.600n 0.792813 1290.500n 0.792813
-+ 1290.600n 0.777500 1340.500n 0.777500 1340.600n 0.762188 1390.500n 0.762188
-+ 1390.600n 0.746875 1440.500n 0.746875 1440.600n 0.731563 1490.500n 0.731563
-+ 1490.600n 0.716250 1540.500n 0.716250 1540.600n 0.700937 1590.500n 0.700937
-+ 1590.600n 0.685625 1640.500n 0.685625 1640.600n 0.670313 1690.500n 0.670313
-+ 1690.600n 0.655000
+VVINN VINN_SRC 0 PWL(0.000n 1.150000 40.500n 1.150000 40.600n 1.150000 90.500n 1.150000
++ 90.600n 1.150000 140.500n 1.150000 140.600n 1.125000 190.500n 1.125000
++ 190.600n 1.110000 240.500n 1.110000 240.600n 1.095000 290.500n 1.095000
++ 290.600n 1.080000 340.500n 1.080000 340.600n 1.065000 390.500n 1.065000
++ 390.600n 1.050000 440.500n 1.050000 440.600n 1.035000 490.500n 1.035000
++ 490.600n 1.020000 540.500n 1.020000 540.600n 1.005000 590.500n 1.005000
++ 590.600n 0.990000 640.500n 0.990000 640.600n 0.975000 690.500n 0.975000
++ 690.600n 0.960000 740.500n 0.960000 740.600n 0.945000 790.500n 0.945000
++ 790.600n 0.930000 840.500n 0.930000 840.600n 0.915000 890.500n 0.915000
++ 890.600n 0.900000 940.500n 0.900000 940.600n 0.885000 990.500n 0.885000
++ 990.600n 0.870000 1040.500n 0.870000 1040.600n 0.855000 1090.500n 0.855000
++ 1090.600n 0.840000 1140.500n 0.840000 1140.600n 0.825000 1190.500n 0.825000
++ 1190.600n 0.810000 1240.500n 0.810000 1240.600n 0.795000 1290.500n 0.795000
++ 1290.600n 0.780000 1340.500n 0.780000 1340.600n 0.765000 1390.500n 0.765000
++ 1390.600n 0.750000 1440.500n 0.750000 1440.600n 0.735000 1490.500n 0.735000
++ 1490.600n 0.720000 1540.500n 0.720000 1540.600n 0.705000 1590.500n 0.705000
++ 1590.600n 0.690000 1640.500n 0.690000 1640.600n 0.675000 1690.500n 0.675000
++ 1690.600n 0.650000
 + )
 RVINP VINP_SRC VINP 50
 RVINN VINN_SRC VINN 50
@@ -55,25 +55,11 @@ RVINN VINN_SRC VINN 50
 * Run
 * ==============================================================================
 
-.options klu
 .tran 100p 1775n
-
-.control
-set num_threads=1
-save v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa) v(xdut.strobe) v(xdut.ramp)
-+ v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn) v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm)
-+ v(vrefp) v(vrefn) v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vavdd) i(vvrefp) i(vvrefn)
-+ i(vlrefp) i(vlrefn) i(vvcm) v(avdd_src)
-run
-
-set wr_singlescale
-set wr_vecnames
-wrdata stage.txt v(xdut.phi1e) v(phi2e) v(xdut.phi2) v(xdut.clsa)
-+ v(xdut.strobe) v(xdut.ramp) v(xdut.xm.stop) v(vinp) v(vinn) v(outp) v(outn)
-+ v(xdut.xm.xc.xp) v(xdut.xm.xc.xn) v(vcm) v(vrefp) v(vrefn)
-+ v(xdut.xm.vxp) v(xdut.xm.vxn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.include bench/include/residue_run.sp
 
 * analog power over the 33 measured conversions, bias input included in AVDD
+.control
 meas tran avdd_volts avg v(avdd_src) from=112.5n to=1762.5n
 meas tran avdd_current avg i(vavdd) from=112.5n to=1762.5n
 meas tran vrefp_current avg i(vvrefp) from=112.5n to=1762.5n

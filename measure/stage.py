@@ -11,6 +11,7 @@ import numpy as np
 from measure.spice_data import SpiceDataError, read_wrdata
 
 VREF = 0.5
+GAIN_FLOOR = 1e-6     # fitted gains at or below this are taken as no gain
 
 # columns written by the stage and gain decks, in wrdata order
 COLUMNS = ["phi1e", "phi2e", "phi2", "clsa", "strobe", "ramp", "stop",
@@ -44,14 +45,24 @@ def at(time, signal, instant):
 
 def fit_residue(vin, decision, residue, vref=VREF):
     """Fit residue = gain * (4 vin - D vref) + offset. Returns gain, offset and
-    the error of each point, all in volts; gain is 1 for an exact stage."""
+    the error of each point, all in volts; gain is 1 for an exact stage.
+
+    Below unity gain the error is divided by the gain, so it is read at the
+    output of an exact stage and a low-gain fit cannot shrink it. A gain of
+    zero or less leaves the plain difference from the exact stage."""
     vin, decision, residue = (np.asarray(x, dtype=float) for x in (vin, decision, residue))
     if len(vin) < 3:
         raise ValueError(f"{len(vin)} conversions, at least 3 are needed for a fit")
     ideal = 4 * vin - decision * vref
     matrix = np.column_stack([ideal, np.ones_like(ideal)])
     (gain, offset), *_ = np.linalg.lstsq(matrix, residue, rcond=None)
-    return gain, offset, residue - (gain * ideal + offset)
+    error = residue - (gain * ideal + offset)
+    # a flat output fits with a gain of rounding size, which would divide noise by noise
+    if gain <= GAIN_FLOOR:
+        error = residue - ideal
+    elif gain < 1:
+        error = error / gain
+    return gain, offset, error
 
 
 # ------------------------------------------------------------------------------

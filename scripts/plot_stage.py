@@ -20,7 +20,7 @@ from measure.spice_data import read_wrdata
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the transfer and the residue error of a stage run")
-    parser.add_argument("wave", help="stage.txt written by the stage deck")
+    parser.add_argument("wave", help="residue.txt written by the stage deck")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--label", default="", help="run named under the plot")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# staircase.py : input PWL lines for the stage and gain decks
+# staircase.py : input and decision PWL lines for the stage and gain decks
 # ==============================================================================
 
 import argparse
@@ -8,40 +8,65 @@ import argparse
 PERIOD = 50.0     # ns, one conversion
 FIRST = 12.5      # ns, tick 0 of the first conversion after reset
 CHANGE = 28.0     # ns into a conversion, after the sample and before the next track
+DECIDE = 20.3     # ns into a conversion (tick 6.5), where the comparators have decided
 EDGE = 0.1        # ns
+WARMUP = 2
+THRESHOLDS = [-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125]
+MARGIN = 0.002    # V, least distance of a level from a threshold
 
 
 def levels(kind):
     if kind == "stage":
-        steps = [-0.49 + k * 0.98 / 32 for k in range(33)]
-        return [steps[0], steps[0]] + steps
-    centres = [-0.25, 0.0, 0.25]
-    steps = [c + d for c in centres for d in (-0.03, 0.0, 0.03)]
-    return [steps[0], steps[0]] + steps
+        # both ends of full scale, and 31 levels 30 mV apart, which keeps every
+        # level 2.5 mV or more from a threshold
+        steps = [-0.5] + [k * 0.03 for k in range(-15, 16)] + [0.5]
+    else:
+        # each decision centre with the same two offsets, so the residue does
+        # not correlate with D
+        steps = [c + d for c in (-0.25, 0.0, 0.25) for d in (-0.03, 0.03)]
+    for level in steps:
+        if min(abs(level - t) for t in THRESHOLDS) < MARGIN:
+            raise ValueError(f"level {level:+.4f} V lies within {MARGIN * 1e3:.0f} mV of a threshold")
+    return [steps[0]] * WARMUP + steps
 
 
-def pwl(values, sign):
-    points = [(0.0, 0.9 + sign * values[0] / 2)]
+def decision(level):
+    return [1 if level > t else 0 for t in THRESHOLDS]
+
+
+def pwl(values, value_at, change):
+    """PWL points holding value_at(values[k]) from conversion k's change time."""
+    points = [(0.0, value_at(values[0]))]
     for index in range(1, len(values)):
-        at = FIRST + (index - 1) * PERIOD + CHANGE
-        points.append((at, 0.9 + sign * values[index - 1] / 2))
-        points.append((at + EDGE, 0.9 + sign * values[index] / 2))
+        at = FIRST + (index - 1) * PERIOD + change
+        points.append((at, value_at(values[index - 1])))
+        points.append((at + EDGE, value_at(values[index])))
     return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
 
 
+def source(name, node, text):
+    words = text.split(" ")
+    lines = [" ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
+    print(f"V{name} {node} 0 PWL(" + lines[0])
+    for line in lines[1:]:
+        print("+ " + line)
+    print("+ )")
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Input and decision PWL lines")
     parser.add_argument("kind", choices=["stage", "gain"])
     args = parser.parse_args()
     values = levels(args.kind)
     for name, sign in (("VINP", 1), ("VINN", -1)):
-        text = pwl(values, sign)
-        words = text.split(" ")
-        lines = [" ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
-        print(f"V{name} {name}_SRC 0 PWL(" + lines[0])
-        for line in lines[1:]:
-            print("+ " + line)
-        print("+ )")
+        source(name, f"{name}_SRC", pwl(values, lambda v, s=sign: 0.9 + s * v / 2, CHANGE))
+    if args.kind == "gain":
+        # decisions of conversion k follow its sample, with {vdd} as the high level
+        for bit in range(6):
+            text = pwl(values, lambda v, b=bit: float(decision(v)[b]), PERIOD + DECIDE)
+            text = " ".join(w if w.endswith("n") else ("{vdd}" if w == "1.000000" else "0")
+                            for w in text.split(" "))
+            source(f"D{bit}", f"D{bit}_SRC", text)
     end = FIRST + len(values) * PERIOD
     print(f"* {len(values)} conversions, the last residue falls before {end:.1f} ns")
 

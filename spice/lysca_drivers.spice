@@ -7,8 +7,11 @@
 * their rise and fall are balanced, which keeps the pair skew low at both edges.
 *
 * The output stages are single wide devices with the widths of the clock
-* inverters they stand for, because each finger of a kit cell is a device of
-* its own and the stage benches would simulate 450 more transistors.
+* inverters they stand for, and the clock inverters and buffers before them
+* are the kit cells' own transistors with their fingers merged by m. Each
+* finger of a kit cell is a device of its own, and the stage benches would
+* simulate about 600 more transistors. The merged devices also carry the junction
+* areas that the kit's cell netlists leave out.
 *
 * Output stage by load (edges are 10-90 % at tt into the stage's gate loads):
 *   0.3 pF          widths of two clkinv_16 on each side, about 130 ps
@@ -24,10 +27,16 @@
 * ------------------------------------------------------------------------------
 
 * PHI1 and PHI1B
-Xphi1_inv    SPHI1    AVSS AVSS AVDD AVDD phi1_n   sky130_fd_sc_hd__clkinv_4
-Xphi1_buf    SPHI1    AVSS AVSS AVDD AVDD phi1_p   sky130_fd_sc_hd__clkbuf_8
-Xphi1_kn     phi1_n   AVSS AVSS AVDD AVDD phi1_p   sky130_fd_sc_hd__clkinv_2
-Xphi1_kp     phi1_p   AVSS AVSS AVDD AVDD phi1_n   sky130_fd_sc_hd__clkinv_2
+Xphi1_inv_n     phi1_n     SPHI1      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_inv_p     phi1_n     SPHI1      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_buf_in    phi1_mid   SPHI1      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_buf_ip    phi1_mid   SPHI1      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_buf_on    phi1_p     phi1_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_buf_op    phi1_p     phi1_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_kn_n      phi1_p     phi1_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_kn_p      phi1_p     phi1_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_kp_n      phi1_n     phi1_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_kp_p      phi1_n     phi1_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xphi1_out_n  PHI1     phi1_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 Xphi1_out_p  PHI1     phi1_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 Xphi1_outb_n  PHI1B    phi1_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
@@ -38,10 +47,16 @@ Xphi1_outb_p  PHI1B    phi1_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.1
 * ------------------------------------------------------------------------------
 
 * PHI1E and PHI1EB
-Xphi1e_inv   SPHI1E   AVSS AVSS AVDD AVDD phi1e_n  sky130_fd_sc_hd__clkinv_2
-Xphi1e_buf   SPHI1E   AVSS AVSS AVDD AVDD phi1e_p  sky130_fd_sc_hd__clkbuf_4
-Xphi1e_kn    phi1e_n  AVSS AVSS AVDD AVDD phi1e_p  sky130_fd_sc_hd__clkinv_1
-Xphi1e_kp    phi1e_p  AVSS AVSS AVDD AVDD phi1e_n  sky130_fd_sc_hd__clkinv_1
+Xphi1e_inv_n    phi1e_n    SPHI1E     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_inv_p    phi1e_n    SPHI1E     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_buf_in   phi1e_mid  SPHI1E     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_buf_ip   phi1e_mid  SPHI1E     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_buf_on   phi1e_p    phi1e_mid  AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_buf_op   phi1e_p    phi1e_mid  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_kn_n     phi1e_p    phi1e_n    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_kn_p     phi1e_p    phi1e_n    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xphi1e_kp_n     phi1e_n    phi1e_p    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_kp_p     phi1e_n    phi1e_p    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xphi1e_out_n  PHI1E    phi1e_n  AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Xphi1e_out_p  PHI1E    phi1e_n  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xphi1e_outb_n  PHI1EB   phi1e_p  AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
@@ -56,7 +71,8 @@ Xphi1e_outb_p  PHI1EB   phi1e_p  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.
 
 Xstrobe_nand PHI1EB SLATCH AVSS AVSS AVDD AVDD strobe_n sky130_fd_sc_hd__nand2_1
 Xstrobe_nor  strobe_n PHI1E AVSS AVSS AVDD AVDD strobe_x sky130_fd_sc_hd__nor2_2
-Xstrobe_pre  strobe_x AVSS AVSS AVDD AVDD strobe_b sky130_fd_sc_hd__clkinv_4
+Xstrobe_pre_n   strobe_b   strobe_x   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xstrobe_pre_p   strobe_b   strobe_x   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xstrobe_out_n  STROBE   strobe_b AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 Xstrobe_out_p  STROBE   strobe_b AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
@@ -65,17 +81,24 @@ Xstrobe_out_p  STROBE   strobe_b AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.
 * ------------------------------------------------------------------------------
 
 * PHI2 and PHI2B
-Xphi2_inv    SPHI2    AVSS AVSS AVDD AVDD phi2_n   sky130_fd_sc_hd__clkinv_4
-Xphi2_buf    SPHI2    AVSS AVSS AVDD AVDD phi2_p   sky130_fd_sc_hd__clkbuf_8
-Xphi2_kn     phi2_n   AVSS AVSS AVDD AVDD phi2_p   sky130_fd_sc_hd__clkinv_2
-Xphi2_kp     phi2_p   AVSS AVSS AVDD AVDD phi2_n   sky130_fd_sc_hd__clkinv_2
+Xphi2_inv_n     phi2_n     SPHI2      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi2_inv_p     phi2_n     SPHI2      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi2_buf_in    phi2_mid   SPHI2      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi2_buf_ip    phi2_mid   SPHI2      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi2_buf_on    phi2_p     phi2_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi2_buf_op    phi2_p     phi2_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi2_kn_n      phi2_p     phi2_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi2_kn_p      phi2_p     phi2_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi2_kp_n      phi2_n     phi2_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi2_kp_p      phi2_n     phi2_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xphi2_out_n  PHI2     phi2_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 Xphi2_out_p  PHI2     phi2_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xphi2_outb_n  PHI2B    phi2_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 Xphi2_outb_p  PHI2B    phi2_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * next stage's sampling phase, 0.05 pF
-Xphi2e_pre   SPHI2E   AVSS AVSS AVDD AVDD phi2e_b  sky130_fd_sc_hd__clkinv_2
+Xphi2e_pre_n    phi2e_b    SPHI2E     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi2e_pre_p    phi2e_b    SPHI2E     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xphi2e_out_n  PHI2E    phi2e_b  AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Xphi2e_out_p  PHI2E    phi2e_b  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -84,20 +107,32 @@ Xphi2e_out_p  PHI2E    phi2e_b  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.1
 * ------------------------------------------------------------------------------
 
 * PRESET and PRESETB
-Xpreset_inv  SPRESET  AVSS AVSS AVDD AVDD preset_n sky130_fd_sc_hd__clkinv_2
-Xpreset_buf  SPRESET  AVSS AVSS AVDD AVDD preset_p sky130_fd_sc_hd__clkbuf_4
-Xpreset_kn   preset_n AVSS AVSS AVDD AVDD preset_p sky130_fd_sc_hd__clkinv_1
-Xpreset_kp   preset_p AVSS AVSS AVDD AVDD preset_n sky130_fd_sc_hd__clkinv_1
+Xpreset_inv_n   preset_n   SPRESET    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpreset_inv_p   preset_n   SPRESET    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpreset_buf_in  preset_mid SPRESET    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpreset_buf_ip  preset_mid SPRESET    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpreset_buf_on  preset_p   preset_mid AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpreset_buf_op  preset_p   preset_mid AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpreset_kn_n    preset_p   preset_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpreset_kn_p    preset_p   preset_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpreset_kp_n    preset_n   preset_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpreset_kp_p    preset_n   preset_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpreset_out_n  PRESET   preset_n AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Xpreset_out_p  PRESET   preset_n AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xpreset_outb_n  PRESETB  preset_p AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Xpreset_outb_p  PRESETB  preset_p AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * RAMP and RAMPB
-Xramp_inv    SRAMP    AVSS AVSS AVDD AVDD ramp_n   sky130_fd_sc_hd__clkinv_2
-Xramp_buf    SRAMP    AVSS AVSS AVDD AVDD ramp_p   sky130_fd_sc_hd__clkbuf_4
-Xramp_kn     ramp_n   AVSS AVSS AVDD AVDD ramp_p   sky130_fd_sc_hd__clkinv_1
-Xramp_kp     ramp_p   AVSS AVSS AVDD AVDD ramp_n   sky130_fd_sc_hd__clkinv_1
+Xramp_inv_n     ramp_n     SRAMP      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_inv_p     ramp_n     SRAMP      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_buf_in    ramp_mid   SRAMP      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_buf_ip    ramp_mid   SRAMP      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_buf_on    ramp_p     ramp_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_buf_op    ramp_p     ramp_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_kn_n      ramp_p     ramp_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_kn_p      ramp_p     ramp_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xramp_kp_n      ramp_n     ramp_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_kp_p      ramp_n     ramp_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xramp_out_n  RAMP     ramp_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Xramp_out_p  RAMP     ramp_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xramp_outb_n  RAMPB    ramp_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
@@ -110,10 +145,16 @@ Xramp_outb_p  RAMPB    ramp_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.1
 * input that holds COARSE high across that edge, so it cannot glitch.
 
 Xcoarse_or   SPRESET PRESET SRAMP AVSS AVSS AVDD AVDD coarse_x sky130_fd_sc_hd__or3_2
-Xcoarse_inv  coarse_x AVSS AVSS AVDD AVDD coarse_n sky130_fd_sc_hd__clkinv_4
-Xcoarse_buf  coarse_x AVSS AVSS AVDD AVDD coarse_p sky130_fd_sc_hd__clkbuf_8
-Xcoarse_kn   coarse_n AVSS AVSS AVDD AVDD coarse_p sky130_fd_sc_hd__clkinv_2
-Xcoarse_kp   coarse_p AVSS AVSS AVDD AVDD coarse_n sky130_fd_sc_hd__clkinv_2
+Xcoarse_inv_n   coarse_n   coarse_x   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcoarse_inv_p   coarse_n   coarse_x   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcoarse_buf_in  coarse_mid coarse_x   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcoarse_buf_ip  coarse_mid coarse_x   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcoarse_buf_on  coarse_p   coarse_mid AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcoarse_buf_op  coarse_p   coarse_mid AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcoarse_kn_n    coarse_p   coarse_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcoarse_kn_p    coarse_p   coarse_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcoarse_kp_n    coarse_n   coarse_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcoarse_kp_p    coarse_n   coarse_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcoarse_out_n  COARSE   coarse_n AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 Xcoarse_out_p  COARSE   coarse_n AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xcoarse_outb_n  COARSEB  coarse_p AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
@@ -124,20 +165,32 @@ Xcoarse_outb_p  COARSEB  coarse_p AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0
 * ------------------------------------------------------------------------------
 
 * FINE and FINEB
-Xfine_inv    SFINE    AVSS AVSS AVDD AVDD fine_n   sky130_fd_sc_hd__clkinv_2
-Xfine_buf    SFINE    AVSS AVSS AVDD AVDD fine_p   sky130_fd_sc_hd__clkbuf_4
-Xfine_kn     fine_n   AVSS AVSS AVDD AVDD fine_p   sky130_fd_sc_hd__clkinv_1
-Xfine_kp     fine_p   AVSS AVSS AVDD AVDD fine_n   sky130_fd_sc_hd__clkinv_1
+Xfine_inv_n     fine_n     SFINE      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfine_inv_p     fine_n     SFINE      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfine_buf_in    fine_mid   SFINE      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfine_buf_ip    fine_mid   SFINE      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfine_buf_on    fine_p     fine_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfine_buf_op    fine_p     fine_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfine_kn_n      fine_p     fine_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfine_kn_p      fine_p     fine_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfine_kp_n      fine_n     fine_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfine_kp_p      fine_n     fine_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfine_out_n  FINE     fine_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Xfine_out_p  FINE     fine_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xfine_outb_n  FINEB    fine_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Xfine_outb_p  FINEB    fine_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * CLSA and CLSAB
-Xclsa_inv    SCLSA    AVSS AVSS AVDD AVDD clsa_n   sky130_fd_sc_hd__clkinv_4
-Xclsa_buf    SCLSA    AVSS AVSS AVDD AVDD clsa_p   sky130_fd_sc_hd__clkbuf_8
-Xclsa_kn     clsa_n   AVSS AVSS AVDD AVDD clsa_p   sky130_fd_sc_hd__clkinv_2
-Xclsa_kp     clsa_p   AVSS AVSS AVDD AVDD clsa_n   sky130_fd_sc_hd__clkinv_2
+Xclsa_inv_n     clsa_n     SCLSA      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclsa_inv_p     clsa_n     SCLSA      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclsa_buf_in    clsa_mid   SCLSA      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclsa_buf_ip    clsa_mid   SCLSA      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclsa_buf_on    clsa_p     clsa_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclsa_buf_op    clsa_p     clsa_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclsa_kn_n      clsa_p     clsa_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclsa_kn_p      clsa_p     clsa_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclsa_kp_n      clsa_n     clsa_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclsa_kp_p      clsa_n     clsa_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclsa_out_n  CLSA     clsa_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 Xclsa_out_p  CLSA     clsa_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xclsa_outb_n  CLSAB    clsa_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02

@@ -83,7 +83,7 @@ def test_gain_and_offset_are_removed():
 
 
 def test_gain_error_sign_and_size():
-    levels = [c + d for c in (-0.25, 0.0, 0.25) for d in (-0.03, 0.0, 0.03)] * 2
+    levels = [c + d for c in (-0.25, 0.0, 0.25) for d in (-0.03, 0.03)] * 2
     low, *_ = stage.report(waves(levels, gain=0.995), VDD, 2, "gain")
     high, *_ = stage.report(waves(levels, gain=1.01), VDD, 2, "gain")
     assert low["gain_error_pct"] == pytest.approx(0.5)
@@ -168,7 +168,48 @@ def test_even_levels_hide_a_ratio_error():
 
 def test_gain_levels_see_a_ratio_error():
     # the gain bench's levels give the true gain, 8.04/2.04 = 3.941
-    levels = [c + d for c in (-0.25, 0.0, 0.25) for d in (-0.03, 0.0, 0.03)]
+    levels = [c + d for c in (-0.25, 0.0, 0.25) for d in (-0.03, 0.03)]
     vin, decision, residue = ratio_error_residue(levels, 0.02)
     gain, *_ = stage.fit_residue(vin, decision, residue)
     assert 4 * gain == pytest.approx(8.04 / 2.04, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Error referred through a gain below one
+# ------------------------------------------------------------------------------
+
+def staircase_ideal(levels):
+    vin = np.array(levels)
+    decision = sum((vin > t).astype(int) for t in THRESHOLDS) - 3
+    return vin, decision, 4 * vin - decision * 0.5
+
+
+def test_flat_output_reads_the_whole_sawtooth():
+    vin, decision, ideal = staircase_ideal(np.linspace(-0.5, 0.5, 33))
+    gain, _, error = stage.fit_residue(vin, decision, np.full_like(vin, -1.1))
+    assert abs(gain) < 1e-6
+    assert np.max(np.abs(error)) == pytest.approx(0.5 + 1.1, abs=0.01)
+
+
+def test_dead_stage_at_low_gain_fails():
+    # the broken stage of the first cut: a gain of 0.37 and 2.07 mV left after the fit
+    vin, decision, ideal = staircase_ideal(np.linspace(-0.5, 0.5, 33))
+    bow = 2.07e-3 * np.cos(np.pi * vin / 0.5)
+    gain, _, error = stage.fit_residue(vin, decision, 0.37 * ideal - 1.1 + bow)
+    plain = np.max(np.abs(bow - np.mean(bow)))
+    assert gain == pytest.approx(0.37, abs=0.01)
+    assert np.max(np.abs(error)) > 2.5 * plain
+    assert np.max(np.abs(error)) > 4e-3
+
+
+def test_gain_above_one_keeps_the_plain_difference():
+    vin, decision, ideal = staircase_ideal(np.linspace(-0.5, 0.5, 33))
+    bump = np.where(np.arange(len(vin)) == 16, 3e-3, 0.0)
+    for gain_true in (1.02, 0.98):
+        gain, offset, error = stage.fit_residue(vin, decision, gain_true * ideal + bump)
+        plain = gain_true * ideal + bump - (gain * ideal + offset)
+        if gain >= 1:
+            assert np.allclose(error, plain)
+        else:
+            assert np.allclose(error, plain / gain)
+        assert np.max(np.abs(error)) >= np.max(np.abs(plain))

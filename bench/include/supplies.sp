@@ -1,0 +1,35 @@
+* ==============================================================================
+* supplies.sp : sources, clock and next stage shared by the stage decks
+* ==============================================================================
+* A deck that includes this gives AVDD_SRC, the input on VINP and VINN, the
+* parameter reset_release and a sequencer on DVDD, CLK and RST_N.
+
+* next stage, 0.5 pF a side with its bottom-plate switch
+XNCP OUTP NBP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XNCN OUTN NBN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XNSP NBP PHI2E VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSN NBN PHI2E VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* supplies through 2 ohm
+RAVDD AVDD_SRC AVDD 2
+VDVDD DVDD_SRC 0 {dvdd}
+RDVDD DVDD_SRC DVDD 2
+
+* references through 20 ohm each
+VVREFP VREFP_SRC 0 1.15
+RVREFP VREFP_SRC VREFP 20
+VVREFN VREFN_SRC 0 0.65
+RVREFN VREFN_SRC VREFN 20
+VLREFP LREFP_SRC 0 1.15
+RLREFP LREFP_SRC LREFP 20
+VLREFN LREFN_SRC 0 0.65
+RLREFN LREFN_SRC LREFN 20
+VVCM VCM_SRC 0 0.9
+RVCM VCM_SRC VCM 20
+IBIAS AVDD IBIAS 50u
+
+* clock and reset through 50 ohm
+VCLK CLK_SRC 0 PULSE(0 {dvdd} 0 100p 100p 1.4625n 3.125n)
+RCLK CLK_SRC CLK 50
+VRST RST_SRC 0 PWL(0 0 {reset_release} 0 {reset_release + 0.1n} {dvdd})
+RRST RST_SRC RST_N 50
