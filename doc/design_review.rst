@@ -105,7 +105,7 @@ stands.
        end levels, where nearly all C1 plates take the same reference. A C2
        that is 2% too large (true gain 3.941) is then reported as -0.04%.
      - major
-     - The gain bench takes -250, 0 and +250 mV, each with -30, 0 and +30 mV
+     - The gain bench takes -250, 0 and +250 mV, each with -30 and +30 mV
        added, so the ideal residue does not follow D and the fit sees the
        ratio of C1 to C2.
      - gain bench, row gain_error; unit test of the fit with a 2% C2 error
@@ -128,3 +128,124 @@ stands.
        is drawn, and the stage and ripple benches load its extracted netlist
        for the rows residue_error and ripple.
      - open item on the drawn core (signoff/pending)
+
+3. Findings on the first transistor-level cut
+=============================================
+
+The first cut was run again at tt and ss_cold, its netlists were read, and the
+stage was run at 19 levels off the staircase. The table gives each failing
+case and the change or run that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 29 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the ZCD inputs swapped the ramps never run, yet the stage bench
+       read 2.07 mV at a fitted gain of 0.37, because a free gain absorbs a
+       flat output.
+     - critical
+     - The error of each level is divided by the fitted gain where that gain
+       is below one, and a gain at or below zero leaves the plain difference
+       from the exact stage.
+     - unit tests of the fit (flat output, gain of 0.37, gain above one);
+       stage bench at every corner
+   * - D2
+     - At ss_cold the coarse error ran from 179 to 265 mV and the fine phase
+       left 2 to 5% of it, for 4.03 mV of residue error and a fitted gain
+       of 3.927.
+     - critical
+     - ZCD delay at most 0.5 ns, ramps in saturation over the swing, fine
+       phase with tau at most 2.0 ns and 40 dB of loop gain at every corner.
+     - stage and ripple benches at every corner; zcd, ramp and loop benches
+   * - D3
+     - The staircase stopped at +-0.49 V, and the level held out at -0.5 V
+       was the worst of the run.
+     - major
+     - The 33 levels run from -0.5 V to +0.5 V, none within 2 mV of a
+       threshold (30 mV apart inside, the ends at full scale).
+     - stage bench
+   * - D4
+     - The whole CI took 294 CPU minutes, about 150 minutes on two cores.
+     - critical
+     - Planted faults aimed at short benches, gain and ripple at the MDAC
+       level with decisions from the deck, six gain levels, kit-cell fingers
+       merged in the drivers, shorter threshold windows in the sub-ADC bench.
+     - .ci/run prints the CPU minutes of each configuration
+   * - D5
+     - Two compensation capacitors in the op-amp were tuned at tt, and the
+       first fine phases ended 14.2 and 12.9 mV off VCM at the slow corners.
+     - major
+     - Common-mode loop and bias without corner-tuned cancellation, settled
+       within 0.3 us of AVDD.
+     - startup bench at every corner, row opamp_startup
+   * - D6
+     - The systematic gain error at tt was -0.36%, and -1.8% at ss_cold.
+     - minor
+     - Systematic gain within 0.1% at every corner.
+     - stage bench at every corner, row gain_corners; gain bench
+   * - D7
+     - The stage, gain and ripple decks were three copies of one deck.
+     - minor
+     - The decks share bench/include/supplies.sp for their sources and
+       bench/include/residue_run.sp for the run and the residue table.
+     - reading the decks
+
+4. Findings on the changed plan
+===============================
+
+The changes above were read once more against the specification and the whole
+plan, with arithmetic and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 29 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Stage and ripple on the extracted core, the gain samples, start-up and
+       four short faults came to about 233 CPU minutes at the first cut's
+       rate.
+     - critical
+     - Gain and ripple run at the MDAC level with decisions from the deck, the
+       gain bench uses six levels that keep the residue uncorrelated with D,
+       and the extracted slowdown is measured on the first drawn leaf. The
+       ripple record keeps its 32 conversions.
+     - .ci/run's printed CPU minutes
+   * - C2
+     - With 77 mV of coarse spread, tau of 2.0 ns and 40 dB of loop gain
+       still left 1.1 mV against 0.6 mV of budget.
+     - major
+     - The coarse error spreads by at most 30 mV over the full scale at every
+       corner.
+     - stage bench (coarse_error_min_mv, coarse_error_max_mv) at every
+       corner; loop bench
+   * - C3
+     - The fit absorbs a linear gain error and the mismatch row runs at tt, so
+       -1.8% at ss_cold passed every gated row.
+     - major
+     - The row gain_corners holds the stage's fitted gain within 0.5% of 4 at
+       every corner, and the error is divided by the gain only below one.
+     - stage bench at every corner; unit tests of the fit
+   * - C4
+     - 0.6 fF between VX and OUT adds 0.14% to C2 and carries 0.44 mV of the
+       previous residue into the next.
+     - major
+     - At most 0.2 fF per side, read from the extracted core.
+     - figure of the drawn sampler read from its extracted netlist
+   * - C5
+     - Slow transistors with low capacitors ramp at 0.35 V/ns, so 0.5 ns of
+       ZCD delay overshoots by 0.35 V.
+     - minor
+     - ZCD delay at most 0.43 ns with slow transistors, and every block bench
+       meets its limits at the crossed corners.
+     - zcd bench at every corner; crossed-corner runs (make crossed)
