@@ -30,23 +30,15 @@ XKC      AVSS   GC     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=
 * Source and steering
 * ------------------------------------------------------------------------------
 
+* 0.66 mA, so source and cascode need 0.45 V above AVSS
 XMS      S1     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=154 l=0.5 ad=44.66 as=44.66 pd=308.58 ps=308.58
-XMC      S2     GC     S1     AVSS  sky130_fd_pr__nfet_01v8 w=154 l=0.5 ad=44.66 as=44.66 pd=308.58 ps=308.58
+* enable
+XSO      S2     GO     S1     AVSS  sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMC      OUT    GC     S2     AVSS  sky130_fd_pr__nfet_01v8 w=154 l=0.5 ad=44.66 as=44.66 pd=308.58 ps=308.58
+* dump, low-Vt so it lifts S2 far enough to cut the cascode off
+XSD      AVDD   GD     S2     AVSS  sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* transmission gate
-XSON     OUT    GO     S2     AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSOP     OUT    GOP    S2     AVDD  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* S2 carries as much as in lysca_ramp_p, so both outputs take the same jump
-* at the start of RAMP and the output common mode stays near AVDD/2
-XKB      S2     AVSS   sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-
-* dump to AVDD, which also leaves S2 at the preset level of OUT
-XSD      S2     GD     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-
-* both halves close on STOPB through one path, as in lysca_ramp_p, so both
-* sources start and stop together; the dump opens after them
-XGP RAMP  STOPB AVSS AVSS AVDD AVDD GOP sky130_fd_sc_hd__nand2_4
-XGO GOP         AVSS AVSS AVDD AVDD GO  sky130_fd_sc_hd__inv_2
-XGD RAMP  GOP   AVSS AVSS AVDD AVDD GD  sky130_fd_sc_hd__nand2_2
+XGO RAMPB        AVSS AVSS AVDD AVDD GO sky130_fd_sc_hd__inv_4
+XGD RAMPB STOPB  AVSS AVSS AVDD AVDD GD sky130_fd_sc_hd__nor2_4
 
 .ends lysca_ramp_n
