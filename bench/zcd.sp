@@ -1,4 +1,4 @@
-* Lysca ZCD: coarse phase of one conversion, crossing to STOP and to steered current
+* Lysca ZCD: coarse phase of two conversions, crossing to STOP and to steered current
 
 * ==============================================================================
 * Circuit
