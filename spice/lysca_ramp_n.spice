@@ -16,29 +16,29 @@ XPB1     GS     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1
 XPB2     GC     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPB3     GC     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* source diode, 1/55 of the source
-XDS      GS     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* cascode gate a diode a quarter as strong
-XDC      GC     GC     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* source diode, 1/62 of the source by width
+XDS      GS     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* cascode gate: a replica of the cascode plus 26 kohm
+XDC      GCX    GCX    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRC      GC     GCX    AVSS  sky130_fd_pr__res_high_po w=0.35 l=26
 
-* decoupling against the steering edges
-XKS GS AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XKC GC AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* MOS decoupling, 5 pF each
+XKS      AVSS   GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XKC      AVSS   GC     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * ------------------------------------------------------------------------------
 * Source and steering
 * ------------------------------------------------------------------------------
 
-* 0.55 mA with about 0.2 V of overdrive
-XMS      S1     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=77 l=0.5 ad=22.33 as=22.33 pd=154.58 ps=154.58
-* cascode, R_O past 200 kohm
-XMC      S2     GC     S1     AVSS  sky130_fd_pr__nfet_01v8 w=77 l=0.5 ad=22.33 as=22.33 pd=154.58 ps=154.58
-* steering pair
-XSO      OUT    GO     S2     AVSS  sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XSD      AVDD   GD     S2     AVSS  sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 0.66 mA, so source and cascode need 0.45 V above AVSS
+XMS      S1     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=154 l=0.5 ad=44.66 as=44.66 pd=308.58 ps=308.58
+* enable
+XSO      S2     GO     S1     AVSS  sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMC      OUT    GC     S2     AVSS  sky130_fd_pr__nfet_01v8 w=154 l=0.5 ad=44.66 as=44.66 pd=308.58 ps=308.58
+* dump, low-Vt so it lifts S2 far enough to cut the cascode off
+XSD      AVDD   GD     S2     AVSS  sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* steering gates, high selects
-XGO RAMPB STOP  AVSS AVSS AVDD AVDD GO sky130_fd_sc_hd__nor2_4
-XGD RAMPB STOPB AVSS AVSS AVDD AVDD GD sky130_fd_sc_hd__nor2_4
+XGO RAMPB        AVSS AVSS AVDD AVDD GO sky130_fd_sc_hd__inv_4
+XGD RAMPB STOPB  AVSS AVSS AVDD AVDD GD sky130_fd_sc_hd__nor2_4
 
 .ends lysca_ramp_n
