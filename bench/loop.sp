@@ -99,13 +99,13 @@ IBRN     0      OAN    dc 0 ac 0
 
 * VX, OUT and CMC only hold charge in the fine phase, so 1 Gohm paths give
 * them their DC levels: VX follows the op-amp output (unity feedback at DC),
-* OUT sits at VCM, and CMC at VBCM plus 0.4 of the output common-mode error,
+* OUT sits at VCM, and CMC at VBCM plus 0.7 of the output common-mode error,
 * the sense capacitors' share of the CMC node
 RDXP     OAP    VXP    1G
 RDXN     OAN    VXN    1G
 RDOP     OUTP   VCM    1G
 RDON     OUTN   VCM    1G
-BCM      cmd    0      V = v(xo.vbcm) + 0.4 * ((v(OAP) + v(OAN)) / 2 - v(VCM))
+BCM      cmd    0      V = v(xo.vbcm) + 0.7 * ((v(OAP) + v(OAN)) / 2 - v(VCM))
 RDCM     cmd    xo.cmc 1G
 
 * CMC frozen for the open-loop run of the common-mode loop

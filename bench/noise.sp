@@ -116,7 +116,7 @@ RDXPF    AMPPF  VXPF   1G noisy=0
 RDXNF    AMPNF  VXNF   1G noisy=0
 RDOPF    OUTPF  VCMF   1G noisy=0
 RDONF    OUTNF  VCMF   1G noisy=0
-BCMF     cmdf   0      V = v(xof.vbcm) + 0.4 * ((v(AMPPF) + v(AMPNF)) / 2 - v(VCMF))
+BCMF     cmdf   0      V = v(xof.vbcm) + 0.7 * ((v(AMPPF) + v(AMPNF)) / 2 - v(VCMF))
 RDCMF    cmdf   xof.cmc 1G noisy=0
 
 * ------------------------------------------------------------------------------

@@ -60,9 +60,9 @@ CACP     acp    INPA   1
 CACN     acn    INNA   1
 
 * The CMFB capacitors float at DC, so their charge is set here: CMC follows
-* VBCM plus the output common-mode error divided down by about 0.4, the share
+* VBCM plus the output common-mode error divided down by about 0.7, the share
 * of the sense capacitors in the CMC node. DC only, through 1 Gohm.
-BCM      cmd    0      V = v(xoa.vbcm) + 0.4 * ((v(OUTPA) + v(OUTNA)) / 2 - v(VCM))
+BCM      cmd    0      V = v(xoa.vbcm) + 0.7 * ((v(OUTPA) + v(OUTNA)) / 2 - v(VCM))
 RCMC     cmd    xoa.cmc 1G
 
 * ------------------------------------------------------------------------------
