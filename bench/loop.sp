@@ -3,7 +3,8 @@
 * ==============================================================================
 * The stage is frozen in the fine phase at mid-code (D0 to D2 high). The
 * differential loop is broken at the op-amp outputs (Tian: one voltage and
-* one current run). The CMFB loop closes inside the op-amp, so it is found
+* one current run), at mid-swing and with the op-amp output held at each end
+* of its excursion. The CMFB loop closes inside the op-amp, so it is found
 * from the output common-mode impedance with CMC working and with CMC held by
 * 1 F (Blackman).
 * ==============================================================================
@@ -98,11 +99,16 @@ IBRP     0      OAP    dc 0 ac 0
 IBRN     0      OAN    dc 0 ac 0
 
 * VX, OUT and CMC only hold charge in the fine phase, so 1 Gohm paths give
-* them their DC levels: VX follows the op-amp output (unity feedback at DC),
+* them their DC levels: VX sits at VCM with the op-amp's differential output
+* fed back at unity less VSW (which offsets the output across its excursion),
 * OUT sits at VCM, and CMC at VBCM plus 0.7 of the output common-mode error,
-* the sense capacitors' share of the CMC node
-RDXP     OAP    VXP    1G
-RDXN     OAN    VXN    1G
+* the sense capacitors' share of the CMC node. A stronger path loses the DC
+* level to junction leakage at 85 C.
+VSW      sw     0      0
+BDXP     dxp    0      V = v(VCM) + (v(OAP) - v(OAN) - v(sw)) / 2
+BDXN     dxn    0      V = v(VCM) - (v(OAP) - v(OAN) - v(sw)) / 2
+RDXP     dxp    VXP    1G
+RDXN     dxn    VXN    1G
 RDOP     OUTP   VCM    1G
 RDON     OUTN   VCM    1G
 BCM      cmd    0      V = v(xo.vbcm) + 0.7 * ((v(OAP) + v(OAN)) / 2 - v(VCM))
@@ -118,20 +124,22 @@ CFRZ     xo.cmc 0      1e-18
 .control
 set wr_singlescale
 set wr_vecnames
-save OAP OAN AMPP AMPN vbrp#branch vbrn#branch
+save OAP OAN AMPP AMPN VXP VXN vbrp#branch vbrn#branch
 
 * differential, voltage run
 alter @VBRP[acmag] = 0.5
 alter @VBRN[acmag] = 0.5
 alter @VBRN[acphase] = 180
-ac dec 20 10k 100G
+ac dec 20 1 100G
 let vxr = real(v(OAP) - v(OAN))
 let vxi = imag(v(OAP) - v(OAN))
 let vyr = real(v(AMPP) - v(AMPN))
 let vyi = imag(v(AMPP) - v(AMPN))
 let ifr = real(i(VBRN) - i(VBRP))
 let ifi = imag(i(VBRN) - i(VBRP))
-wrdata loop_dv.txt vxr vxi vyr vyi ifr ifi
+let vir = real(v(VXN) - v(VXP))
+let vii = imag(v(VXN) - v(VXP))
+wrdata loop_dv.txt vxr vxi vyr vyi ifr ifi vir vii
 
 * differential, current run
 alter @VBRP[acmag] = 0
@@ -139,30 +147,101 @@ alter @VBRN[acmag] = 0
 alter @IBRP[acmag] = 0.5
 alter @IBRN[acmag] = 0.5
 alter @IBRN[acphase] = 180
-ac dec 20 10k 100G
+ac dec 20 1 100G
 let vxr = real(v(OAP) - v(OAN))
 let vxi = imag(v(OAP) - v(OAN))
 let vyr = real(v(AMPP) - v(AMPN))
 let vyi = imag(v(AMPP) - v(AMPN))
 let ifr = real(i(VBRN) - i(VBRP))
 let ifi = imag(i(VBRN) - i(VBRP))
-wrdata loop_di.txt vxr vxi vyr vyi ifr ifi
+let vir = real(v(VXN) - v(VXP))
+let vii = imag(v(VXN) - v(VXP))
+wrdata loop_di.txt vxr vxi vyr vyi ifr ifi vir vii
 
 * common mode, 1 A into each output, loop working
 alter @IBRN[acphase] = 0
 alter @IBRP[acmag] = 1
 alter @IBRN[acmag] = 1
-ac dec 20 10k 100G
+ac dec 20 1 100G
 let zr = real((v(OAP) + v(OAN)) / 2)
 let zi = imag((v(OAP) + v(OAN)) / 2)
 wrdata loop_cmc.txt zr zi
 
 * and with CMC held
 alter CFRZ = 1
-ac dec 20 10k 100G
+ac dec 20 1 100G
 let zr = real((v(OAP) + v(OAN)) / 2)
 let zi = imag((v(OAP) + v(OAN)) / 2)
 wrdata loop_cmo.txt zr zi
+
+* loop gain at both ends of the output excursion, 0.56 V to 1.24 V a side
+alter CFRZ = 1e-18
+alter @IBRN[acphase] = 180
+alter VSW dc = -0.68
+op
+let vod = v(OAP) - v(OAN)
+wrdata loop_op_m.txt vod
+alter @IBRP[acmag] = 0
+alter @IBRN[acmag] = 0
+alter @VBRP[acmag] = 0.5
+alter @VBRN[acmag] = 0.5
+ac dec 20 1 100G
+let vxr = real(v(OAP) - v(OAN))
+let vxi = imag(v(OAP) - v(OAN))
+let vyr = real(v(AMPP) - v(AMPN))
+let vyi = imag(v(AMPP) - v(AMPN))
+let ifr = real(i(VBRN) - i(VBRP))
+let ifi = imag(i(VBRN) - i(VBRP))
+let vir = real(v(VXN) - v(VXP))
+let vii = imag(v(VXN) - v(VXP))
+wrdata loop_dv_m.txt vxr vxi vyr vyi ifr ifi vir vii
+alter @VBRP[acmag] = 0
+alter @VBRN[acmag] = 0
+alter @IBRP[acmag] = 0.5
+alter @IBRN[acmag] = 0.5
+ac dec 20 1 100G
+let vxr = real(v(OAP) - v(OAN))
+let vxi = imag(v(OAP) - v(OAN))
+let vyr = real(v(AMPP) - v(AMPN))
+let vyi = imag(v(AMPP) - v(AMPN))
+let ifr = real(i(VBRN) - i(VBRP))
+let ifi = imag(i(VBRN) - i(VBRP))
+let vir = real(v(VXN) - v(VXP))
+let vii = imag(v(VXN) - v(VXP))
+wrdata loop_di_m.txt vxr vxi vyr vyi ifr ifi vir vii
+
+alter VSW dc = 0.68
+op
+let vod = v(OAP) - v(OAN)
+wrdata loop_op_p.txt vod
+alter @IBRP[acmag] = 0
+alter @IBRN[acmag] = 0
+alter @VBRP[acmag] = 0.5
+alter @VBRN[acmag] = 0.5
+ac dec 20 1 100G
+let vxr = real(v(OAP) - v(OAN))
+let vxi = imag(v(OAP) - v(OAN))
+let vyr = real(v(AMPP) - v(AMPN))
+let vyi = imag(v(AMPP) - v(AMPN))
+let ifr = real(i(VBRN) - i(VBRP))
+let ifi = imag(i(VBRN) - i(VBRP))
+let vir = real(v(VXN) - v(VXP))
+let vii = imag(v(VXN) - v(VXP))
+wrdata loop_dv_p.txt vxr vxi vyr vyi ifr ifi vir vii
+alter @VBRP[acmag] = 0
+alter @VBRN[acmag] = 0
+alter @IBRP[acmag] = 0.5
+alter @IBRN[acmag] = 0.5
+ac dec 20 1 100G
+let vxr = real(v(OAP) - v(OAN))
+let vxi = imag(v(OAP) - v(OAN))
+let vyr = real(v(AMPP) - v(AMPN))
+let vyi = imag(v(AMPP) - v(AMPN))
+let ifr = real(i(VBRN) - i(VBRP))
+let ifi = imag(i(VBRN) - i(VBRP))
+let vir = real(v(VXN) - v(VXP))
+let vii = imag(v(VXN) - v(VXP))
+wrdata loop_di_p.txt vxr vxi vyr vyi ifr ifi vir vii
 .endc
 
 .end

@@ -12,6 +12,12 @@ import numpy as np
 from measure.signal import SignalError, crossings, value_at
 from measure.spice_data import SpiceDataError, read_wrdata
 
+BAND = (1e6, 1e7)     # where the feedback factor is read, Hz
+LOW = 1e3             # top of the op-amp's DC plateau, Hz
+EXCURSION = 0.67      # least |OAP - OAN| the end runs must reach, V
+MARGIN_FROM = 1e4     # margins and tau above the bias paths' corners, Hz
+NAMES = ["vxr", "vxi", "vyr", "vyi", "ifr", "ifi", "vir", "vii"]
+
 
 # ------------------------------------------------------------------------------
 # Loop gain
@@ -93,6 +99,29 @@ def closed_loop_tau(frequency, loop):
     return 1 / (2 * math.pi * 10 ** above[0])
 
 
+def static_loop_gain(frequency, loop, amplifier, band=BAND, low=LOW):
+    """Loop gain as the op-amp's DC gain times the feedback factor.
+
+    Leakage at OUT shunts the capacitive feedback below about 10 kHz, far
+    slower than a fine phase, so |T| has no plateau of its own. The feedback
+    factor is taken as the median of |T/A| inside band, the op-amp gain A as
+    the largest |A| below low (the 1 Gohm bias paths pull it down at the
+    lowest frequencies), and their product is returned."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    amplifier = np.asarray(amplifier, dtype=complex)
+    if frequency.shape != loop.shape or frequency.shape != amplifier.shape:
+        raise SignalError("frequency, loop gain and op-amp gain differ in length")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    below = frequency <= low
+    if not inside.any() or not below.any():
+        raise SignalError("the sweep does not cover the feedback band and the low end")
+    if np.any(amplifier[inside | below] == 0):
+        raise SignalError("op-amp gain is zero")
+    feedback = float(np.median(np.abs(loop[inside] / amplifier[inside])))
+    return float(np.max(np.abs(amplifier[below]))) * feedback
+
+
 # ------------------------------------------------------------------------------
 # Bench post-processing
 # ------------------------------------------------------------------------------
@@ -101,29 +130,50 @@ def _complex(data, name):
     return data[name + "r"] + 1j * data[name + "i"]
 
 
+def differential(folder, suffix, frequency=None):
+    """Loop gain and op-amp gain of one pair of differential runs."""
+    voltage = read_wrdata(folder / f"loop_dv{suffix}.txt", NAMES)
+    current = read_wrdata(folder / f"loop_di{suffix}.txt", NAMES)
+    grid = voltage["frequency"]
+    for other in ([current["frequency"]] + ([frequency] if frequency is not None else [])):
+        if len(other) != len(grid) or np.any(other != grid):
+            raise SignalError("the runs do not share one frequency grid")
+    loop = tian(_complex(voltage, "vx"), _complex(voltage, "vy"), _complex(current, "if"))
+    return grid, loop, _complex(voltage, "vx") / _complex(voltage, "vi")
+
+
+def excursion(folder, suffix, sign):
+    """Differential op-amp output of an end run, checked against the swing."""
+    vod = read_wrdata(folder / f"loop_op{suffix}.txt", ["vod"])["vod"]
+    if len(vod) != 1 or not sign * vod[0] >= EXCURSION:
+        raise SignalError(f"end run {suffix} sits at {vod} V, not beyond {sign * EXCURSION:+g} V")
+    return float(vod[0])
+
+
 def main(folder):
     folder = Path(folder)
-    names = ["vxr", "vxi", "vyr", "vyi", "ifr", "ifi"]
-    voltage = read_wrdata(folder / "loop_dv.txt", names)
-    current = read_wrdata(folder / "loop_di.txt", names)
+    frequency, middle, gain = differential(folder, "")
     closed = read_wrdata(folder / "loop_cmc.txt", ["zr", "zi"])
     frozen = read_wrdata(folder / "loop_cmo.txt", ["zr", "zi"])
-
-    frequency = voltage["frequency"]
-    for other in (current, closed, frozen):
+    for other in (closed, frozen):
         if len(other["frequency"]) != len(frequency) or np.any(other["frequency"] != frequency):
             raise SignalError("the runs do not share one frequency grid")
 
-    differential = tian(_complex(voltage, "vx"), _complex(voltage, "vy"), _complex(current, "if"))
-    common = blackman(_complex(frozen, "z"), _complex(closed, "z"))
+    gains = [static_loop_gain(frequency, middle, gain)]
+    for suffix, sign in (("_m", -1), ("_p", 1)):
+        excursion(folder, suffix, sign)
+        gains.append(static_loop_gain(*differential(folder, suffix, frequency)))
 
-    f_u, pm_diff = margins(frequency, differential)
-    f_cm, pm_cm = margins(frequency, common)
+    common = blackman(_complex(frozen, "z"), _complex(closed, "z"))
+    upper = frequency >= MARGIN_FROM
+    f_u, pm_diff = margins(frequency[upper], middle[upper])
+    f_cm, pm_cm = margins(frequency[upper], common[upper])
     figures = {
         "pm_diff_deg": pm_diff,
         "f_u_mhz": f_u / 1e6,
-        "tau_ns": closed_loop_tau(frequency, differential) * 1e9,
-        "t0_diff_db": 20 * math.log10(np.abs(differential).max()),
+        "tau_ns": closed_loop_tau(frequency[upper], middle[upper]) * 1e9,
+        "loop_gain_db": 20 * math.log10(gains[0]),
+        "loop_gain_min_db": 20 * math.log10(min(gains)),
         "pm_cm_deg": pm_cm,
         "f_cm_mhz": f_cm / 1e6,
     }
