@@ -2,9 +2,8 @@
 
 .include bench/include/stage_fixture.sp
 .include bench/include/sequencer_cosim.sp
-* RST_N stays low for 1 us after AVDD is up, because the op-amp's cascode and
-* CMFB references (2 pF each on 5 uA) need about 0.5 us to settle
-.param reset_release=1200n
+* RST_N rises 0.2 us after AVDD is up, once the references have settled
+.param reset_release=400n
 
 XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 + lysca_sequencer_cosim
@@ -18,11 +17,13 @@ VVINN VINN_SRC 0 DC 0.8375
 RVINP VINP_SRC VINP 50
 RVINN VINN_SRC VINN 50
 
-.tran 100p 1380n
+.tran 100p 580n
 
 .control
 set num_threads=1
-save v(phi2e) v(xdut.xm.ampp) v(xdut.xm.ampn) v(vcm)
+save v(phi2e) v(xdut.xm.ampp) v(xdut.xm.ampn) v(vcm) v(ibias) v(xdut.vbp)
++ v(xdut.xm.xo.vbn) v(xdut.xm.xo.vcasn) v(xdut.xm.xo.vcasp) v(xdut.xm.xo.vbcm)
++ v(xdut.xm.xo.g)
 run
 let cm = (v(xdut.xm.ampp) + v(xdut.xm.ampn)) / 2 - v(vcm)
 
@@ -39,6 +40,47 @@ if abs(cm_third) > worst
 end
 let worst = 1e3 * worst
 echo "cm_error_mv = $&worst"
+
+* last time before the reset release that a reference is more than 2 mV
+* from its value there, counted from AVDD reaching its final value
+let settled = 200n
+meas tran at_ibias find v(ibias) at=399n
+let away = (abs(v(ibias) - at_ibias) gt 2m) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+meas tran at_vbp find v(xdut.vbp) at=399n
+let away = (abs(v(xdut.vbp) - at_vbp) gt 2m) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+meas tran at_vbn find v(xdut.xm.xo.vbn) at=399n
+let away = (abs(v(xdut.xm.xo.vbn) - at_vbn) gt 2m) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+meas tran at_vcasn find v(xdut.xm.xo.vcasn) at=399n
+let away = (abs(v(xdut.xm.xo.vcasn) - at_vcasn) gt 2m) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+meas tran at_vcasp find v(xdut.xm.xo.vcasp) at=399n
+let away = (abs(v(xdut.xm.xo.vcasp) - at_vcasp) gt 2m) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+meas tran at_vbcm find v(xdut.xm.xo.vbcm) at=399n
+let away = (abs(v(xdut.xm.xo.vbcm) - at_vbcm) gt 2m) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+meas tran at_g find v(xdut.xm.xo.g) at=399n
+let away = (abs(v(xdut.xm.xo.g) - at_g) gt 2m) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+let settle_ns = 1e9 * (settled - 200n)
+echo "ref_settle_ns = $&settle_ns"
 .endc
 
 .end

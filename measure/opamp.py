@@ -78,7 +78,7 @@ def ac_figures(frequency, real, imag):
     gain = 10 ** (magnitude[0] / 20)
     return {
         "ac_gain_db": float(magnitude[0]),
-        "f_u_mhz": f_u / 1e6,
+        "fu_mhz": f_u / 1e6,
         "pm_unity_deg": 180 + value_at(logf, phase, unity[0]),
         "tau_ol_ns": gain / (2 * math.pi * f_u) * 1e9,
     }

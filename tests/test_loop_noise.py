@@ -99,6 +99,80 @@ def test_loop_main_without_files(tmp_path):
         loop.main(tmp_path)
 
 
+def stage_loop(frequency, feedback, dc_gain=1e4):
+    """Op-amp gain with a 10 kHz pole, and a loop gain that carries it with a
+    1 GHz pole and the high-pass that leakage at OUT gives below 10 kHz."""
+    jf = 1j * np.asarray(frequency)
+    amplifier = dc_gain / (1 + jf / 1e4)
+    return feedback * amplifier * (jf / 1e4) / (1 + jf / 1e4) / (1 + jf / 1e9), amplifier
+
+
+def test_static_loop_gain():
+    frequency = np.logspace(0, 11, 221)
+    for feedback in (0.1, 0.05):
+        gain, amplifier = stage_loop(frequency, feedback)
+        assert loop.static_loop_gain(frequency, gain, amplifier) == pytest.approx(1e4 * feedback, rel=0.01)
+
+
+def test_static_loop_gain_needs_its_band():
+    frequency = np.logspace(4, 11, 141)
+    gain, amplifier = stage_loop(frequency, 0.1)
+    with pytest.raises(SignalError):
+        loop.static_loop_gain(frequency, gain, amplifier)
+
+
+def write_runs(folder, suffix, frequency, feedback, vod=None):
+    """Voltage and current runs of a unilateral break whose loop gain is
+    stage_loop(feedback), and the end run's operating point."""
+    gain, amplifier = stage_loop(frequency, feedback)
+    y11, y22 = 1e-3 * np.ones_like(gain), 1e-3 * np.ones_like(gain)
+    v_x, v_y, i_forward = two_port_runs(y11, 0, gain * (y11 + y22), y22)
+    columns = [v_x, v_y, i_forward, v_x / amplifier]
+    for run in ("dv", "di"):
+        rows = [" frequency " + " ".join(loop.NAMES)]
+        for k, f in enumerate(frequency):
+            values = []
+            for column in columns:
+                values += [column[k].real, column[k].imag]
+            rows.append(f" {f:.10e} " + " ".join(f"{value:.10e}" for value in values))
+        (folder / f"loop_{run}{suffix}.txt").write_text("\n".join(rows) + "\n")
+    if vod is not None:
+        (folder / f"loop_op{suffix}.txt").write_text(f" oap vod\n 0.5 {vod}\n")
+    return gain
+
+
+def write_common(folder, frequency):
+    z_open = 1 / (2j * math.pi * frequency * 1e-12)
+    closed = z_open / (1 + 100 / (1 + 1j * frequency / 1e6))
+    for name, z in (("cmc", closed), ("cmo", z_open)):
+        rows = [" frequency zr zi"] + [f" {f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(frequency, z)]
+        (folder / f"loop_{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("low, high", [(0.02, 0.05), (0.05, 0.02)])
+def test_loop_main_takes_the_worst_end(tmp_path, capsys, low, high):
+    frequency = np.logspace(0, 11, 221)
+    write_runs(tmp_path, "", frequency, 0.1)
+    write_runs(tmp_path, "_m", frequency, low, vod=-0.68)
+    write_runs(tmp_path, "_p", frequency, high, vod=0.68)
+    write_common(tmp_path, frequency)
+    loop.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["loop_gain_db"]) == pytest.approx(60.0, abs=0.1)
+    assert float(printed["loop_gain_min_db"]) == pytest.approx(20 * math.log10(1e4 * 0.02), abs=0.1)
+
+
+@pytest.mark.parametrize("vod_m, vod_p", [(-0.5, 0.68), (0.68, -0.68), (-0.68, 0.3)])
+def test_loop_main_checks_the_excursion(tmp_path, vod_m, vod_p):
+    frequency = np.logspace(0, 11, 221)
+    write_runs(tmp_path, "", frequency, 0.1)
+    write_runs(tmp_path, "_m", frequency, 0.1, vod=vod_m)
+    write_runs(tmp_path, "_p", frequency, 0.1, vod=vod_p)
+    write_common(tmp_path, frequency)
+    with pytest.raises(SignalError):
+        loop.main(tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------

@@ -56,7 +56,7 @@ def test_single_pole_response():
     response = gain / (1 + 1j * frequency / pole)
     figures = opamp.ac_figures(frequency, response.real, response.imag)
     assert figures["ac_gain_db"] == pytest.approx(60.0, abs=0.01)
-    assert figures["f_u_mhz"] == pytest.approx(1000.0, rel=0.01)
+    assert figures["fu_mhz"] == pytest.approx(1000.0, rel=0.01)
     assert figures["pm_unity_deg"] == pytest.approx(90.0, abs=0.5)
     assert figures["tau_ol_ns"] == pytest.approx(1e9 / (2 * math.pi * pole), rel=0.01)
 
@@ -68,7 +68,7 @@ def test_two_pole_margin():
     figures = opamp.ac_figures(frequency, response.real, response.imag)
     # crossing where f^2 (1 + f^2/f2^2) = (A p)^2, 786 MHz, margin 90 - atan(f/f2)
     crossing = math.sqrt((-1 + math.sqrt(1 + 4 * (gain * pole / second) ** 2)) / 2) * second
-    assert figures["f_u_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert figures["fu_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
     assert figures["pm_unity_deg"] == pytest.approx(90 - math.degrees(math.atan(crossing / second)), abs=0.5)
 
 
