@@ -47,23 +47,23 @@ XEQP     V1P    CLSA   V1N    AVDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.
 * Second stage
 * ------------------------------------------------------------------------------
 
-* drivers, three times the loads, under cascodes
-XDP      DP     V1P    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDN      DN     V1N    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCDP     OUTP   VCASP  DP     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCDN     OUTN   VCASP  DN     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drivers, four and a half times the loads, under cascodes
+XDP      DP     V1P    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=9 mult=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDN      DN     V1N    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=9 mult=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCDP     OUTP   VCASP  DP     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCDN     OUTN   VCASP  DN     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sinks under CMFB, short under a cascode to keep CMC light
-XBP      SP     CMC    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN      SN     CMC    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKP      OUTP   VCASN  SP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKN      OUTN   VCASN  SN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP      SP     CMC    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBN      SN     CMC    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKP      OUTP   VCASN  SP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKN      OUTN   VCASN  SN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller capacitors, with resistors that move the zero into the left half-plane
 XMCP     OUTP   MP     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMCN     OUTN   MN     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMRP     MP     V1P    AVSS   sky130_fd_pr__res_high_po w=1 l=26
-XMRN     MN     V1N    AVSS   sky130_fd_pr__res_high_po w=1 l=26
+XMRP     MP     V1P    AVSS   sky130_fd_pr__res_high_po w=1 l=8
+XMRN     MN     V1N    AVSS   sky130_fd_pr__res_high_po w=1 l=8
 
 * estimated wiring
 CWOP     OUTP   AVSS   10f
