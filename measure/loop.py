@@ -12,7 +12,7 @@ import numpy as np
 from measure.signal import SignalError, crossings, value_at
 from measure.spice_data import SpiceDataError, read_wrdata
 
-BAND = (1e6, 1e7)     # where the feedback factor is read, Hz
+BAND = (1e7, 1e8)     # where the feedback factor is read, Hz
 LOW = 1e3             # top of the op-amp's DC plateau, Hz
 EXCURSION = 0.67      # least |OAP - OAN| the end runs must reach, V
 MARGIN_FROM = 1e4     # margins and tau above the bias paths' corners, Hz
@@ -99,27 +99,25 @@ def closed_loop_tau(frequency, loop):
     return 1 / (2 * math.pi * 10 ** above[0])
 
 
-def static_loop_gain(frequency, loop, amplifier, band=BAND, low=LOW):
+def static_loop_gain(frequency, feedback, amplifier, band=BAND, low=LOW):
     """Loop gain as the op-amp's DC gain times the feedback factor.
 
     Leakage at OUT shunts the capacitive feedback below about 10 kHz, far
     slower than a fine phase, so |T| has no plateau of its own. The feedback
-    factor is taken as the median of |T/A| inside band, the op-amp gain A as
-    the largest |A| below low (the 1 Gohm bias paths pull it down at the
-    lowest frequencies), and their product is returned."""
+    factor (VX over the op-amp output, through the network) is the median of
+    its magnitude inside band, the op-amp gain the largest |A| below low (the
+    1 Gohm bias paths pull it down at the lowest frequencies), and their
+    product is returned."""
     frequency = np.asarray(frequency, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
+    feedback = np.asarray(feedback, dtype=complex)
     amplifier = np.asarray(amplifier, dtype=complex)
-    if frequency.shape != loop.shape or frequency.shape != amplifier.shape:
-        raise SignalError("frequency, loop gain and op-amp gain differ in length")
+    if frequency.shape != feedback.shape or frequency.shape != amplifier.shape:
+        raise SignalError("frequency, feedback and op-amp gain differ in length")
     inside = (frequency >= band[0]) & (frequency <= band[1])
     below = frequency <= low
     if not inside.any() or not below.any():
         raise SignalError("the sweep does not cover the feedback band and the low end")
-    if np.any(amplifier[inside | below] == 0):
-        raise SignalError("op-amp gain is zero")
-    feedback = float(np.median(np.abs(loop[inside] / amplifier[inside])))
-    return float(np.max(np.abs(amplifier[below]))) * feedback
+    return float(np.max(np.abs(amplifier[below]))) * float(np.median(np.abs(feedback[inside])))
 
 
 # ------------------------------------------------------------------------------
@@ -131,7 +129,8 @@ def _complex(data, name):
 
 
 def differential(folder, suffix, frequency=None):
-    """Loop gain and op-amp gain of one pair of differential runs."""
+    """Loop gain, feedback factor and op-amp gain of one pair of differential
+    runs."""
     voltage = read_wrdata(folder / f"loop_dv{suffix}.txt", NAMES)
     current = read_wrdata(folder / f"loop_di{suffix}.txt", NAMES)
     grid = voltage["frequency"]
@@ -139,7 +138,8 @@ def differential(folder, suffix, frequency=None):
         if len(other) != len(grid) or np.any(other != grid):
             raise SignalError("the runs do not share one frequency grid")
     loop = tian(_complex(voltage, "vx"), _complex(voltage, "vy"), _complex(current, "if"))
-    return grid, loop, _complex(voltage, "vx") / _complex(voltage, "vi")
+    feedback = _complex(voltage, "vi") / _complex(voltage, "vy")
+    return grid, loop, feedback, _complex(voltage, "vx") / _complex(voltage, "vi")
 
 
 def excursion(folder, suffix, sign):
@@ -152,17 +152,18 @@ def excursion(folder, suffix, sign):
 
 def main(folder):
     folder = Path(folder)
-    frequency, middle, gain = differential(folder, "")
+    frequency, middle, feedback, gain = differential(folder, "")
     closed = read_wrdata(folder / "loop_cmc.txt", ["zr", "zi"])
     frozen = read_wrdata(folder / "loop_cmo.txt", ["zr", "zi"])
     for other in (closed, frozen):
         if len(other["frequency"]) != len(frequency) or np.any(other["frequency"] != frequency):
             raise SignalError("the runs do not share one frequency grid")
 
-    gains = [static_loop_gain(frequency, middle, gain)]
+    gains = [static_loop_gain(frequency, feedback, gain)]
     for suffix, sign in (("_m", -1), ("_p", 1)):
         excursion(folder, suffix, sign)
-        gains.append(static_loop_gain(*differential(folder, suffix, frequency)))
+        _, _, end_feedback, end_gain = differential(folder, suffix, frequency)
+        gains.append(static_loop_gain(frequency, end_feedback, end_gain))
 
     common = blackman(_complex(frozen, "z"), _complex(closed, "z"))
     upper = frequency >= MARGIN_FROM

@@ -1,69 +1,60 @@
 * ==============================================================================
-* lysca_opamp.spice : two-stage op-amp with switched-capacitor CMFB
+* lysca_opamp.spice : telescopic op-amp with switched-capacitor CMFB
 * ==============================================================================
+* Each branch device is a row of identical units, written as one instance
+* with m and mult, and the replica that makes VBCM takes one unit of each row.
+* The kit's current per micron depends on width, so only equal units give a
+* replica that balances like the op-amp.
 
 .subckt lysca_opamp AVDD AVSS INP INN OUTP OUTN VCM IBIAS VBP FINE FINEB CLSA
 + CLSAB
 
-* Both stages stay on. Switching them with FINE kicked VCASP, CMC and V1 by
-* 10 to 25 mV, which could not settle in the half tick before CLSA. FINE and
-* FINEB are therefore unused.
-
 * ------------------------------------------------------------------------------
-* First stage
+* Tail
 * ------------------------------------------------------------------------------
 
-* four tail units of 25 uA
-XT       TAIL   VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twenty units of 23 uA on a local gate, so that their turn-on kick stays
+* off IBIAS
+XT       TD     VBN    AVSS   AVSS   sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* low-Vt so the tail keeps its headroom under VX = 0.9 V at ss_cold
-XIP      XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN      XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* cascodes, NMOS of the pair's type so that VCASN tracks it
-XCNP     V1P    VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN     V1N    VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCPP     V1P    VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN     V1N    VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* Loads, the drivers' unit so that the drivers mirror them. Short, because
-* the drivers' gates load V1 and the cascodes restore the gain.
-XLP      YP     G      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLN      YN     G      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* Common mode by a resistive midpoint on the load gates. The capacitors let
-* G follow V1 at high frequency, because the gates alone behind 100 kohm
-* would leave this local loop with little margin.
-XRGP     V1P    G      AVSS   sky130_fd_pr__res_high_po w=0.35 l=108
-XRGN     V1N    G      AVSS   sky130_fd_pr__res_high_po w=0.35 l=108
-XCGP     V1P    G      sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCGN     V1N    G      sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* V1P and V1N equal while CLSA is low, so that each fine phase starts balanced
-XEQN     V1P    CLSAB  V1N    AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEQP     V1P    CLSA   V1N    AVDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* enable, 18 mV at 0.45 mA; in the drain so the current stays set by the gate
+XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
-* Second stage
+* Input pair
 * ------------------------------------------------------------------------------
 
-* drivers, four and a half times the loads, under cascodes
-XDP      DP     V1P    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=9 mult=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDN      DN     V1N    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=9 mult=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCDP     OUTP   VCASP  DP     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCDN     OUTN   VCASP  DN     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-Vt so the tail keeps 0.19 V under VX = 0.9 V at ss_cold; 2.8 uA/um
+* for gm/Id of 17
+XIP      XP     INP    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIN      XN     INN    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sinks under CMFB, short under a cascode to keep CMC light
-XBP      SP     CMC    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN      SN     CMC    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=9 mult=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKP      OUTP   VCASN  SP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKN      OUTN   VCASN  SN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ------------------------------------------------------------------------------
+* Cascodes
+* ------------------------------------------------------------------------------
 
-* Miller capacitors, with resistors that move the zero into the left half-plane
-XMCP     OUTP   MP     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMCN     OUTN   MN     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMRP     MP     V1P    AVSS   sky130_fd_pr__res_high_po w=1 l=8
-XMRN     MN     V1N    AVSS   sky130_fd_pr__res_high_po w=1 l=8
+* NMOS, same type and density as the pair so that VCASN tracks it
+XCNP     OUTN   VCASN  XP     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCNN     OUTP   VCASN  XN     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS at 1.4 uA/um, 0.13 V of saturation voltage, so OUT reaches 1.24 V at
+* ss_hot
+XCPP     OUTP   VCASP  YP     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+
+* All of the load current is under CMFB, so no shared bias line sees the
+* loads' gate charge change when they turn on. Short, to keep CMC light
+* against the sense capacitors.
+XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* enables, 23 mV, in the drains for the same reason as the tail's
+XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * estimated wiring
 CWOP     OUTP   AVSS   10f
@@ -82,12 +73,13 @@ XHNN     OUTN   CLSAB  VCM    AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.
 XHNP     OUTN   CLSA   VCM    AVDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sense capacitors
-XCCP     OUTP   CMC    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCCN     OUTN   CMC    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCCP     OUTP   CMC    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCCN     OUTN   CMC    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* CMC to the replica level while CLSA is low
-XRCN     CMC    CLSAB  VBCM   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCP     CMC    CLSA   VBCM   AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CMC to the replica level while CLSA is low. The refresh ends with the hold,
+* not at FINE, so CMC does not float while the op-amp turns on.
+XRCN     CMC    CLSAB  VBCM   AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRCP     CMC    CLSA   VBCM   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -96,32 +88,45 @@ XRCP     CMC    CLSA   VBCM   AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 a
 * tail gate, 2.5 PMOS bias units into half a tail unit
 XNP      VBN    VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XND      VBN    VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKT      VBN    AVSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XKT      VBN    AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* The tail's gate charge drops when it turns on and kicks VBN up; FINEB
+* falling takes about the same charge back.
+XKTC     VBN    FINEB  sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
-* VCASN: SR copies the tail node (a pair unit at VCM over half a tail unit),
-* and a weak diode on top adds the cascode Vgs plus about 0.15 V for the pair
-XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCASN: SR copies the tail node (a pair unit at VCM over one tail unit, less
+* the diode current), and a weak diode on top adds the cascode Vgs plus about
+* 0.15 V for the pair. Three bias units charge XKN within 0.2 us of AVDD.
+XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSA      AVDD   VCM    SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XKN      VCASN  AVSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 m=3 mult=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XKN      VCASN  AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * VCASP: wide-swing pair, the upper device in triode leaves about 0.3 V across
-* the loads and drivers
-XQK      VCASP  IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKQ      VCASP  AVDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* the loads; two units each so that XKP settles within 0.2 us of AVDD
+XQK      VCASP  IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=1.6 l=0.35 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKP      VCASP  AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * ------------------------------------------------------------------------------
 * CMFB reference
 * ------------------------------------------------------------------------------
 
-* one driver unit on G under its cascode into one sink unit under its
-* cascode, as a diode
-XRD      RD     G      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRC      VBCM   VCASP  RD     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRK      VBCM   VCASN  RS     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRB      RS     VBCM   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half-circuit replica at 1/10, one unit of each row, enables always on and
+* scaled with it; the CMFB load is diode-connected through the cascodes, so
+* CMC = VBCM balances the op-amp's branches
+XRT      RD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRTS     RS     AVDD   RD     AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRI      RX     VCM    RS     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRC      VBCM   VCASN  RX     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPC     VBCM   VCASP  RY     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRLS     RY     AVSS   RL     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRM      RL     VBCM   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* holds CMC through the loads' turn-on kick until CLSA
+XKB      VBCM   AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* The loads pull CMC down as they turn on; FINE rising puts about the same
+* charge back while the refresh still ties CMC to VBCM.
+XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .ends lysca_opamp

@@ -99,36 +99,41 @@ def test_loop_main_without_files(tmp_path):
         loop.main(tmp_path)
 
 
-def stage_loop(frequency, feedback, dc_gain=1e4):
-    """Op-amp gain with a 10 kHz pole, and a loop gain that carries it with a
-    1 GHz pole and the high-pass that leakage at OUT gives below 10 kHz."""
+def stage_loop(frequency, factor, dc_gain=1e4):
+    """Op-amp gain with a 10 kHz pole, a feedback network with a 2 GHz pole
+    and the high-pass that leakage at OUT gives below 10 kHz, and their
+    product, the loop gain."""
     jf = 1j * np.asarray(frequency)
     amplifier = dc_gain / (1 + jf / 1e4)
-    return feedback * amplifier * (jf / 1e4) / (1 + jf / 1e4) / (1 + jf / 1e9), amplifier
+    feedback = factor * (jf / 1e4) / (1 + jf / 1e4) / (1 + jf / 2e9)
+    return feedback * amplifier, feedback, amplifier
 
 
 def test_static_loop_gain():
     frequency = np.logspace(0, 11, 221)
-    for feedback in (0.1, 0.05):
-        gain, amplifier = stage_loop(frequency, feedback)
-        assert loop.static_loop_gain(frequency, gain, amplifier) == pytest.approx(1e4 * feedback, rel=0.01)
+    for factor in (0.1, 0.05):
+        _, feedback, amplifier = stage_loop(frequency, factor)
+        assert loop.static_loop_gain(frequency, feedback, amplifier) == pytest.approx(1e4 * factor, rel=0.01)
 
 
 def test_static_loop_gain_needs_its_band():
     frequency = np.logspace(4, 11, 141)
-    gain, amplifier = stage_loop(frequency, 0.1)
+    _, feedback, amplifier = stage_loop(frequency, 0.1)
     with pytest.raises(SignalError):
-        loop.static_loop_gain(frequency, gain, amplifier)
+        loop.static_loop_gain(frequency, feedback, amplifier)
 
 
 def write_runs(folder, suffix, frequency, feedback, vod=None):
-    """Voltage and current runs of a unilateral break whose loop gain is
-    stage_loop(feedback), and the end run's operating point."""
-    gain, amplifier = stage_loop(frequency, feedback)
-    y11, y22 = 1e-3 * np.ones_like(gain), 1e-3 * np.ones_like(gain)
-    v_x, v_y, i_forward = two_port_runs(y11, 0, gain * (y11 + y22), y22)
-    columns = [v_x, v_y, i_forward, v_x / amplifier]
-    for run in ("dv", "di"):
+    """Voltage and current runs of a break whose loop gain is
+    stage_loop(feedback): in the voltage run VX is the network times the
+    forward side and the return side is the op-amp gain times VX, and the
+    current run sends almost nothing forward, so Tian's result is the
+    voltage ratio. The end run's operating point goes beside them."""
+    gain, network, amplifier = stage_loop(frequency, feedback)
+    ones = np.ones_like(gain)
+    runs = {"dv": [-amplifier * network, ones, ones, network],
+            "di": [ones, ones, 1e-12 * ones, ones]}
+    for run, columns in runs.items():
         rows = [" frequency " + " ".join(loop.NAMES)]
         for k, f in enumerate(frequency):
             values = []
