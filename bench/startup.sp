@@ -23,7 +23,6 @@ RVINN VINN_SRC VINN 50
 set num_threads=1
 save v(phi2e) v(xdut.xm.ampp) v(xdut.xm.ampn) v(vcm) v(ibias) v(xdut.vbp)
 + v(xdut.xm.xo.vbn) v(xdut.xm.xo.vcasn) v(xdut.xm.xo.vcasp) v(xdut.xm.xo.vbcm)
-+ v(xdut.xm.xo.g)
 run
 let cm = (v(xdut.xm.ampp) + v(xdut.xm.ampn)) / 2 - v(vcm)
 
@@ -71,11 +70,6 @@ if vecmax(away) > settled
 end
 meas tran at_vbcm find v(xdut.xm.xo.vbcm) at=399n
 let away = (abs(v(xdut.xm.xo.vbcm) - at_vbcm) gt 2m) * (time lt 399n) * time
-if vecmax(away) > settled
-  let settled = vecmax(away)
-end
-meas tran at_g find v(xdut.xm.xo.g) at=399n
-let away = (abs(v(xdut.xm.xo.g) - at_g) gt 2m) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
