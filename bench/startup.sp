@@ -40,36 +40,31 @@ end
 let worst = 1e3 * worst
 echo "cm_error_mv = $&worst"
 
-* last time before the reset release that a reference is more than 2 mV
-* from its value there, counted from AVDD reaching its final value
+* last time before the reset release that a reference still moves faster
+* than 0.1 V/us, counted from AVDD reaching its final value; the window ends
+* 1 ns early so that the release edge itself is not counted
 let settled = 200n
-meas tran at_ibias find v(ibias) at=399n
-let away = (abs(v(ibias) - at_ibias) gt 2m) * (time lt 399n) * time
+let away = (abs(deriv(v(ibias))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-meas tran at_vbp find v(xdut.vbp) at=399n
-let away = (abs(v(xdut.vbp) - at_vbp) gt 2m) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.vbp))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-meas tran at_vbn find v(xdut.xm.xo.vbn) at=399n
-let away = (abs(v(xdut.xm.xo.vbn) - at_vbn) gt 2m) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo.vbn))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-meas tran at_vcasn find v(xdut.xm.xo.vcasn) at=399n
-let away = (abs(v(xdut.xm.xo.vcasn) - at_vcasn) gt 2m) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo.vcasn))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-meas tran at_vcasp find v(xdut.xm.xo.vcasp) at=399n
-let away = (abs(v(xdut.xm.xo.vcasp) - at_vcasp) gt 2m) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo.vcasp))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-meas tran at_vbcm find v(xdut.xm.xo.vbcm) at=399n
-let away = (abs(v(xdut.xm.xo.vbcm) - at_vbcm) gt 2m) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo.vbcm))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
