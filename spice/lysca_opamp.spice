@@ -95,7 +95,7 @@ XKTC     VBN    FINEB  sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * VCASN: SR copies the tail node (a pair unit at VCM over one tail unit, less
 * the diode current), and a weak diode on top adds the cascode Vgs plus about
-* 0.15 V for the pair. Three bias units charge XKN within 0.2 us of AVDD.
+* 0.15 V for the pair. Three bias units charge XKN three times faster.
 XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSA      AVDD   VCM    SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 m=3 mult=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -103,7 +103,7 @@ XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=3 mult=3 a
 XKN      VCASN  AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * VCASP: wide-swing pair, the upper device in triode leaves about 0.3 V across
-* the loads; two units each so that XKP settles within 0.2 us of AVDD
+* the loads; two units each charge XKP twice as fast
 XQK      VCASP  IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=1.6 l=0.35 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
