@@ -2,9 +2,8 @@
 
 .include bench/include/stage_fixture.sp
 .include bench/include/sequencer_cosim.sp
-* RST_N stays low for 1 us after AVDD is up, because the op-amp's cascode and
-* CMFB references (2 pF each on 5 uA) need about 0.5 us to settle
-.param reset_release=1200n
+* RST_N rises 0.2 us after AVDD is up, once the references have settled
+.param reset_release=400n
 
 XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 + lysca_sequencer_cosim
@@ -18,11 +17,12 @@ VVINN VINN_SRC 0 DC 0.8375
 RVINP VINP_SRC VINP 50
 RVINN VINN_SRC VINN 50
 
-.tran 100p 1380n
+.tran 100p 580n
 
 .control
 set num_threads=1
-save v(phi2e) v(xdut.xm.ampp) v(xdut.xm.ampn) v(vcm)
+save v(phi2e) v(xdut.xm.ampp) v(xdut.xm.ampn) v(vcm) v(ibias) v(xdut.vbp)
++ v(xdut.xm.xo.vbn) v(xdut.xm.xo.vcasn) v(xdut.xm.xo.vcasp) v(xdut.xm.xo.vbcm)
 run
 let cm = (v(xdut.xm.ampp) + v(xdut.xm.ampn)) / 2 - v(vcm)
 
@@ -39,6 +39,37 @@ if abs(cm_third) > worst
 end
 let worst = 1e3 * worst
 echo "cm_error_mv = $&worst"
+
+* last time before the reset release that a reference still moves faster
+* than 0.1 V/us, counted from AVDD reaching its final value; the window ends
+* 1 ns early so that the release edge itself is not counted
+let settled = 200n
+let away = (abs(deriv(v(ibias))) gt 1e5) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+let away = (abs(deriv(v(xdut.vbp))) gt 1e5) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+let away = (abs(deriv(v(xdut.xm.xo.vbn))) gt 1e5) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+let away = (abs(deriv(v(xdut.xm.xo.vcasn))) gt 1e5) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+let away = (abs(deriv(v(xdut.xm.xo.vcasp))) gt 1e5) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+let away = (abs(deriv(v(xdut.xm.xo.vbcm))) gt 1e5) * (time lt 399n) * time
+if vecmax(away) > settled
+  let settled = vecmax(away)
+end
+let settle_ns = 1e9 * (settled - 200n)
+echo "ref_settle_ns = $&settle_ns"
 .endc
 
 .end

@@ -1,9 +1,10 @@
 * ==============================================================================
 * lysca_opamp.spice : telescopic op-amp with switched-capacitor CMFB
 * ==============================================================================
-* Each branch device is a row of identical units and the replica that makes
-* VBCM takes one unit of each row. The kit's current per micron depends on
-* width, so only equal units give a replica that balances like the op-amp.
+* Each branch device is a row of identical units, written as one instance
+* with m and mult, and the replica that makes VBCM takes one unit of each row.
+* The kit's current per micron depends on width, so only equal units give a
+* replica that balances like the op-amp.
 
 .subckt lysca_opamp AVDD AVSS INP INN OUTP OUTN VCM IBIAS VBP FINE FINEB CLSA
 + CLSAB
@@ -14,26 +15,7 @@
 
 * twenty units of 23 uA on a local gate, so that their turn-on kick stays
 * off IBIAS
-XT0      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT1      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT2      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT3      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT4      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT5      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT6      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT7      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT8      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT9      TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT10     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT11     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT12     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT13     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT14     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT15     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT16     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT17     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT18     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT19     TD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT       TD     VBN    AVSS   AVSS   sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * enable, 18 mV at 0.45 mA; in the drain so the current stays set by the gate
 XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -44,75 +26,21 @@ XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 a
 
 * low-Vt so the tail keeps 0.19 V under VX = 0.9 V at ss_cold; 2.8 uA/um
 * for gm/Id of 17
-XIP0     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP1     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP2     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP3     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP4     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP5     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP6     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP7     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP8     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIP9     XP     INP    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN0     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN1     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN2     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN3     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN4     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN5     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN6     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN7     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN8     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN9     XN     INN    TAIL   AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIP      XP     INP    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIN      XN     INN    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
 
 * NMOS, same type and density as the pair so that VCASN tracks it
-XCNP0    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP1    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP2    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP3    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP4    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP5    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP6    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP7    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP8    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNP9    OUTN   VCASN  XP     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN0    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN1    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN2    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN3    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN4    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN5    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN6    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN7    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN8    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN9    OUTP   VCASN  XN     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCNP     OUTN   VCASN  XP     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCNN     OUTP   VCASN  XN     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS at 1.4 uA/um, 0.13 V of saturation voltage, so OUT reaches 1.24 V at
 * ss_hot
-XCPP0    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP1    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP2    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP3    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP4    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP5    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP6    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP7    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP8    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPP9    OUTP   VCASP  YP     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN0    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN1    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN2    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN3    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN4    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN5    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN6    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN7    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN8    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN9    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCPP     OUTP   VCASP  YP     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -121,26 +49,8 @@ XCPN9    OUTN   VCASP  YN     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 
 * All of the load current is under CMFB, so no shared bias line sees the
 * loads' gate charge change when they turn on. Short, to keep CMC light
 * against the sense capacitors.
-XMP0     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP1     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP2     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP3     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP4     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP5     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP6     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP7     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP8     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP9     LP     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN0     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN1     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN2     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN3     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN4     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN5     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN6     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN7     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN8     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN9     LN     CMC    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * enables, 23 mV, in the drains for the same reason as the tail's
 XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -183,19 +93,20 @@ XKT      VBN    AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * falling takes about the same charge back.
 XKTC     VBN    FINEB  sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
-* VCASN: SR copies the tail node (a pair unit at VCM over half a tail unit),
-* and a weak diode on top adds the cascode Vgs plus about 0.15 V for the pair
-XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCASN: SR copies the tail node (a pair unit at VCM over one tail unit, less
+* the diode current), and a weak diode on top adds the cascode Vgs plus about
+* 0.15 V for the pair. Three bias units charge XKN three times faster.
+XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSA      AVDD   VCM    SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 m=3 mult=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKN      VCASN  AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * VCASP: wide-swing pair, the upper device in triode leaves about 0.3 V across
-* the loads
-XQK      VCASP  IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the loads; two units each charge XKP twice as fast
+XQK      VCASP  IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=1.6 l=0.35 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKP      VCASP  AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * ------------------------------------------------------------------------------

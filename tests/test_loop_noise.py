@@ -99,6 +99,85 @@ def test_loop_main_without_files(tmp_path):
         loop.main(tmp_path)
 
 
+def stage_loop(frequency, factor, dc_gain=1e4):
+    """Op-amp gain with a 10 kHz pole, a feedback network with a 2 GHz pole
+    and the high-pass that leakage at OUT gives below 10 kHz, and their
+    product, the loop gain."""
+    jf = 1j * np.asarray(frequency)
+    amplifier = dc_gain / (1 + jf / 1e4)
+    feedback = factor * (jf / 1e4) / (1 + jf / 1e4) / (1 + jf / 2e9)
+    return feedback * amplifier, feedback, amplifier
+
+
+def test_static_loop_gain():
+    frequency = np.logspace(0, 11, 221)
+    for factor in (0.1, 0.05):
+        _, feedback, amplifier = stage_loop(frequency, factor)
+        assert loop.static_loop_gain(frequency, feedback, amplifier) == pytest.approx(1e4 * factor, rel=0.01)
+
+
+def test_static_loop_gain_needs_its_band():
+    frequency = np.logspace(4, 11, 141)
+    _, feedback, amplifier = stage_loop(frequency, 0.1)
+    with pytest.raises(SignalError):
+        loop.static_loop_gain(frequency, feedback, amplifier)
+
+
+def write_runs(folder, suffix, frequency, feedback, vod=None):
+    """Voltage and current runs of a break whose loop gain is
+    stage_loop(feedback): in the voltage run VX is the network times the
+    forward side and the return side is the op-amp gain times VX, and the
+    current run sends almost nothing forward, so Tian's result is the
+    voltage ratio. The end run's operating point goes beside them."""
+    gain, network, amplifier = stage_loop(frequency, feedback)
+    ones = np.ones_like(gain)
+    runs = {"dv": [-amplifier * network, ones, ones, network],
+            "di": [ones, ones, 1e-12 * ones, ones]}
+    for run, columns in runs.items():
+        rows = [" frequency " + " ".join(loop.NAMES)]
+        for k, f in enumerate(frequency):
+            values = []
+            for column in columns:
+                values += [column[k].real, column[k].imag]
+            rows.append(f" {f:.10e} " + " ".join(f"{value:.10e}" for value in values))
+        (folder / f"loop_{run}{suffix}.txt").write_text("\n".join(rows) + "\n")
+    if vod is not None:
+        (folder / f"loop_op{suffix}.txt").write_text(f" oap vod\n 0.5 {vod}\n")
+    return gain
+
+
+def write_common(folder, frequency):
+    z_open = 1 / (2j * math.pi * frequency * 1e-12)
+    closed = z_open / (1 + 100 / (1 + 1j * frequency / 1e6))
+    for name, z in (("cmc", closed), ("cmo", z_open)):
+        rows = [" frequency zr zi"] + [f" {f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(frequency, z)]
+        (folder / f"loop_{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("low, high", [(0.02, 0.05), (0.05, 0.02)])
+def test_loop_main_takes_the_worst_end(tmp_path, capsys, low, high):
+    frequency = np.logspace(0, 11, 221)
+    write_runs(tmp_path, "", frequency, 0.1)
+    write_runs(tmp_path, "_m", frequency, low, vod=-0.68)
+    write_runs(tmp_path, "_p", frequency, high, vod=0.68)
+    write_common(tmp_path, frequency)
+    loop.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["loop_gain_db"]) == pytest.approx(60.0, abs=0.1)
+    assert float(printed["loop_gain_min_db"]) == pytest.approx(20 * math.log10(1e4 * 0.02), abs=0.1)
+
+
+@pytest.mark.parametrize("vod_m, vod_p", [(-0.5, 0.68), (0.68, -0.68), (-0.68, 0.3)])
+def test_loop_main_checks_the_excursion(tmp_path, vod_m, vod_p):
+    frequency = np.logspace(0, 11, 221)
+    write_runs(tmp_path, "", frequency, 0.1)
+    write_runs(tmp_path, "_m", frequency, 0.1, vod=vod_m)
+    write_runs(tmp_path, "_p", frequency, 0.1, vod=vod_p)
+    write_common(tmp_path, frequency)
+    with pytest.raises(SignalError):
+        loop.main(tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
