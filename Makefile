@@ -15,13 +15,13 @@ SEQUENCER_RTL := rtl/lysca_sequencer.sv
 SEQUENCER_PORTS := CLK=clk RST_N=rst_n SPHI1=phi1 SPHI1E=phi1e SPHI2=phi2 SPHI2E=phi2e \
                    SPRESET=preset SRAMP=ramp SFINE=fine SCLSA=clsa SLATCH=latch
 
-.PHONY: all build stage cosim synth logic flow test
+.PHONY: all build stage cosim synth layout logic flow test
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: stage
 
-build: cosim synth
+build: cosim synth layout
 
 # ------------------------------------------------------------------------------
 # Stage at the typical corner
@@ -69,6 +69,23 @@ $(BUILD)/synth/lysca_sequencer_cells.spice: $(BUILD)/synth/lysca_sequencer.json 
 	python3 scripts/spice_cells.py $< --top lysca_sequencer \
 	    --kit $(KIT_HD)/spice/sky130_fd_sc_hd.spice --name lysca_sequencer_cells \
 	    --supplies DVDD DVSS $(addprefix --port ,$(SEQUENCER_PORTS)) --output $@
+
+# ------------------------------------------------------------------------------
+# Drawn leaves of the MDAC core (Magic, from the PDK's device generators)
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+LAYOUT_GDS := $(BUILD)/layout/lysca_cls.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: $(LAYOUT_TCL)
+	mkdir -p $(BUILD)/layout
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/lysca_mdac.tcl > $(BUILD)/layout/magic.log 2>&1 \
+	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	for gds in $(LAYOUT_GDS); do test -f $$gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; done
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -1,0 +1,158 @@
+# ==============================================================================
+# lysca_mdac.tcl : drawn leaves of the MDAC core
+# ==============================================================================
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#       layout/lysca_mdac.tcl     (writes $LAYOUT_DIR, default build/layout)
+
+set layout_dir [file dirname [file normalize [info script]]]
+set out_dir build/layout
+if {[info exists ::env(LAYOUT_DIR)]} { set out_dir $::env(LAYOUT_DIR) }
+file mkdir $out_dir
+
+drc off
+snap internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+# Coordinates are in um. Every helper draws through ::mirror, so a side drawn
+# with mirror -1 is the same code reflected about y = 0.
+
+set mirror 1
+
+proc grid {value} { return [expr {int(round($value * 200.0))}] }
+
+proc at {y} { return [expr {$::mirror * $y}] }
+
+proc setbox {x1 y1 x2 y2} {
+    set y1 [at $y1]
+    set y2 [at $y2]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# a contact of the given type centred on (x, y)
+proc via {type x y {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc net_label {name layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# generated device centred on (x, y)
+proc place {model name x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    select cell $name
+    set abutment [instance list abutment]
+    set bbox [box values]
+    set cx [expr {([lindex $abutment 0] + [lindex $abutment 2]) / 2}]
+    set cy [expr {([lindex $abutment 1] + [lindex $abutment 3]) / 2}]
+    move to [expr {[lindex $bbox 0] + [grid $x] - $cx}] \
+            [expr {[lindex $bbox 1] + [grid [at $y]] - $cy}]
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Switch transistor
+# ------------------------------------------------------------------------------
+# Fingers of width w alternate between terminal A (even strips, strapped in
+# metal2 on the lower half) and terminal B (odd strips, upper half). The gates
+# are strapped in metal1 above and below the fingers and joined on the left.
+# The guard ring is contacted on its upper side only. Returns a dict of the
+# stub positions: a and b (x), gate (x, y), body (x, y), ring (half width).
+
+proc mos {model name w l nf x y} {
+    if {$l <= 0.15} { set pitch 0.48 } else { set pitch [expr {$l + 0.29}] }
+    set pmos [string match *pfet* $model]
+    set span [expr {$nf * $pitch / 2.0}]
+    set ring_x [expr {$span + 0.145 + 0.51}]
+    set ring_y [expr {$w / 2.0 + ($pmos ? 0.915 : 0.87)}]
+    set tap [expr {$::mirror > 0 ? "viagt" : "viagb"}]
+    place $model $name $x $y w $w l $l nf $nf $tap 100
+
+    # gate straps
+    set gate_x [expr {$x - $ring_x - 0.5}]
+    set last_gate [expr {$x + $span - $pitch / 2.0 + 0.16}]
+    set bar_low [expr {$w / 2.0 + 0.16}]
+    set bar_high [expr {$w / 2.0 + 0.435}]
+    foreach side {1 -1} {
+        rect metal1 [expr {$gate_x - 0.15}] [expr {$y + $side * $bar_low}] \
+                    $last_gate [expr {$y + $side * $bar_high}]
+    }
+    set gate_top [expr {$y + $ring_y + 1.0}]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$y - $bar_high}] \
+                [expr {$gate_x + 0.15}] $gate_top
+    rect metal1 [expr {$gate_x - 0.25}] [expr {$gate_top - 0.5}] \
+                [expr {$gate_x + 0.25}] $gate_top
+    via via1 $gate_x [expr {$gate_top - 0.25}]
+    rect metal2 [expr {$gate_x - 0.25}] [expr {$gate_top - 0.5}] \
+                [expr {$gate_x + 0.25}] [expr {$gate_top + 0.8}]
+    via via2 $gate_x [expr {$gate_top + 0.55}]
+
+    # source and drain straps
+    set low_a [expr {$y - $w / 2.0 + 0.15}]
+    set high_b [expr {$y + $w / 2.0 - 0.15}]
+    rect metal2 [expr {$x - $span - 0.2}] $low_a [expr {$x + $span + 0.2}] [expr {$y - 0.25}]
+    rect metal2 [expr {$x - $span - 0.2}] [expr {$y + 0.25}] [expr {$x + $span + 0.2}] $high_b
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set sx [expr {$x - $span + $strip * $pitch}]
+        if {$strip % 2 == 0} {
+            set y1 [expr {$low_a + 0.1}]
+            set y2 [expr {$y - 0.35}]
+        } else {
+            set y1 [expr {$y + 0.35}]
+            set y2 [expr {$high_b - 0.1}]
+        }
+        # metal1 past the via ends, because the strip of the device does not
+        # count as enclosure across the cell boundary
+        rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y2 + 0.1}]
+        rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+    }
+    set mid_a [expr {($low_a + $y - 0.25) / 2.0}]
+    set mid_b [expr {($high_b + $y + 0.25) / 2.0}]
+
+    # body tap strap, from the top of the ring
+    set body_x [expr {$x + $ring_x - 0.45}]
+    return [dict create x $x y $y w $w a_y $mid_a b_y $mid_b low_a $low_a \
+                gate_x $gate_x gate_y [expr {$gate_top + 0.55}] \
+                body_x $body_x body_y [expr {$y + $ring_y - 0.1}] \
+                ring_x $ring_x ring_y $ring_y]
+}
+
+# vertical stub from a contact at (x, y0) to a bus at y1, contact at the bus
+proc stub {layer x y0 y1 {width 0.5} {bus_via ""}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    if {$bus_via ne ""} { via $bus_via $x $y1 }
+}
+
+# ------------------------------------------------------------------------------
+# Leaves
+# ------------------------------------------------------------------------------
+
+proc write_cell {cell} {
+    global out_dir
+    load $cell
+    select top cell
+    gds write $out_dir/$cell.gds
+}
+
+source $layout_dir/lysca_cls.tcl
+
+quit -noprompt
