@@ -58,11 +58,11 @@ proc net_label {name layer x1 y1 x2 y2} {
 proc place {model name x y args} {
     box 0 0 0 0
     magic::gencell sky130::$model $name {*}$args
+    # the bounding box is centred on the device; the MIM's abutment box is not
     select cell $name
-    set abutment [instance list abutment]
     set bbox [box values]
-    set cx [expr {([lindex $abutment 0] + [lindex $abutment 2]) / 2}]
-    set cy [expr {([lindex $abutment 1] + [lindex $abutment 3]) / 2}]
+    set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
+    set cy [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
     move to [expr {[lindex $bbox 0] + [grid $x] - $cx}] \
             [expr {[lindex $bbox 1] + [grid [at $y]] - $cy}]
     select clear
@@ -154,5 +154,6 @@ proc write_cell {cell} {
 }
 
 source $layout_dir/lysca_cls.tcl
+source $layout_dir/lysca_sampler.tcl
 
 quit -noprompt

@@ -67,9 +67,6 @@ XRPN4    BP4    GDP4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as
 XRPP5    BP5    GUP5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRPN5    BP5    GDP5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wiring on VX (goes with the layout)
-CWP VXP AVSS 20f
-
 * ------------------------------------------------------------------------------
 * Side N
 * ------------------------------------------------------------------------------
@@ -128,9 +125,6 @@ XRNP4    BN4    GUN4   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 a
 XRNN4    BN4    GDN4   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRNP5    BN5    GUN5   VREFP  AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRNN5    BN5    GDN5   VREFN  AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* estimated wiring on VX (goes with the layout)
-CWN VXN AVSS 20f
 
 * ------------------------------------------------------------------------------
 * Decision gating
