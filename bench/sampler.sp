@@ -2,13 +2,16 @@
 * ==============================================================================
 * sampler.sp : tracking delay of the bottom plates against input level
 * ==============================================================================
-* Three samplers track a 10 mV/ns ramp through 0.65, 0.9 and 1.15 V, the low
+* Three samplers track a 5 mV/ns ramp through 0.65, 0.9 and 1.15 V, the low
 * end, middle and high end of each input. The delay is the time from the input
 * crossing its level to the voltage across unit 0 of side P, v(BP0) - v(VXP),
 * crossing the same level less VCM: the lag that bottom-plate sampling at the
 * fall of PHI1E leaves in the sampled value.
+*
+* A delay that is linear in the level cancels between the two inputs of a
+* differential signal; only its bow, (low + high)/2 - mid, distorts it.
 
-.param slope=10m
+.param slope=5m
 .param low=0.65 mid=0.9 high=1.15
 
 vavdd AVDD 0 {vdd}
@@ -25,10 +28,11 @@ vphi2   PHI2   0 0
 vphi2b  PHI2B  0 {vdd}
 vd      D      0 0
 
-* ramps through each level at 6 ns, both inputs alike
-vinl INL 0 pwl(0 {low - 5*slope}  1n {low - 5*slope}  11n {low + 5*slope})
-vinm INM 0 pwl(0 {mid - 5*slope}  1n {mid - 5*slope}  11n {mid + 5*slope})
-vinh INH 0 pwl(0 {high - 5*slope} 1n {high - 5*slope} 11n {high + 5*slope})
+* ramps through each level at 15 ns, seven time constants of the slow cold
+* corner (2 ns) after they start; both inputs alike
+vinl INL 0 pwl(0 {low - 14*slope}  1n {low - 14*slope}  21n {low + 6*slope})
+vinm INM 0 pwl(0 {mid - 14*slope}  1n {mid - 14*slope}  21n {mid + 6*slope})
+vinh INH 0 pwl(0 {high - 14*slope} 1n {high - 14*slope} 21n {high + 6*slope})
 
 xlow  AVDD 0 INL INL VCM VREFP VREFN VXPL VXNL OUTPL OUTNL PHI1 PHI1B PHI1E PHI1EB
 + PHI2 PHI2B D D D D D D lysca_sampler
@@ -48,7 +52,7 @@ voutnh OUTNH 0 0.9
 .control
 set num_threads=1
 save v(INL) v(INM) v(INH) v(xlow.bp0) v(xmid.bp0) v(xhigh.bp0) v(VXPL) v(VXPM) v(VXPH)
-tran 2p 11n
+tran 20p 19n
 let unit_low = v(xlow.bp0) - v(VXPL)
 let unit_mid = v(xmid.bp0) - v(VXPM)
 let unit_high = v(xhigh.bp0) - v(VXPH)
@@ -70,19 +74,12 @@ end
 if delay_high > delay_max
   let delay_max = delay_high
 end
-let delay_min = delay_low
-if delay_mid < delay_min
-  let delay_min = delay_mid
-end
-if delay_high < delay_min
-  let delay_min = delay_high
-end
-let spread = delay_max - delay_min
+let bow = (delay_low + delay_high) / 2 - delay_mid
 echo "tracking_delay_low_ps = $&delay_low"
 echo "tracking_delay_mid_ps = $&delay_mid"
 echo "tracking_delay_high_ps = $&delay_high"
 echo "tracking_delay_ps = $&delay_max"
-echo "tracking_spread_ps = $&spread"
+echo "tracking_bow_ps = $&bow"
 .endc
 
 .end
