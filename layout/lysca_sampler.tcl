@@ -271,8 +271,8 @@ proc draw_side {side} {
         }
     }
 
-    # VX header from the top-plate switches over the strips
-    rect metal5 $::header_x0 [expr {$vx_join - 0.8}] [expr {$::header_x1 + ($p ? 0 : 4.6)}] \
+    # VX header from the top-plate switches over the strips, both sides as long
+    rect metal5 $::header_x0 [expr {$vx_join - 0.8}] [expr {$::header_x1 + 4.6}] \
                 [expr {$vx_join + 0.8}]
     foreach vx $vx_x {
         rect metal4 [expr {$vx - 0.7}] [expr {$vx_join - 0.7}] [expr {$vx + 0.7}] [expr {$vx_join + 0.7}]
