@@ -75,9 +75,10 @@ proc place {model name x y args} {
 # metal2 on the lower half) and terminal B (odd strips, upper half). The gates
 # are strapped in metal1 above and below the fingers and joined on the left.
 # The guard ring is contacted on its upper side only. Returns a dict of the
-# stub positions: a and b (x), gate (x, y), body (x, y), ring (half width).
+# stub positions: a_y and b_y (at x), gate_x and gate_y, body_x and body_y.
 
 proc mos {model name w l nf x y} {
+    # finger pitch of the generator, checked at l = 0.15 and 0.35
     if {$l <= 0.15} { set pitch 0.48 } else { set pitch [expr {$l + 0.29}] }
     set pmos [string match *pfet* $model]
     set span [expr {$nf * $pitch / 2.0}]
@@ -129,10 +130,9 @@ proc mos {model name w l nf x y} {
 
     # body tap strap, from the top of the ring
     set body_x [expr {$x + $ring_x - 0.45}]
-    return [dict create x $x y $y w $w a_y $mid_a b_y $mid_b low_a $low_a \
+    return [dict create a_y $mid_a b_y $mid_b \
                 gate_x $gate_x gate_y [expr {$gate_top + 0.55}] \
-                body_x $body_x body_y [expr {$y + $ring_y - 0.1}] \
-                ring_x $ring_x ring_y $ring_y]
+                body_x $body_x body_y [expr {$y + $ring_y - 0.1}]]
 }
 
 # vertical stub from a contact at (x, y0) to a bus at y1, contact at the bus

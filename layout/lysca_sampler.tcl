@@ -16,7 +16,6 @@ addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 set column_pitch 16.4
 set row_pitch    12.4
-set ring_edge    {36.6 37.6}
 set vx_join      39.0
 set plate_bus_y0 41.0
 set plate_pitch  1.4
@@ -217,10 +216,9 @@ proc device_slot {x half forbidden} {
 }
 
 proc draw_side {side} {
-    global row_y plate_bus_y0 vx_join device_x0 channel common
+    global row_y vx_join device_x0 channel common
     set p [expr {$side eq "P"}]
     set ::mirror [expr {$p ? 1 : -1}]
-    set other [expr {$p ? "N" : "P"}]
 
     set forbidden {}
     for {set k 0} {$k < 8} {incr k} { lappend forbidden [riser_x $side $k] }
