@@ -9,8 +9,9 @@ Design notes
 Each note gives the symptom, its cause and the fix. The notes are grouped by
 block and kept in the order the failures were met. Figures at a single corner
 come from `signoff sim signoff/lysca.toml BENCH --corner CORNER` runs of the
-bench named while the circuit was changed, and figures over the corners from
-the sign-off run of commit 92a46b6.
+bench named while the circuit was changed. Notes 1.1 to 5.4 were met on the
+first cut, whose figures over the corners come from the sign-off run of
+commit 92a46b6. Later notes name their own runs.
 
 1. Sampler and level-shifting capacitors
 ========================================
@@ -43,19 +44,30 @@ the sign-off run of commit 92a46b6.
 1.5 Residue error of 4 mV at ss_cold (open)
    Symptom: the stage meets 1.24 mV at tt and 1.88 mV at ff_hot but 3.21 mV
    at ss_hot and 4.03 mV at ss_cold, where the fitted gain is 3.927. The error
-   is mostly proportional to the residue (-1.4% at ss_cold) and OUT still
-   moves 4 mV in the last 2 ns before PHI2E falls. Cause: not found yet. The
-   closed-loop time constant of 3.0 to 4.0 ns against the planned 2.35 ns
-   leaves the fine phase unsettled, but that part is nearly the same for every
-   level. Fix: open, listed in signoff/pending.
+   is mostly proportional to the residue (-1.4% at ss_cold). A fit with
+   separate input and DAC gains gives 0.9868 and 0.9888. The same 3.75 to
+   4.03 mV and a fitted gain of 3.92 to 3.94 came back with a ZCD twice as
+   fast, with the op-amp at twice its current and with a two-stage op-amp,
+   so neither block sets it alone. Cause, as far as traced: a six-level
+   MDAC-level run at ss_cold that saved every sampler plate (a probe copy of
+   the gain deck) balanced the charge on VX between the sampling instant and
+   the residue instant. Over a pair of levels 0.24 V of residue apart the
+   error moves by 3.4 to 4.5 mV, of which VX still off zero at PHI2E gives
+   1.4 to 1.9 mV, the C2 feedback switches still carrying current (plate to
+   OUT 0.3 to 0.7 mV) about 1 mV, and the reference plates most of the rest.
+   The fine phase has therefore not settled at ss_cold, where the switches in
+   its loop (CLS plate switch, feedback and reference switches) run at four
+   to five times their tt resistance (note 7.6). Fix: open, listed in
+   signoff/pending.
 
 1.6 A broken stage passed the residue fit
    Symptom: with the ZCD inputs swapped the ramps never run and OUT stays
    near -1.1 V, yet the stage bench reported 2.07 mV of residue error.
    Cause: the fit of one gain and one offset took a gain of 0.37 and absorbed
-   the flat output. Fix: the planted fault is judged by the gain row, and the
-   stage bench prints fitted_gain beside the error, so a fit far from 4 is
-   seen in its table.
+   the flat output. Fix: the error of each level is divided by the fitted
+   gain where that gain is below one, so the same stage now reads above
+   5 mV and a flat output reads the whole sawtooth (unit tests in
+   tests/test_stage.py).
 
 2. Drivers
 ==========
@@ -77,6 +89,17 @@ the sign-off run of commit 92a46b6.
    Symptom: the strobe came too late after PHI1E fell. Cause: too many gate
    stages in the strobe path. Fix: nand2 of PHI1EB and LATCH, nor2 with PHI1E,
    then the output stage, 0.26 to 0.47 ns over the corners.
+
+2.4 Stage bench still 18 CPU minutes a corner
+   Symptom: the stage took 1,251 CPU seconds at tt on a loaded machine.
+   Cause: the clock inverters and buffers before the output stages were still
+   kit cells, about 280 transistors in the drivers alone. Fix: the same
+   transistors written with their fingers merged by m and with junction
+   areas, 142 devices in the drivers and 1,033 CPU seconds for the same run.
+   The residues moved by under 0.1 mV. Device bypass (`.options bypass=1`)
+   saved another 14% on the gain deck but moved its gain error from 0.317%
+   to 0.271%, so it was not taken, and a looser trtol changed nothing because
+   the 100 ps step bound sets the step count.
 
 3. Op-amp
 =========
@@ -115,6 +138,35 @@ the sign-off run of commit 92a46b6.
    a power-on reset would, and the first fine phases then end within 7.3 mV
    of VCM at tt.
 
+3.7 The loop gain figure read a low-frequency resonance
+   Symptom: the loop bench's loop gain did not follow the op-amp's gain.
+   Cause: leakage at OUT and the 1 Gohm bias paths make the loop gain rise
+   20 dB a decade below about 20 kHz, and the figure took the peak there.
+   Fix: the op-amp's DC gain times the median feedback factor from 10 to
+   100 MHz, at mid-swing and at both ends of the excursion.
+
+3.8 Bias paths of 100 Gohm lose VX at 85 C
+   Symptom: loop gain of 13 to 35 dB at the hot corners. Cause: junction
+   leakage across the longer bias paths. Fix: the paths stay at 1 Gohm.
+
+3.9 Fine phase slower than budget with the telescopic op-amp (open)
+   Symptom: closed-loop tau of 2.7 to 3.6 ns and 20.9 to 37.4 dB of loop gain
+   at the ends of the excursion, against 2.0 ns and 40 dB. Cause: the gain
+   collapses at the ends of the swing at the hot corners (at ss_hot it halves
+   at 0.62 V and 1.17 V). Twice the current gives tau of 1.6 to 2.2 ns but
+   still 19 to 36 dB at the ends. A two-stage op-amp met both at every
+   corner, but the specification names a telescopic op-amp that is off
+   outside the fine phase, so it was reverted. Fix: open. More CLS units (a
+   larger gamma) would lower the gain needed at the ends.
+
+3.10 References not settled 0.4 us after AVDD (open)
+   Symptom: with the start-up bench shortened to 0.58 us and RST_N released
+   at 0.4 us, the first fine phase ends 368 mV off VCM at ss_cold. Cause:
+   VBCM still slews about 9 mV/ns at the release and VCASN and VBN still
+   move, although the VCASN and VCASP generators now carry two and three
+   times their current. The two charge-compensation capacitors tuned at tt
+   are still in. Fix: open.
+
 4. Sub-ADC
 ==========
 
@@ -150,3 +202,78 @@ the sign-off run of commit 92a46b6.
    Cause: the phases were decoded from the count plus one, and the counter
    reset to 15 through slow set flops. Fix: the register holds the next tick,
    resets to 0 and is decoded directly.
+
+6. Coarse phase
+===============
+
+6.1 ZCD slow at ss_cold
+   Symptom: 0.68 to 0.82 ns from the VX crossing to STOP. Cause: the
+   preamplifier's gain of about 11 let its output rise at only 1.5 V/ns, the
+   first inverter tripped near 1.0 V while the mirror balanced near 0.5 V,
+   and the tail ran in triode. Fix: low-Vt pair, 400 uA tail, a PMOS gain
+   stage matched to the load so its trip point tracks the balance, and one
+   inverter with a strong PMOS on STOP: 0.35 to 0.39 ns at every corner (zcd
+   bench).
+
+6.2 Ramp current 40% low and drifting
+   Symptom: 342 uA instead of 550 uA at DC, falling through the window.
+   Cause: a quarter-strength cascode diode left the source at 0.11 V, in
+   triode, and the turn-on charge kicked both bias gates. Fix: a replica
+   diode and resistor for the cascode gate and 5 pF of MOS decoupling.
+
+6.3 Slope step at mid-swing
+   Symptom: the ramp current fell 18% partway up the swing. Cause: with the
+   switch after the cascode, the node between them follows OUT once OUT
+   passes it and takes current into its own capacitance. Fix: the switch
+   sits between source and cascode and the dump on the cascode's source.
+
+6.4 Transmission-gate steering rejected
+   Symptom: the coarse error spread grew to 158 mV at ss_cold. Cause: the
+   node between gate and cascode rested at the far rail between conversions
+   and pushed about 0.3 V into OUT when RAMP rose. Fix: reverted to 6.3.
+
+6.5 Coarse error spreads by 60 mV at ss_cold (open)
+   Symptom: 141 to 202 mV at ss_cold against 30 mV of allowed spread, 14 mV
+   at tt. Cause: the first conversion after each change of D reads 184 to
+   202 mV and the other 27 read 141 to 168 mV, with the same ZCD delay, so
+   VX itself is disturbed after a reference change. Fix: open.
+
+6.6 Reverse conduction at high OUT (open)
+   Symptom: the overshoot is about 40 mV lower at a residue of +0.5 V at the
+   slow corners. Cause: the dump pulls the cascode source below a high OUT
+   and the cascode conducts backwards. Fix: open.
+
+7. Layout
+=========
+
+7.1 Bottom plates shorted to units and dummies
+   Cause: the MIM generator's abutment box sits 0.73 um off the device
+   centre, so every unit landed off its planned place and the risers touched
+   plates. Fix: generated cells are centred on their bounding box.
+
+7.2 Via enclosure errors in lysca_cls
+   Symptom: 688 via.5a and via.4a errors. Cause: a via on a 0.23 um finger
+   strip of a generated device sees no metal1 enclosure from the subcell.
+   Fix: metal1 painted in the parent past the via ends, and 0.085 um metal1
+   pads around the kit-cell pin vias.
+
+7.3 capm.11 and met3.3d in the sampler's metal3 channels
+   Cause: other metal3 must keep 1.34 um from the MIM and 0.4 um from wide
+   plates. Fix: four tracks of 0.44 um in the 3.0 um that is left.
+
+7.4 Magic did not finish the sampler
+   Cause: the loop that moves a device clear of the risers stepped by exactly
+   1.0 and compared against 1.0, which rounding never let end. Fix: a step of
+   1.05.
+
+7.5 Sampler bench found no crossing at ss_cold
+   Cause: the input tracks with about 2 ns of delay there, so the first ramp
+   was too short. Fix: 14 ns of ramp before the crossing.
+
+7.6 Switches four to five times weaker at ss_cold (open)
+   Symptom: the CLS plate switch reads 297 ohm at ss_cold against 77 ohm at
+   tt (pole 0.36 GHz against the 1.6 GHz that lysca_cls.spice states), and
+   the sampler's tracking delay bows by -369 ps at ss_cold against a 41 ps
+   limit (mdac bench rows cls_pole and sampler_tracking_bow, extracted). The
+   plate switch reaches 75 ohm only at tt. Cause: 1.71 V of gate drive on
+   slow low-Vt devices at -40 C. Fix: open; see also note 1.5.
