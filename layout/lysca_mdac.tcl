@@ -146,6 +146,19 @@ proc stub {layer x y0 y1 {width 0.5} {bus_via ""}} {
 # Leaves
 # ------------------------------------------------------------------------------
 
+# shared nets of both sides: one metal3 track each, from side N's bus to side
+# P's; the leaf gives track_x and bus_y
+proc draw_channel {nets} {
+    set ::mirror 1
+    foreach net $nets {
+        set x [track_x $net]
+        set y [bus_y $net]
+        rect metal3 [expr {$x - 0.4}] [expr {-$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        via via2 $x $y
+        via via2 $x [expr {-$y}]
+    }
+}
+
 proc write_cell {cell} {
     global out_dir
     load $cell

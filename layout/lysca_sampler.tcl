@@ -335,13 +335,6 @@ draw_side N
 # Channel
 # ------------------------------------------------------------------------------
 
-set mirror 1
-foreach net $channel {
-    set x [track_x $net]
-    set y [bus_y $net]
-    rect metal3 [expr {$x - 0.4}] [expr {-$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    via via2 $x $y
-    via via2 $x [expr {-$y}]
-}
+draw_channel $channel
 
 write_cell lysca_sampler

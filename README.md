@@ -90,11 +90,14 @@ the fine phase has not fully settled, which also raises the ripple figure.
 
 ## 2. Use
 
-Two commands build and check the stage. `make` builds the sequencer for
+Three commands build and check the stage. `make` builds the sequencer for
 d_cosim and runs the stage bench at the typical corner, printing its figures.
-`make test` runs what CI runs: the unit tests of the measurement code, then
-`signoff run` whole on each configuration in signoff/, then prints the open
-items of signoff/pending.
+`make test` runs what CI runs: `make build` (sequencer for d_cosim and as kit
+cells, and the drawn leaves with `make layout`), the unit tests of the
+measurement code, then `signoff run` whole on each configuration in signoff/,
+then prints the open items of signoff/pending. `make crossed` runs the block
+benches at the crossed corners, outside CI, and writes their table to
+doc/crossed_corners.md.
 
 The following tools are needed, each on the PATH:
 
@@ -105,7 +108,9 @@ The following tools are needed, each on the PATH:
 | Yosys with read_slang | synthesis of the sequencer onto sky130_fd_sc_hd |
 | Icarus Verilog and cocotb | the sequencer's self-checking bench and reset test |
 | OpenROAD flow scripts ($FLOW_HOME) | the sequencer's flow on sky130hd |
-| sky130A PDK ($PDK_ROOT) | device models and standard cells |
+| Magic and Netgen | drawing the MDAC leaves, their extraction and LVS |
+| KLayout | DRC of the drawn leaves, and the layout pictures |
+| sky130A PDK ($PDK_ROOT) | device models, device generators and standard cells |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
@@ -153,8 +158,46 @@ from -3 to +3. The thresholds lie at +-62.5, +-187.5 and +-312.5 mV.
 ## 5. Verification
 
 Every bench is a plain ngspice deck in bench/, judged by `signoff` against the
-specification's limits at tt, ss_cold, ss_hot and ff_hot. The residue is read
-at the fall of PHI2E, and one gain and one offset are fitted against
-4 VIN - D Vref with D from the comparators of the same conversion. The design
-review of the plan is in doc/design_review.rst, the design failures met so far
-in doc/design_notes.rst, and the open items in signoff/pending.
+specification's limits at tt, ss_cold, ss_hot and ff_hot (signoff/lysca.toml,
+which includes the locked limits and signoff/include/lysca_blocks.toml). The
+residue is read at the fall of PHI2E, and one gain and one offset are fitted
+against 4 VIN - D Vref with D from the comparators of the same conversion.
+Where the fitted gain is below one, each level's error is divided by it, so a
+flat or dead output reads as the whole sawtooth. The benches are listed in the
+following table.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| stage | whole stage, 2 warm-up and 33 levels from -0.5 V to +0.5 V, none within 2 mV of a threshold | residue_error_mv, fitted_gain, coarse error, ZCD delay, strobe lag |
+| gain | stage less its sub-ADC, decisions from the deck, 6 levels, 10 mismatch samples | gain_error_pct |
+| ripple | stage less its sub-ADC, 125 mV input, 20 mV pp at 3.1 MHz on AVDD, 32 conversions | ripple_mv, rejection |
+| startup | whole stage, AVDD ramped from zero with RST_N low | cm_error_mv |
+| power | whole stage with the sequencer as kit cells | power_mw |
+| subadc, comparator | ladder and six comparators, 30 mismatch samples; one comparator | threshold_error_mv, decision time |
+| opamp, loop, noise | op-amp alone; fine-phase loop at AC; .noise | A, f_u, margins, tau, input noise |
+| zcd, ramp | ZCD with both ramp sources on the stage's loads; each ramp source | zcd_delay_ns, I0, R_O, slope |
+| sequencer, logic, flow | drivers with the cosimulated sequencer; cocotb and Icarus; OpenROAD | phase timing, failures, slack |
+| cls, sampler, coupling | drawn leaves, extracted (signoff/mdac.toml) | plate pole, tracking delay, VX to OUT coupling |
+
+The planted faults are a STOP driver drawn too weak (row zcd_delay), a
+sequencer whose PHI2 loses its falling-edge copy (row logic_bench), and a CLS
+unit drawn on the wrong side (LVS of the drawn core). The design review of
+the plan is in doc/design_review.rst, the design failures met so far in
+doc/design_notes.rst, and the open items in signoff/pending.
+
+## 6. Layout
+
+lysca_cls and lysca_sampler are drawn by layout/lysca_mdac.tcl from the PDK's
+device generators in Magic (`make layout`, GDS in build/layout). The sampler's
+16 units form a common-centroid array inside a ring of 20 dummies, with the
+two sides mirrored about the centre and the C2 units in the four centre
+places. VX runs on metal5 strips of equal length on both sides, and no VX
+wire runs beside an OUT wire. The twelve CLS units of both sides interleave in
+one row. Both leaves pass the PDK's KLayout DRC deck and Magic's full rules
+and match their schematics in Netgen, and the stage, gain and ripple benches
+simulate their extracted netlists. The ramp sources, the ZCD, the op-amp and
+lysca_mdac itself are not drawn yet, so their wiring is still estimated.
+
+![Drawn sampler](doc/lysca_sampler_layout.png)
+
+The pictures are drawn by scripts/plot_layout.py from the GDS.
