@@ -12,6 +12,7 @@ from measure.spice_data import SpiceDataError, read_wrdata
 
 VREF = 0.5
 GAIN_FLOOR = 1e-6     # fitted gains at or below this are taken as no gain
+READ_AHEAD = 1e-9     # s, input read before the fall of PHI1E
 
 # columns written by the stage and gain decks, in wrdata order
 COLUMNS = ["phi1e", "phi2e", "phi2", "clsa", "strobe", "ramp", "stop",
@@ -70,8 +71,11 @@ def fit_residue(vin, decision, residue, vref=VREF):
 # ------------------------------------------------------------------------------
 
 def conversions(data, vdd, warmup):
-    """One record per conversion: input at the fall of PHI1E, decision and
-    residue at the fall of PHI2E, coarse output at the rise of CLSA."""
+    """One record per conversion: input just before the fall of PHI1E, decision
+    and residue at the fall of PHI2E, coarse output at the rise of CLSA.
+
+    The top-plate switch kicks the input pins as it opens, so the input is read
+    READ_AHEAD before its edge, where the source alone sets it."""
     time = data["time"]
     half = vdd / 2
     samples = crossings(time, data["phi1e"], half, falling=True)
@@ -100,7 +104,7 @@ def conversions(data, vdd, warmup):
         window = (time >= start[-1]) & (time <= end[0])
         excursion = max(np.max(np.abs(data[side][window] - data["vcm"][window])) for side in ("xp", "xn"))
         records.append({
-            "vin": at(time, data["vinp"], sampled) - at(time, data["vinn"], sampled),
+            "vin": at(time, data["vinp"], sampled - READ_AHEAD) - at(time, data["vinn"], sampled - READ_AHEAD),
             "decision": int(decision),
             "residue": at(time, data["outp"], instant) - at(time, data["outn"], instant),
             "coarse": at(time, data["outp"], handover[-1]) - at(time, data["outn"], handover[-1]),

@@ -213,3 +213,15 @@ def test_gain_above_one_keeps_the_plain_difference():
         else:
             assert np.allclose(error, plain / gain)
         assert np.max(np.abs(error)) >= np.max(np.abs(plain))
+
+
+def test_kick_at_the_sampling_edge_stays_out_of_the_input():
+    # a 5 mV kick on VINP within 0.3 ns of the fall of PHI1E, as the top-plate
+    # switch gives when it opens, must not enter the input or the fit
+    data = waves(LEVELS)
+    phase = np.mod(data["time"], PERIOD) / TICK
+    kick = (phase > 6 - 0.3e-9 / TICK) & (phase < 6 + 0.3e-9 / TICK)
+    data["vinp"] = data["vinp"] + np.where(kick, 5e-3, 0.0)
+    figures, records, _ = stage.report(data, VDD, 2, "stage")
+    assert [r["vin"] for r in records] == pytest.approx(LEVELS[2:], abs=1e-9)
+    assert figures["residue_error_mv"] < 1e-6
