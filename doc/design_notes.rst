@@ -243,6 +243,15 @@ commit 92a46b6. Later notes name their own runs.
    slow corners. Cause: the dump pulls the cascode source below a high OUT
    and the cascode conducts backwards. Fix: open.
 
+6.7 Supply ripple through the coarse phase grew fourfold (open)
+   Symptom: with 20 mV pp at 3.1 MHz on AVDD, the coarse-phase output swings
+   10.9 mV pp at tt against 2.5 mV with the first cut's ramp sources, and the
+   settled residue 1.07 mV at tt, 5.96 mV at ss_cold and 6.74 mV at ss_hot
+   (ripple bench, sign-off run of commit 8cf4863, lysca_cls and lysca_sampler
+   extracted). Cause: not traced. The bias gates are decoupled to their own
+   rails, so the supply reaches the overshoot another way, through the ZCD's
+   delay or the sources' output resistance. Fix: open.
+
 7. Layout
 =========
 
