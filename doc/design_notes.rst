@@ -250,7 +250,19 @@ commit 92a46b6. Later notes name their own runs.
    (ripple bench, sign-off run of commit 8cf4863, lysca_cls and lysca_sampler
    extracted). Cause: not traced. The bias gates are decoupled to their own
    rails, so the supply reaches the overshoot another way, through the ZCD's
-   delay or the sources' output resistance. Fix: open.
+   delay or the sources' output resistance, and the settled residue keeps
+   more of it because the fine phase is slower (note 6.8). Fix: open.
+
+6.8 Larger ramp sources slowed the fine phase (open)
+   Symptom: the loop bench's closed-loop tau rose from 3.67 to 3.99 ns at tt
+   and from 4.22 to 5.62 ns at ss_hot when the ramp sources of note 6.2
+   replaced the first cut's (loop bench, the same tree otherwise, lysca_cls
+   and lysca_sampler extracted). Cause: source and cascode went from 220 to
+   440 um on the PMOS side, and their drain capacitance on OUT lowers gamma,
+   the CLS units' share of OUT's load, so the loop gain and bandwidth fall.
+   The slow-corner gain of the stage (row gain_corners) and the ripple
+   rejection fall with them. Fix: open; narrower output devices at the same
+   current, or more CLS units.
 
 7. Layout
 =========
