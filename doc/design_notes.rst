@@ -298,3 +298,14 @@ commit 92a46b6. Later notes name their own runs.
    limit (mdac bench rows cls_pole and sampler_tracking_bow, extracted). The
    plate switch reaches 75 ohm only at tt. Cause: 1.71 V of gate drive on
    slow low-Vt devices at -40 C. Fix: open; see also note 1.5.
+
+7.7 Levels of D = -3 sit 1.3 mV above the rest (open)
+   Symptom: in the stage bench at tt the five levels below -312.5 mV read
+   about 1.3 mV above the others after the fit (doc/stage_tt.png, clean CI
+   of commit 00d5196), a step of 0.26% of one unit's 0.5 V weight. Cause, as
+   far as read: in the extracted sampler the fringe from VX to the bottom
+   plate of unit 0, the unit that the -312.5 mV comparator switches, is
+   10.2 fF (side P) and 10.5 fF (side N) against 9.6 to 10.0 fF for units
+   1 to 5, about 0.5 fF (0.24%) more. The C2 plates carry no label in the
+   extraction, so their fringe was not read. Fix: open, in the drawing of
+   the array's first unit.

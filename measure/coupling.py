@@ -60,9 +60,16 @@ def read_capacitors(path, cell):
 
 
 def coupling(capacitors, net, others):
-    """Total capacitance in farads between `net` and any net of `others`."""
+    """Total capacitance in farads between `net` and any net of `others`.
+
+    Every extracted net carries some capacitance, so a name that no capacitor
+    touches is taken as misspelt or missing and fails rather than reading 0."""
     net = net.upper()
     others = {other.upper() for other in others}
+    present = {a for a, _, _ in capacitors} | {b for _, b, _ in capacitors}
+    missing = sorted(({net} | others) - present)
+    if missing:
+        raise SpiceDataError(f"no capacitor touches {', '.join(missing)}")
     return sum(value for a, b, value in capacitors
                if (a == net and b in others) or (b == net and a in others))
 
@@ -88,7 +95,11 @@ def main(argv=None):
         net, _, others = pair.partition(":")
         if not (name and net and others):
             parser.error(f"--net {item!r} is not NAME=NET:OTHER,OTHER")
-        figures[name] = 1e15 * coupling(capacitors, net, others.split(","))
+        try:
+            figures[name] = 1e15 * coupling(capacitors, net, others.split(","))
+        except SpiceDataError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         print(f"{name}_ff = {figures[name]:.4g}")
     if args.worst:
         print(f"{args.worst}_ff = {max(figures.values()):.4g}")

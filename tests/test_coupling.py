@@ -46,7 +46,18 @@ def test_coupling_both_orders(tmp_path):
     capacitors = read_capacitors(write(tmp_path, NETLIST), "lysca_sampler")
     assert coupling(capacitors, "VXP", ["OUTP", "OUTN"]) == pytest.approx(0.15e-15)
     assert coupling(capacitors, "vxn", ["outp", "outn"]) == pytest.approx(0.05e-15)
-    assert coupling(capacitors, "VXP", ["VCM"]) == 0
+    assert coupling(capacitors, "VXN", ["AVSS"]) == 0
+
+
+def test_unknown_net_fails(tmp_path, capsys):
+    path = write(tmp_path, NETLIST)
+    capacitors = read_capacitors(path, "lysca_sampler")
+    with pytest.raises(SpiceDataError):
+        coupling(capacitors, "VXP", ["VCM"])
+    with pytest.raises(SpiceDataError):
+        coupling(capacitors, "VXQ", ["OUTP"])
+    assert main([str(path), "--cell", "lysca_sampler", "--net", "x=VXP:OUTP,VCM"]) == 1
+    assert "VCM" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", [("VXP", "VXN"), ("VXN", "VXP")])

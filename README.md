@@ -12,7 +12,8 @@ until a zero-crossing detector (ZCD) stops them. In the fine phase a telescopic
 op-amp settles the residue through correlated level-shifting (CLS) capacitors,
 so the constant overshoot of the ramps and the supply error they carry are
 removed. The circuits are hand-written SPICE on the 1.8 V devices of the PDK,
-and the sequencer is SystemVerilog.
+the sampler and the CLS capacitors are drawn in Magic from the PDK's device
+generators, and the sequencer is SystemVerilog.
 
 ```
  VINP/VINN ──┬────────────► lysca_subadc (lysca_ladder on LREFP/LREFN, 6 x lysca_comparator) ──► D0..D5
