@@ -289,7 +289,7 @@ proc draw_side {side} {
         set xs [concat [dict get $plate_x $k] $rx]
         rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$by - 0.35}] \
                     [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$by + 0.35}]
-        net_label BP$side$k metal2 [expr {$rx - 0.3}] [expr {$by - 0.3}] [expr {$rx + 0.3}] [expr {$by + 0.3}]
+        net_label B$side$k metal2 [expr {$rx - 0.3}] [expr {$by - 0.3}] [expr {$rx + 0.3}] [expr {$by + 0.3}]
     }
 
     # decision gating: side N inverts the decision first
