@@ -29,65 +29,80 @@ generators, and the sequencer is SystemVerilog.
 
 ## 1. Results
 
-The table below gives the figures of the whole circuit and its blocks at the
-typical corner (tt, 1.8 V, 27 C). The figures come from one `signoff run signoff/lysca.toml` of commit 92a46b6 on an 8-core machine of this project; the op-amp's own figures come from `signoff sim signoff/lysca.toml opamp --corner tt` of the same circuits. Every figure comes from
-transistor-level schematics with estimated wire loads. No block is drawn yet, so
-no figure comes from an extracted layout, and the real-number model is not
+The table below gives the figures of the whole circuit and its blocks. They
+come from `signoff run signoff/lysca.toml` and `signoff run signoff/mdac.toml`
+in a clean clone of commit 0dd9427 (../shared/tools/clean-ci, 8 cores). The
+CLS capacitors and the sampler are simulated from their extracted layouts,
+every other block from its schematic with estimated wire loads, so a row
+marked extracted holds only for those two leaves. signoff itself reports these
+rows as schematic, because the core is not wholly drawn. The real-number model is not
 built, so no figure comes from the model. Noise is an estimate from .noise.
 
 | Row or figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| function_tt, residue error after fit, 33 levels | 3.9 mV | 1.24 mV | | schematic |
-| function, the same at every corner | 3.9 mV | 1.24 mV | 4.03 mV at ss_cold (open) | schematic |
-| residue_error | 2 mV, extracted | 1.24 mV | 4.03 mV at ss_cold (open) | schematic |
-| gain_error, 10 mismatch samples | 0.5% | 0.29 to 0.47% | | schematic |
-| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 23.3 mV | | schematic |
-| noise, input-referred | 200 uV | 78 uV | 89 uV at ff_hot | schematic, estimate from .noise |
-| ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | 0.16 mV | 4.70 mV at ss_cold (open) | schematic |
-| supply_rejection (stretch) | 4 | 20.3 | 3.95 at ss_cold | schematic |
-| power, with the sequencer as kit cells | 2.5 mW | 1.31 mW | | schematic |
-| loop_margin | 60 deg | 89.9 deg | 89.9 deg at tt | schematic |
-| cmfb_margin | 45 deg | 84.7 deg | 84.1 deg at ff_hot | schematic |
-| opamp_startup | 10 mV | 7.3 mV | 14.2 mV at ss_cold (open) | schematic |
+| function_tt, residue error after fit, 33 levels | 3.9 mV | 1.05 mV | | CLS and sampler extracted |
+| function, the same at every corner | 3.9 mV | 1.05 mV | 1.63 mV at ss_hot | CLS and sampler extracted |
+| residue_error | 2 mV | 1.05 mV | 1.63 mV at ss_hot | CLS and sampler extracted |
+| gain_corners, fitted gain | 3.98 to 4.02 | 3.995 | 3.920 at ss_hot (open) | CLS and sampler extracted |
+| gain_error, 10 mismatch samples | 0.5% | 0.012 to 0.120% | | CLS and sampler extracted |
+| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 24.7 mV | | schematic |
+| noise, input-referred | 200 uV | 72.9 uV | 80.3 uV at ff_hot | CLS and sampler extracted, estimate from .noise |
+| ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | 1.07 mV (open) | 6.74 mV at ss_hot (open) | CLS and sampler extracted |
+| supply_rejection (stretch) | 4 | 10.1 | 1.73 at ss_cold | CLS and sampler extracted |
+| power, with the sequencer as kit cells | 2.5 mW | 1.77 mW | | CLS and sampler extracted |
+| loop_margin | 60 deg | 90.0 deg | 90.0 deg at tt | CLS and sampler extracted |
+| cmfb_margin | 45 deg | 85.4 deg | 85.3 deg at ff_hot | CLS and sampler extracted |
+| opamp_startup | 10 mV | 6.5 mV | 396 mV at ss_cold (open) | CLS and sampler extracted |
+| zcd_delay, zcd_delay_slow (project rows) | 0.5 ns, 0.43 ns | 0.353 ns | 0.385 ns at ss_cold | schematic |
 | sndr | 56 dB | not built | | model |
 | model_agreement | 0.5 mV | not built | | model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL and gate netlist |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 0.109 ns, 0.241 ns, 0 | | sequencer layout |
+| cls_pole (drawn core) | 1.6 GHz | 1.59 GHz (open) | 0.36 GHz at ss_cold (open) | extracted |
+| sampler_tracking_bow (drawn core) | 41 ps | 24 ps | -369 ps at ss_cold (open) | extracted |
+| vx_out_coupling (drawn core, review case C4) | 0.2 fF | 0 fF | | extracted sampler |
 
-The following figures describe the design at tt and gate nothing.
+The following figures describe the design at tt and gate nothing; the coarse
+error is the coarse-phase output against the exact residue.
 
-| Figure | tt | Bench |
-|---|---|---|
-| coarse-phase error (overshoot) over the 33 levels | 152 to 170 mV | stage |
-| ZCD delay, VX crossing to STOP | 0.44 to 0.45 ns | stage |
-| strobe lag after PHI1E, release delay after PHI2E | 0.33 ns, 1.64 ns | stage |
-| op-amp DC gain, unity-gain frequency into 0.55 pF | 57.8 dB, 705 MHz | opamp |
-| fine-phase loop gain, crossover, closed-loop tau | 36.4 dB, 50 MHz, 3.07 ns | loop |
-| analog power in the stage bench (AVDD and references) | 1.18 mW | stage |
-| sequencer power on DVDD | 0.12 mW | power |
+| Figure | tt | Worst corner | Bench |
+|---|---|---|---|
+| coarse error over the 33 levels | 217 to 231 mV | 134 to 190 mV at ss_cold (56 mV of spread) | stage |
+| ZCD delay, VX crossing to STOP | 0.36 to 0.37 ns | 0.38 to 0.39 ns at ss_hot | stage |
+| strobe lag after PHI1E, release delay after PHI2E | 0.39 ns, 1.66 ns | 0.59 ns at ss_cold | stage |
+| closed-loop tau of the fine phase | 3.99 ns | 5.62 ns at ss_hot | loop |
+| analog power in the stage bench (AVDD and references) | 1.63 mW | | stage |
 
 Each run is single-threaded, so its minutes are CPU minutes. The minutes per
-run below were taken from the run folders of the same sign-off run, on a
-machine that shared its cores with other simulations.
+run below were taken from the run folders of the same clean-CI run, in which
+signoff ran eight simulations at once on eight cores.
 
-| Bench | Runs | Minutes per run |
-|---|---|---|
-| stage | 4 corners | 18 to 19 |
-| ripple | 4 corners | 15 to 16 |
-| startup | 4 corners | 9 to 10 |
-| gain | 10 samples at tt | 6 |
-| power | tt | 5 |
-| subadc | 30 samples at tt | 1 |
-| loop, noise | 4 corners | under 1 |
+| Bench | Runs | Minutes per run | Minutes in all |
+|---|---|---|---|
+| stage | 4 corners | 17.5 to 18.7 | 73 |
+| ripple | 4 corners | 15.5 to 16.2 | 64 |
+| gain | 10 samples at tt | 3.1 to 4.3 | 37 |
+| startup | 4 corners | 6.2 to 7.2 | 27 |
+| subadc | 30 samples at tt | 0.5 to 0.8 | 20 |
+| power | tt | 6.9 | 7 |
+| loop, noise, zcd | 4 corners each | 0.3 to 0.8 | 6 |
+| cls, sampler (drawn core) | 4 corners each | under 1 | 3 |
+
+The whole CI took 33 wall minutes on eight cores, and .ci/run printed 234.9
+CPU minutes for signoff/lysca.toml and 3.7 for signoff/mdac.toml. That is over
+the 200 CPU minutes that a two-core machine allows in 120 minutes, an open item
+in signoff/pending.
 
 The plot below shows the transfer and the error after the fit at tt, from the
-same run (drawn by scripts/plot_stage.py from the stage bench's table).
+clean-CI run of commit 00d5196, whose circuits and stage figures are those of
+0dd9427 (drawn by scripts/plot_stage.py from the stage bench's table).
 
 ![Stage transfer and residue error at tt](doc/stage_tt.png)
 
 The open rows are listed with their figures and attempts in signoff/pending.
-At the slow corners the residue carries an error proportional to itself and
-the fine phase has not fully settled, which also raises the ripple figure.
+At the slow corners the fitted gain is about 1.3 to 2% low and the supply
+ripple reaches the settled residue, because the fine phase has not settled
+there (design notes 1.5, 6.7 and 6.8).
 
 ## 2. Use
 
