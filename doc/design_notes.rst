@@ -69,6 +69,14 @@ commit 92a46b6. Later notes name their own runs.
    5 mV and a flat output reads the whole sawtooth (unit tests in
    tests/test_stage.py).
 
+1.7 Input read inside the top-plate switch's kick
+   Symptom: on the gain deck at ss_cold the fit left 2.77 mV, against 0.52 mV
+   when the same residues were fitted to the source levels. Cause: the input
+   was read at the fall of PHI1E, where the opening top-plate switch kicks
+   the input pins by 0.7 to 0.9 mV. Fix: the input is read 1 ns before that
+   edge (measure/stage.py, with a unit test); in the stage bench the change
+   moved the error by at most 0.3 mV.
+
 2. Drivers
 ==========
 
@@ -309,3 +317,12 @@ commit 92a46b6. Later notes name their own runs.
    1 to 5, about 0.5 fF (0.24%) more. The C2 plates carry no label in the
    extraction, so their fringe was not read. Fix: open, in the drawing of
    the array's first unit.
+
+7.8 Noise bench lost its operating point on the drawn sampler
+   Symptom: with lysca_sampler extracted, the noise bench spent about 15
+   minutes a corner in gmin and source stepping, then gave no value, with a
+   singular matrix at xss.bp6. Cause: the C2 plates were labelled BPP6 and
+   BPN6 in the drawing, not BP6 and BN6 as in the schematic, so the bench's
+   probes of bp6 and bp7 made new floating nodes. Fix: the plate labels take
+   the schematic's names, and noise reads 72.9 uV at tt in 34 s. The coupling
+   reader, which had printed 0 for a net that was not there, now fails.
