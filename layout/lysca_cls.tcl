@@ -89,10 +89,7 @@ proc draw_side {side} {
         set d [mos $model $name 5 $l $nf $x $row_y]
 
         # gate and terminal B up to their buses
-        stub metal3 [dict get $d gate_x] [dict get $d gate_y] [bus_y $gate] 0.5 via2
-        via via2 $x [dict get $d b_y]
-        stub metal3 $x [dict get $d b_y] [bus_y $term_b] 0.5 via2
-        stub metal1 [dict get $d body_x] [dict get $d body_y] [bus_y $body] 0.4 via1
+        strap_to_buses $d $x $gate $term_b $body
 
         # terminal A down to the plate bus, or through metal4 to OUT
         via via2 $x [dict get $d a_y]

@@ -146,6 +146,15 @@ proc stub {layer x y0 y1 {width 0.5} {bus_via ""}} {
 # Leaves
 # ------------------------------------------------------------------------------
 
+# gate, terminal B and body of a placed switch up to their buses; the leaf
+# gives bus_y
+proc strap_to_buses {device x gate term_b body} {
+    stub metal3 [dict get $device gate_x] [dict get $device gate_y] [bus_y $gate] 0.5 via2
+    via via2 $x [dict get $device b_y]
+    stub metal3 $x [dict get $device b_y] [bus_y $term_b] 0.5 via2
+    stub metal1 [dict get $device body_x] [dict get $device body_y] [bus_y $body] 0.4 via1
+}
+
 # shared nets of both sides: one metal3 track each, from side N's bus to side
 # P's; the leaf gives track_x and bus_y
 proc draw_channel {nets} {

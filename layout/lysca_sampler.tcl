@@ -254,10 +254,7 @@ proc draw_side {side} {
         set x [expr {$cx + $half + 1.5}]
         set body [expr {[string match *pfet* $model] ? "AVDD" : "AVSS"}]
 
-        stub metal3 [dict get $d gate_x] [dict get $d gate_y] [bus_y $gate] 0.5 via2
-        via via2 $cx [dict get $d b_y]
-        stub metal3 $cx [dict get $d b_y] [bus_y $term_b] 0.5 via2
-        stub metal1 [dict get $d body_x] [dict get $d body_y] [bus_y $body] 0.4 via1
+        strap_to_buses $d $cx $gate $term_b $body
         via via2 $cx [dict get $d a_y]
         if {$term_a eq "VX"} {
             stub metal3 $cx [dict get $d a_y] $vx_join 0.5 via3
