@@ -128,15 +128,20 @@ def _complex(data, name):
     return data[name + "r"] + 1j * data[name + "i"]
 
 
+def same_grid(grid, others):
+    """Fail unless every frequency vector of others equals grid."""
+    for other in others:
+        if len(other) != len(grid) or np.any(other != grid):
+            raise SignalError("the runs do not share one frequency grid")
+
+
 def differential(folder, suffix, frequency=None):
     """Loop gain, feedback factor and op-amp gain of one pair of differential
     runs."""
     voltage = read_wrdata(folder / f"loop_dv{suffix}.txt", NAMES)
     current = read_wrdata(folder / f"loop_di{suffix}.txt", NAMES)
     grid = voltage["frequency"]
-    for other in ([current["frequency"]] + ([frequency] if frequency is not None else [])):
-        if len(other) != len(grid) or np.any(other != grid):
-            raise SignalError("the runs do not share one frequency grid")
+    same_grid(grid, [current["frequency"]] + ([frequency] if frequency is not None else []))
     loop = tian(_complex(voltage, "vx"), _complex(voltage, "vy"), _complex(current, "if"))
     feedback = _complex(voltage, "vi") / _complex(voltage, "vy")
     return grid, loop, feedback, _complex(voltage, "vx") / _complex(voltage, "vi")
@@ -155,9 +160,7 @@ def main(folder):
     frequency, middle, feedback, gain = differential(folder, "")
     closed = read_wrdata(folder / "loop_cmc.txt", ["zr", "zi"])
     frozen = read_wrdata(folder / "loop_cmo.txt", ["zr", "zi"])
-    for other in (closed, frozen):
-        if len(other["frequency"]) != len(frequency) or np.any(other["frequency"] != frequency):
-            raise SignalError("the runs do not share one frequency grid")
+    same_grid(frequency, [closed["frequency"], frozen["frequency"]])
 
     gains = [static_loop_gain(frequency, feedback, gain)]
     for suffix, sign in (("_m", -1), ("_p", 1)):

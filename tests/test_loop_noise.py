@@ -178,6 +178,18 @@ def test_loop_main_checks_the_excursion(tmp_path, vod_m, vod_p):
         loop.main(tmp_path)
 
 
+@pytest.mark.parametrize("shifted", ["_p", "common"])
+def test_loop_main_refuses_runs_on_other_grids(tmp_path, shifted):
+    frequency = np.logspace(0, 11, 221)
+    other = np.logspace(0, 11, 201)
+    write_runs(tmp_path, "", frequency, 0.1)
+    write_runs(tmp_path, "_m", frequency, 0.1, vod=-0.68)
+    write_runs(tmp_path, "_p", other if shifted == "_p" else frequency, 0.1, vod=0.68)
+    write_common(tmp_path, other if shifted == "common" else frequency)
+    with pytest.raises(SignalError):
+        loop.main(tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
