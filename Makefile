@@ -15,13 +15,13 @@ SEQUENCER_RTL := rtl/lysca_sequencer.sv
 SEQUENCER_PORTS := CLK=clk RST_N=rst_n SPHI1=phi1 SPHI1E=phi1e SPHI2=phi2 SPHI2E=phi2e \
                    SPRESET=preset SRAMP=ramp SFINE=fine SCLSA=clsa SLATCH=latch
 
-.PHONY: all build stage cosim synth layout logic flow crossed test
+.PHONY: all build stage cosim synth layout extract logic flow crossed test
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: stage
 
-build: cosim synth layout
+build: cosim synth layout extract
 
 # ------------------------------------------------------------------------------
 # Stage at the typical corner
@@ -86,6 +86,25 @@ $(LAYOUT_GDS) &: $(LAYOUT_TCL)
 	    layout/lysca_mdac.tcl > $(BUILD)/layout/magic.log 2>&1 \
 	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	for gds in $(LAYOUT_GDS); do test -f $$gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; done
+
+# ------------------------------------------------------------------------------
+# Extracted leaves for the stage benches
+# ------------------------------------------------------------------------------
+# signoff extract writes Magic's flat netlist of each drawn leaf, one instance a
+# finger. The stage benches simulate it with parallel fingers as one instance,
+# which halves their CPU time and changes no net.
+
+DRAWN     := $(basename $(notdir $(LAYOUT_GDS)))
+EXTRACTED := $(addprefix $(BUILD)/extracted/,$(addsuffix .merged.spice,$(DRAWN)))
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUT_GDS) $(wildcard spice/*.spice) scripts/merge_fingers.py
+	signoff extract signoff/mdac.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	    python3 scripts/merge_fingers.py $(BUILD)/extracted/$$cell.spice \
+	        --output $(BUILD)/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Checks
