@@ -109,6 +109,18 @@ commit 92a46b6. Later notes name their own runs.
    to 0.271%, so it was not taken, and a looser trtol changed nothing because
    the 100 ps step bound sets the step count.
 
+2.5 Extracted leaves doubled the device count
+   Symptom: the ripple bench took 14.4 CPU minutes at tt with lysca_cls and
+   lysca_sampler extracted, against about 10 on their schematics. Cause:
+   Magic writes every finger of a drawn transistor as an instance of its
+   own, 488 transistors for the two leaves where 186 distinct devices are
+   drawn, and ngspice spends 70% of the run loading device models. Fix: make
+   extract runs signoff extract and scripts/merge_fingers.py, which writes
+   the fingers of one device as one instance with m and mult equal and keeps
+   the junction areas of each net. The ripple bench then took 8.6 CPU
+   minutes at tt and read 1.0737 mV against 1.0734 mV, and a 300 ns profile
+   of the same deck showed the same 7,231 time points in half the load time.
+
 3. Op-amp
 =========
 
@@ -256,10 +268,21 @@ commit 92a46b6. Later notes name their own runs.
    10.9 mV pp at tt against 2.5 mV with the first cut's ramp sources, and the
    settled residue 1.07 mV at tt, 5.96 mV at ss_cold and 6.74 mV at ss_hot
    (ripple bench, sign-off run of commit 8cf4863, lysca_cls and lysca_sampler
-   extracted). Cause: not traced. The bias gates are decoupled to their own
-   rails, so the supply reaches the overshoot another way, through the ZCD's
-   delay or the sources' output resistance, and the settled residue keeps
-   more of it because the fine phase is slower (note 6.8). Fix: open.
+   extracted). Cause: the supply reaches the coarse output through the switch
+   drivers, not through the ramp sources or the ZCD. Copies of the ripple
+   deck of 12 conversions at tt each fed one group of blocks from a clean
+   2 ohm supply (make-free trial decks, not kept): with the ramp sources
+   clean the residue read 1.83 mV, with the ZCD clean 1.19 mV, with the
+   sampler, CLS, op-amp and bias clean 0.84 mV, and with the drivers clean
+   0.26 mV against 1.03 mV (coarse output 1.47 mV pp against 10.6 mV). Among
+   the drivers, a clean PHI2E driver alone gave 0.33 mV (coarse 2.1 mV) and
+   a clean COARSE driver 0.67 mV, while PHI1, PHI1E, PHI2, PRESET, RAMP,
+   FINE and CLSA changed nothing. Their high level sets the on-resistance of
+   the switches in series with OUT's loads during the ramp (the next stage's
+   bottom-plate switch and the CLS plate switches to VCM), and the fine phase
+   then passes a tenth of the coarse ripple at tt and over half at ss_cold
+   (note 6.8). Fix: open. The switch gates would need a drive that does not
+   follow AVDD, or the fine phase must settle as budgeted.
 
 6.8 Larger ramp sources slowed the fine phase (open)
    Symptom: the loop bench's closed-loop tau rose from 3.67 to 3.99 ns at tt
