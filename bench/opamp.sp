@@ -20,7 +20,9 @@ RDDT     vddt   AVDDT  2
 VCMS     vcms   0      0.9
 RCM      vcms   VCM    20
 
-* each copy has its own bias block on the bias supply
+* each copy has its own bias block on the bias supply; the block's own file is
+* read here for configurations that do not list it
+.include spice/lysca_bias.spice
 IBA      AVDDB  IBIASA 50u
 IBT      AVDDB  IBIAST 50u
 XBA      AVDDB  0      IBIASA VBPA   lysca_bias

@@ -143,6 +143,80 @@ proc stub {layer x y0 y1 {width 0.5} {bus_via ""}} {
 }
 
 # ------------------------------------------------------------------------------
+# Narrow transistors, MIM plates and stacked landings
+# ------------------------------------------------------------------------------
+
+# A switch under 1.8 um wide has no room for the split straps of mos, so its
+# single finger leaves sideways on metal2: terminal A to the left of the gate
+# strap and terminal B to the right of the ring. Returns the same keys as mos
+# plus a_x and b_x, both stubs starting at the device centre line.
+proc mos_narrow {model name w l x y} {
+    if {$l <= 0.15} { set pitch 0.48 } else { set pitch [expr {$l + 0.29}] }
+    set pmos [string match *pfet* $model]
+    set ring_x [expr {$pitch / 2.0 + 0.145 + 0.51}]
+    set ring_y [expr {$w / 2.0 + ($pmos ? 0.915 : 0.87)}]
+    set tap [expr {$::mirror > 0 ? "viagt" : "viagb"}]
+    place $model $name $x $y w $w l $l nf 1 $tap 100
+
+    # gate straps
+    set gate_x [expr {$x - $ring_x - 0.5}]
+    set bar_low [expr {$w / 2.0 + 0.16}]
+    set bar_high [expr {$w / 2.0 + 0.435}]
+    foreach side {1 -1} {
+        rect metal1 [expr {$gate_x - 0.15}] [expr {$y + $side * $bar_low}] \
+                    [expr {$x + 0.16}] [expr {$y + $side * $bar_high}]
+    }
+    set gate_top [expr {$y + $ring_y + 1.0}]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$y - $bar_high}] \
+                [expr {$gate_x + 0.15}] $gate_top
+    rect metal1 [expr {$gate_x - 0.25}] [expr {$gate_top - 0.5}] \
+                [expr {$gate_x + 0.25}] $gate_top
+    via via1 $gate_x [expr {$gate_top - 0.25}]
+    rect metal2 [expr {$gate_x - 0.25}] [expr {$gate_top - 0.5}] \
+                [expr {$gate_x + 0.25}] [expr {$gate_top + 0.8}]
+    via via2 $gate_x [expr {$gate_top + 0.55}]
+
+    # source and drain out sideways
+    set a_x [expr {$x - $ring_x - 1.4}]
+    set b_x [expr {$x + $ring_x + 0.7}]
+    foreach strip {0 1} end [list $a_x $b_x] {
+        set sx [expr {$x + ($strip - 0.5) * $pitch}]
+        rect metal1 [expr {$sx - 0.13}] [expr {$y - 0.215}] [expr {$sx + 0.13}] [expr {$y + 0.215}]
+        via via1 $sx $y 0.26
+        rect metal2 [expr {min($sx - 0.13, $end - 0.2)}] [expr {$y - 0.16}] \
+                    [expr {max($sx + 0.13, $end + 0.2)}] [expr {$y + 0.16}]
+        via via2 $end $y
+    }
+    return [dict create a_x $a_x a_y $y b_x $b_x b_y $y \
+                gate_x $gate_x gate_y [expr {$gate_top + 0.55}] \
+                body_x [expr {$x + $ring_x - 0.45}] body_y [expr {$y + $ring_y - 0.1}]]
+}
+
+# MIM capacitor centred on (x, y); returns the x of its top-plate stub
+# (metal4) and of its bottom-plate stub (metal3), and the y of the plate edges
+proc mim {name w l x y} {
+    place sky130_fd_pr__cap_mim_m3_1 $name $x $y w $w l $l wmax [expr {max(30, $w)}] \
+          lmax [expr {max(30, $l)}]
+    return [dict create top_x [expr {$x - $w / 2.0 + 0.6}] \
+                bottom_x [expr {$x + $w / 2.0 + 0.43}] \
+                top_edge [expr {$l / 2.0 - 1.0}] bottom_edge [expr {$l / 2.0}]]
+}
+
+# stub end on a metal2 bus; metal4 steps down through a metal3 pad, because
+# via2 and via3 cannot share one place
+proc land {layer x y} {
+    switch $layer {
+        metal1 { via via1 $x $y }
+        metal3 { via via2 $x $y }
+        metal4 {
+            via via3 $x $y
+            rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.85}] [expr {$y + 0.25}]
+            via via2 [expr {$x + 0.6}] $y
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Leaves
 # ------------------------------------------------------------------------------
 
@@ -177,5 +251,6 @@ proc write_cell {cell} {
 
 source $layout_dir/lysca_cls.tcl
 source $layout_dir/lysca_sampler.tcl
+source $layout_dir/lysca_opamp.tcl
 
 quit -noprompt

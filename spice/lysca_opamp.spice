@@ -56,11 +56,6 @@ XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mul
 XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* estimated wiring
-CWOP     OUTP   AVSS   10f
-CWON     OUTN   AVSS   10f
-CWCM     CMC    AVSS   5f
-
 * ------------------------------------------------------------------------------
 * Output hold and CMFB
 * ------------------------------------------------------------------------------
