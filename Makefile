@@ -83,6 +83,7 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: $(LAYOUT_TCL)
 	mkdir -p $(BUILD)/layout
+	rm -f $(LAYOUT_GDS)
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/lysca_mdac.tcl > $(BUILD)/layout/magic.log 2>&1 \
 	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }

@@ -15,7 +15,7 @@ load lysca_opamp -silent
 # Floor plan (um)
 # ------------------------------------------------------------------------------
 
-set unit_pitch  4.45
+set unit_pitch  5.09
 set unit_x0     12.0
 set bus_gap     0.8
 set track_gap   0.8
@@ -23,13 +23,19 @@ set supplies    {AVDD AVSS}
 set ports       {AVDD AVSS INP INN OUTP OUTN VCM IBIAS VBP FINE FINEB CLSA CLSAB}
 set right_nets  {OUTP OUTN}
 
-# position 0 and 21 are dummies; the 20 units of each branch row follow this
-# order, so both sides share one centroid
-set pattern {P N N P P N N P P N N P P N N P P N N P}
+# A branch unit is two fingers on one drain strip, so the drain has half the
+# junction and none of it faces the guard ring. Positions 0 and 11 are dummies,
+# and the five units of each side take this order (centroids 0.5 um apart).
+set pattern {P N N P P N N P P N}
 
 proc unit_x {position} { return [expr {$::unit_x0 + $position * $::unit_pitch}] }
 
-proc bus_width {net} { return [expr {$net in $::supplies ? 1.6 : 0.8}] }
+# the outputs are narrow and the two output tracks far apart, to keep the
+# wiring on OUT small against the 0.55 pF load
+proc bus_width {net} {
+    if {$net in $::supplies} { return 1.6 }
+    return [expr {$net in $::right_nets ? 0.5 : 0.8}]
+}
 
 proc track_width {net} { return [expr {$net in $::supplies ? 2.0 : 0.8}] }
 
@@ -39,20 +45,19 @@ proc track_width {net} { return [expr {$net in $::supplies ? 2.0 : 0.8}] }
 
 set stacks [dict create \
     bottom {VCASP RS VBCM SR IBIAS CLSAB VCASN VCM AVDD VBN AVSS} \
-    s0     {VBN AVSS SR RD RX CMC TD} \
-    s1     {AVSS VBN FINE TAIL INP INN AVSS} \
-    s2     {XP XN VCM} \
-    s3     {AVSS VCASN CLSAB OUTP OUTN CLSA VCASP AVDD} \
-    s4     {VCM YP YN} \
-    s5     {AVDD FINEB LP LN CMC AVDD} \
+    s0     {VBN AVSS SR RD RX TD} \
+    s1     {AVSS VBN FINE TAIL} \
+    s2     {AVSS INP INN XP XN VCM} \
+    s3     {AVSS VCASN CLSAB - OUTP - - OUTN - CLSA VCASP AVDD} \
+    s4     {VCM YP YN VBCM} \
+    s5     {AVDD AVSS FINEB CLSA CLSAB FINE - OUTP - - OUTN - LP LN CMC AVDD} \
     s6     {AVDD QY RY VBCM} \
-    s7     {AVDD VBP VBN VCASN VCASP QY AVSS VBCM RL CLSA CMC
-            FINE CMC FINEB VCASN VBN AVSS} \
-    top    {VCASP AVDD VBCM OUTP OUTN CMC}]
+    s7     {AVDD VBP VBN VCASN VCASP QY AVSS VBCM RL FINEB VCASN VBN AVSS} \
+    top    {VCASP AVDD VBCM}]
 
 # rows carry their mirror: +1 puts gates above and terminal A below
 set sequence {
-    {stack bottom} {row R0 -1} {stack s0} {row R1 1} {stack s1} {row R2 -1}
+    {stack bottom} {row R0 -1} {stack s0} {row R1 1} {stack s1} {row R2 1}
     {stack s2} {row R3 1} {stack s3} {row R4 -1} {stack s4} {row R5 1}
     {stack s5} {row R6 -1} {stack s6} {row R7 1} {stack s7} {mims M1 -1}
     {gap 3.0} {mims M2 1} {stack top}
@@ -82,44 +87,52 @@ dict set rows R0 [list \
     [list mos    $nfet XRT  4   0.5  1 VBN    RD   AVSS] \
     [list narrow $nfet XRTS 1   0.15 1 AVDD   RD   RS] \
     [list mos    $nlvt XRI  8   0.35 1 VCM    RX   RS] \
-    [list mos    $nlvt XRC  8   0.35 1 VCASN  RX   VBCM] \
-    [list narrow $nfet XRCN 1   0.15 1 CLSAB  CMC  VBCM]]
+    [list mos    $nlvt XRC  8   0.35 1 VCASN  RX   VBCM]]
 
 # tail and its enable under the pair, the enable's stub on a unit's own x
-set tail_x [expr {[unit_x 10.5] - 3.0}]
+set tail_x [expr {[unit_x 5.5] - 3.0}]
 dict set rows R1 [list \
     [list mos $nfet XT  4 0.5  20 VBN  TD AVSS $tail_x] \
-    [list mos $nfet XTS 5 0.15 4  FINE TD TAIL [unit_x 13]]]
+    [list mos $nfet XTS 5 0.15 4  FINE TD TAIL [unit_x 9]]]
 
 # branch rows: input pair, NMOS and PMOS cascodes, loads; a P position
 # carries the branch of INP, which drives OUTN
 proc branch_row {prefix model w nets_p nets_n rail} {
-    set devices [list [list dummy $model ${prefix}D0 $w 0.35 1 $rail $rail $rail [unit_x 0]]]
+    set devices [list [list dummy $model ${prefix}D0 $w 0.35 2 $rail $rail $rail [unit_x 0]]]
     set count [dict create P 0 N 0]
-    foreach side $::pattern position {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {
+    foreach side $::pattern position {1 2 3 4 5 6 7 8 9 10} {
         if {$side eq "P"} { lassign $nets_p name gate a b } else { lassign $nets_n name gate a b }
-        lappend devices [list mos $model $name[dict get $count $side] $w 0.35 1 $gate $a $b \
+        lappend devices [list mos $model $name[dict get $count $side] $w 0.35 2 $gate $a $b \
                              [unit_x $position]]
         dict incr count $side
     }
-    lappend devices [list dummy $model ${prefix}D1 $w 0.35 1 $rail $rail $rail [unit_x 21]]
+    lappend devices [list dummy $model ${prefix}D1 $w 0.35 2 $rail $rail $rail [unit_x 11]]
     return $devices
 }
 
-dict set rows R2 [branch_row XI $nlvt 8 {XIP INP XP TAIL} {XIN INN XN TAIL} AVSS]
+dict set rows R2 [branch_row XI $nlvt 8 {XIP INP TAIL XP} {XIN INN TAIL XN} AVSS]
+# the output holds also share one OUT strip between two fingers
 dict set rows R3 [concat \
-    [list [list mos $nlvt XHPN 8 0.15 1 CLSAB VCM OUTP [unit_x -2]] \
-          [list mos $nlvt XHNN 8 0.15 1 CLSAB VCM OUTN [unit_x -1]]] \
+    [list [list mos $nlvt XHPN 4 0.15 2 CLSAB VCM OUTP [unit_x -2]] \
+          [list mos $nlvt XHNN 4 0.15 2 CLSAB VCM OUTN [unit_x -1]]] \
     [branch_row XCN $nlvt 8 {XCNP VCASN XP OUTN} {XCNN VCASN XN OUTP} AVSS]]
 dict set rows R4 [concat \
-    [list [list mos $plvt XHPP 16 0.35 1 CLSA VCM OUTP [unit_x -2]] \
-          [list mos $plvt XHNP 16 0.35 1 CLSA VCM OUTN [unit_x -1]]] \
+    [list [list mos $plvt XHPP 8 0.35 2 CLSA VCM OUTP [unit_x -2]] \
+          [list mos $plvt XHNP 8 0.35 2 CLSA VCM OUTN [unit_x -1]]] \
     [branch_row XCP $pfet 16 {XCPN VCASP YN OUTN} {XCPP VCASP YP OUTP} AVDD]]
 
-# load enables over a unit of their own branch
+# load enables over a unit of their own branch; the CMFB capacitors and the
+# refresh switches of CMC beside the loads, so that CMC and the outputs stay
+# short
+set cmfb_x [expr {[unit_x 11] + 4.0}]
 dict set rows R5 [list \
-    [list mos $pfet XLSN 5 0.15 8 FINEB YN LN [unit_x 9]] \
-    [list mos $pfet XLSP 5 0.15 8 FINEB YP LP [unit_x 11]]]
+    [list mos    $pfet XLSN 5   0.15 8 FINEB YN   LN  [unit_x 5]] \
+    [list mos    $pfet XLSP 5   0.15 8 FINEB YP   LP  [unit_x 7]] \
+    [list narrow $nfet XRCN 1   0.15 1 CLSAB VBCM CMC $cmfb_x] \
+    [list mos    $pfet XRCP 2   0.15 1 CLSA  VBCM CMC] \
+    [list mim    XKBC 2.1 CMC  FINE] \
+    [list mim    XCCP 7   OUTP CMC] \
+    [list mim    XCCN 7   OUTN CMC]]
 
 dict set rows R6 [branch_row XM $pfet 6 {XMN CMC AVDD LN} {XMP CMC AVDD LP} AVDD]
 
@@ -132,13 +145,10 @@ dict set rows R7 [list \
     [list narrow $pfet XQ21 1.6 0.35 1 VCASP QY   VCASP] \
     [list mos    $pfet XRPC 16  0.35 1 VCASP RY   VBCM] \
     [list mos    $pfet XRLS 4   0.15 1 AVSS  RY   RL] \
-    [list mos    $pfet XRM  6   0.35 1 VBCM  AVDD RL] \
-    [list mos    $pfet XRCP 2   0.15 1 CLSA  VBCM CMC]]
+    [list mos    $pfet XRM  6   0.35 1 VBCM  AVDD RL]]
 
-dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS} {XKTC 2.2 VBN FINEB}
-                  {XKBC 2.1 CMC FINE}}
-dict set rows M2 {{XKP 31 VCASP AVDD} {XKB 31 VBCM AVDD} {XCCP 7 OUTP CMC}
-                  {XCCN 7 OUTN CMC}}
+dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS} {XKTC 2.2 VBN FINEB}}
+dict set rows M2 {{XKP 31 VCASP AVDD} {XKB 31 VBCM AVDD}}
 
 # ------------------------------------------------------------------------------
 # Device geometry
@@ -148,11 +158,13 @@ proc finger_pitch {l} { return [expr {$l <= 0.15 ? 0.48 : $l + 0.29}] }
 
 proc ring_x {device} {
     lassign $device style model name w l nf
+    if {$style eq "mim"} { return [expr {$name / 2.0 + 0.93}] }
     return [expr {$nf * [finger_pitch $l] / 2.0 + 0.655}]
 }
 
 proc ring_y {device} {
     lassign $device style model name w
+    if {$style eq "mim"} { return [expr {$name / 2.0 + 0.2}] }
     return [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.915 : 0.87)}]
 }
 
@@ -161,6 +173,9 @@ proc extent {device} {
     set ring [ring_x $device]
     if {[lindex $device 0] eq "narrow"} {
         return [list [expr {$ring + 2.15}] [expr {$ring + 1.45}]]
+    }
+    if {[lindex $device 0] eq "mim"} {
+        return [list [expr {$ring + 1.0}] [expr {$ring + 1.0}]]
     }
     return [list [expr {$ring + 1.25}] [expr {$ring + 1.25}]]
 }
@@ -262,12 +277,25 @@ proc draw_row {row} {
 
     foreach device [dict get $rows $row] {
         lassign $device style model name w l nf gate a b x
+        if {$style eq "mim"} { lassign $device style name w top bottom x }
         lassign [extent $device] left right
         if {$x eq ""} { set x [expr {$x_next + $left}] }
         set x_next [expr {$x + $right}]
         set x_low [expr {min($x_low, $x - $left)}]
         set x_high [expr {max($x_high, $x + $right)}]
 
+        if {$style eq "mim"} {
+            set ::mirror 1
+            set c [mim $name $w $w $x [dict get $row_y $row]]
+            set ::mirror $mirror
+            set side [expr {$gate_up ? 1 : -1}]
+            set centre [dict get $row_y $row]
+            add_stub metal4 [dict get $c top_x] [expr {$centre + $side * [dict get $c top_edge]}] \
+                     $top $gate_stack $gate_up
+            add_stub metal3 [dict get $c bottom_x] \
+                     [expr {$centre + $side * [dict get $c bottom_edge]}] $bottom $gate_stack $gate_up
+            continue
+        }
         if {$style eq "narrow"} {
             set d [mos_narrow $model $name $w $l $x $y]
             set a_x [dict get $d a_x]
@@ -375,7 +403,7 @@ foreach net [lsort [dict keys $net_buses]] {
     set width [track_width $net]
     if {$net in $right_nets} {
         dict set track_x $net [expr {$right_x + $width / 2.0}]
-        set right_x [expr {$right_x + $width + $track_gap}]
+        set right_x [expr {$right_x + $width + 3.0}]
     } else {
         dict set track_x $net [expr {$left_x - $width / 2.0}]
         set left_x [expr {$left_x - $width - $track_gap}]

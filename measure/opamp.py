@@ -2,6 +2,7 @@
 # opamp.py : open-loop figures of the op-amp bench
 # ==============================================================================
 
+import argparse
 import math
 import os
 import sys
@@ -118,24 +119,32 @@ def tran_figures(time, current, supply, fine, output_cm, vcm):
 # Bench post-processing
 # ------------------------------------------------------------------------------
 
-def main(folder):
+def main(folder, open_loop=False):
     folder = Path(folder)
     dc = read_wrdata(folder / "opamp_dc.txt", ["vod", "verr", "vcmo"])
     ac = read_wrdata(folder / "opamp_ac.txt", ["gr", "gi"])
-    tran = read_wrdata(folder / "opamp_tran.txt", ["iop", "vsup", "fine", "vcmo", "vcm"])
     sweep = dc[next(iter(dc))]
 
     figures = {}
     figures.update(dc_figures(sweep, dc["vod"], dc["verr"], dc["vcmo"]))
     figures.update(ac_figures(ac["frequency"], ac["gr"], ac["gi"]))
-    figures.update(tran_figures(tran["time"], tran["iop"], tran["vsup"], tran["fine"],
-                                tran["vcmo"], tran["vcm"]))
+    if not open_loop:
+        tran = read_wrdata(folder / "opamp_tran.txt", ["iop", "vsup", "fine", "vcmo", "vcm"])
+        figures.update(tran_figures(tran["time"], tran["iop"], tran["vsup"], tran["fine"],
+                                    tran["vcmo"], tran["vcm"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Figures of the op-amp bench")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--open-loop", action="store_true",
+                        help="the short bench: DC sweep and AC run only")
+    args = parser.parse_args()
+    if not args.folder:
+        sys.exit("opamp: no run folder (SIGNOFF_DIR or an argument)")
     try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except (IndexError, SignalError, SpiceDataError) as error:
+        main(args.folder, args.open_loop)
+    except (SignalError, SpiceDataError) as error:
         sys.exit(f"opamp: {error}")

@@ -107,3 +107,40 @@ def test_turn_on_needs_two_phases():
 def test_main_without_files(tmp_path):
     with pytest.raises(SpiceDataError):
         opamp.main(tmp_path)
+
+
+def write_table(path, scale_name, scale, columns):
+    names = list(columns)
+    rows = [" ".join(f"{value:.12e}" for value in row)
+            for row in zip(scale, *(columns[name] for name in names))]
+    path.write_text(" ".join([scale_name] + names) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_open_loop(folder):
+    sweep, vod, verr, vcmo = dc_sweep()
+    write_table(folder / "opamp_dc.txt", "v-sweep", sweep, {"vod": vod, "verr": verr, "vcmo": vcmo})
+    frequency = np.logspace(3, 11, 321)
+    response = 1000.0 / (1 + 1j * frequency / 1e6)
+    write_table(folder / "opamp_ac.txt", "frequency", frequency, {"gr": response.real, "gi": response.imag})
+
+
+def test_main_open_loop(tmp_path, capsys):
+    write_open_loop(tmp_path)
+    opamp.main(tmp_path, open_loop=True)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dc_gain_db"]) == pytest.approx(60.0, abs=0.05)
+    assert float(printed["fu_mhz"]) == pytest.approx(1000.0, rel=0.01)
+    assert "turn_on_ns" not in printed
+
+
+def test_main_needs_the_transient_unless_open_loop(tmp_path):
+    write_open_loop(tmp_path)
+    with pytest.raises(SpiceDataError):
+        opamp.main(tmp_path)
+
+
+def test_main_open_loop_without_ac(tmp_path):
+    write_open_loop(tmp_path)
+    (tmp_path / "opamp_ac.txt").write_text("frequency gr gi\n1e3 nan 0\n")
+    with pytest.raises(SpiceDataError):
+        opamp.main(tmp_path, open_loop=True)
