@@ -17,7 +17,7 @@ load lysca_opamp -silent
 
 set unit_pitch  5.09
 set unit_x0     12.0
-set bus_gap     0.8
+set bus_gap     0.5
 set track_gap   0.8
 set supplies    {AVDD AVSS}
 set ports       {AVDD AVSS INP INN OUTP OUTN VCM IBIAS VBP FINE FINEB CLSA CLSAB}
@@ -30,11 +30,12 @@ set pattern {P N N P P N N P P N}
 
 proc unit_x {position} { return [expr {$::unit_x0 + $position * $::unit_pitch}] }
 
-# the outputs are narrow and the two output tracks far apart, to keep the
-# wiring on OUT small against the 0.55 pF load
+# a dash in a stack is an empty slot, which keeps the outputs apart; the two
+# output tracks are far apart too, to keep the wiring on OUT small against
+# the 0.55 pF load
 proc bus_width {net} {
     if {$net in $::supplies} { return 1.6 }
-    return [expr {$net in $::right_nets ? 0.5 : 0.8}]
+    return [expr {$net eq "-" ? 1.0 : 0.5}]
 }
 
 proc track_width {net} { return [expr {$net in $::supplies ? 2.0 : 0.8}] }
@@ -47,7 +48,7 @@ set stacks [dict create \
     bottom {VCASP RS VBCM SR IBIAS CLSAB VCASN VCM AVDD VBN AVSS} \
     s0     {VBN AVSS SR RD RX TD} \
     s1     {AVSS VBN FINE TAIL} \
-    s2     {AVSS INP INN XP XN VCM} \
+    s2     {AVSS INP - INN XP XN VCM} \
     s3     {AVSS VCASN CLSAB - OUTP - - OUTN - CLSA VCASP AVDD} \
     s4     {VCM YP YN VBCM} \
     s5     {AVDD AVSS FINEB CLSA CLSAB FINE - OUTP - - OUTN - LP LN CMC AVDD} \
