@@ -6,8 +6,9 @@
 # end of a stack, so stubs from the two sides never cross, except on nets
 # whose stubs lie on the same x in both rows (the branch nodes of the op-amp).
 # Nets that appear in more than one stack are joined by metal3 tracks on the
-# left, OUTP and OUTN by tracks on the right. INP and INN stay on one stack at
-# the bottom, well away from every output wire.
+# left, OUTP and OUTN by tracks on the right. INP and INN stay on the stack
+# between the pair and the NMOS cascodes and are labelled at the left edge, a
+# row away from every output wire, and the outputs at the right edge.
 
 load lysca_opamp -silent
 
@@ -25,7 +26,8 @@ set right_nets  {OUTP OUTN}
 
 # A branch unit is two fingers on one drain strip, so the drain has half the
 # junction and none of it faces the guard ring. Positions 0 and 11 are dummies,
-# and the five units of each side take this order (centroids 0.5 um apart).
+# and the five units of each side take this order, whose centroids lie 1 um
+# apart, the least that five units a side allow in one row.
 set pattern {P N N P P N N P P N}
 
 proc unit_x {position} { return [expr {$::unit_x0 + $position * $::unit_pitch}] }
@@ -68,7 +70,8 @@ set sequence {
 # Devices
 # ------------------------------------------------------------------------------
 # Transistors: style model name w l nf gate A B, at x (empty: next in row).
-# Capacitors: name w top bottom.
+# Capacitors in a transistor row: mim name w top bottom, at x. Capacitor rows:
+# name w top bottom.
 
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
@@ -159,13 +162,13 @@ proc finger_pitch {l} { return [expr {$l <= 0.15 ? 0.48 : $l + 0.29}] }
 
 proc ring_x {device} {
     lassign $device style model name w l nf
-    if {$style eq "mim"} { return [expr {$name / 2.0 + 0.93}] }
+    if {$style eq "mim"} { return [expr {[lindex $device 2] / 2.0 + 0.93}] }
     return [expr {$nf * [finger_pitch $l] / 2.0 + 0.655}]
 }
 
 proc ring_y {device} {
     lassign $device style model name w
-    if {$style eq "mim"} { return [expr {$name / 2.0 + 0.2}] }
+    if {$style eq "mim"} { return [expr {[lindex $device 2] / 2.0 + 0.2}] }
     return [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.915 : 0.87)}]
 }
 
@@ -286,11 +289,11 @@ proc draw_row {row} {
         set x_high [expr {max($x_high, $x + $right)}]
 
         if {$style eq "mim"} {
-            set ::mirror 1
-            set c [mim $name $w $w $x [dict get $row_y $row]]
-            set ::mirror $mirror
-            set side [expr {$gate_up ? 1 : -1}]
             set centre [dict get $row_y $row]
+            set side [expr {$gate_up ? 1 : -1}]
+            set ::mirror 1
+            set c [mim $name $w $w $x $centre]
+            set ::mirror $mirror
             add_stub metal4 [dict get $c top_x] [expr {$centre + $side * [dict get $c top_edge]}] \
                      $top $gate_stack $gate_up
             add_stub metal3 [dict get $c bottom_x] \
