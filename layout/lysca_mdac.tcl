@@ -193,7 +193,9 @@ proc mos_narrow {model name w l x y} {
 }
 
 # MIM capacitor centred on (x, y); returns the x of its top-plate stub
-# (metal4) and of its bottom-plate stub (metal3), and the y of the plate edges
+# (metal4) and of its bottom-plate stub (metal3), and the y of the plate edges.
+# The generator stops at 30 um, and the op-amp's bias capacitors are 31 um, so
+# its limit is raised to the size asked; both DRC decks accept the plate.
 proc mim {name w l x y} {
     place sky130_fd_pr__cap_mim_m3_1 $name $x $y w $w l $l wmax [expr {max(30, $w)}] \
           lmax [expr {max(30, $l)}]
@@ -202,8 +204,8 @@ proc mim {name w l x y} {
                 top_edge [expr {$l / 2.0 - 1.0}] bottom_edge [expr {$l / 2.0}]]
 }
 
-# stub end on a metal2 bus; metal4 steps down through a metal3 pad, because
-# via2 and via3 cannot share one place
+# stub end on a metal2 bus; metal4 steps down through a metal3 pad with via3
+# and via2 side by side
 proc land {layer x y} {
     switch $layer {
         metal1 { via via1 $x $y }
