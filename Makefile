@@ -76,12 +76,14 @@ $(BUILD)/synth/lysca_sequencer_cells.spice: $(BUILD)/synth/lysca_sequencer.json 
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL := $(wildcard layout/*.tcl)
-LAYOUT_GDS := $(BUILD)/layout/lysca_cls.gds $(BUILD)/layout/lysca_sampler.gds
+LAYOUT_GDS := $(BUILD)/layout/lysca_cls.gds $(BUILD)/layout/lysca_sampler.gds \
+              $(BUILD)/layout/lysca_opamp.gds
 
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: $(LAYOUT_TCL)
 	mkdir -p $(BUILD)/layout
+	rm -f $(LAYOUT_GDS)
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/lysca_mdac.tcl > $(BUILD)/layout/magic.log 2>&1 \
 	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
