@@ -5,10 +5,18 @@
 * parameter reset_release and a sequencer on DVDD, CLK and RST_N.
 
 * next stage, 0.5 pF a side with its bottom-plate switch
-XNCP OUTP NBP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XNCN OUTN NBN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XNSP NBP PHI2E VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNSN NBN PHI2E VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The switch is CMOS, as in the loop and noise decks, because OUT swings from
+* rail to rail in the coarse phase and an NMOS alone lets the plate follow it.
+XNCP  OUTP   NBP   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XNCN  OUTN   NBN   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XNSPN NBP    PHI2E  VCM  0    sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNSPP NBP    PHI2EB VCM  AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNSNN NBN    PHI2E  VCM  0    sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNSNP NBN    PHI2EB VCM  AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* the next stage's own complement of PHI2E
+XNIN  PHI2EB PHI2E  0    0    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIP  PHI2EB PHI2E  AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * supplies through 2 ohm
 RAVDD AVDD_SRC AVDD 2
