@@ -15,13 +15,13 @@ SEQUENCER_RTL := rtl/lysca_sequencer.sv
 SEQUENCER_PORTS := CLK=clk RST_N=rst_n SPHI1=phi1 SPHI1E=phi1e SPHI2=phi2 SPHI2E=phi2e \
                    SPRESET=preset SRAMP=ramp SFINE=fine SCLSA=clsa SLATCH=latch
 
-.PHONY: all build stage cosim synth layout logic flow crossed test
+.PHONY: all build stage cosim synth layout model logic flow crossed test
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: stage
 
-build: cosim synth layout
+build: cosim synth layout model
 
 # ------------------------------------------------------------------------------
 # Stage at the typical corner
@@ -45,6 +45,21 @@ $(BUILD)/cosim/lysca_sequencer.so: $(SEQUENCER_RTL) rtl/lysca_sequencer_cosim.sv
 	    || { tail -20 vlnggen.log; exit 1; }
 	test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# ------------------------------------------------------------------------------
+# Real-number model of the stage (Verilator)
+# ------------------------------------------------------------------------------
+
+MODEL_SV := model/lysca_stage_model.sv model/lysca_model_tb.sv
+
+model: $(BUILD)/model/lysca_model
+
+$(BUILD)/model/lysca_model: $(MODEL_SV)
+	rm -rf $(BUILD)/model
+	mkdir -p $(BUILD)/model
+	verilator --binary -Wno-fatal -Wno-BLKSEQ --top-module lysca_model_tb \
+	    --Mdir $(BUILD)/model/obj -o ../lysca_model $(MODEL_SV) > $(BUILD)/model/verilator.log 2>&1 \
+	    || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Sequencer on sky130_fd_sc_hd (Yosys), and as kit cells for SPICE

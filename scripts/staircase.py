@@ -20,6 +20,11 @@ def levels(kind):
         # both ends of full scale, and 31 levels 30 mV apart, which keeps every
         # level 2.5 mV or more from a threshold
         steps = [-0.5] + [k * 0.03 for k in range(-15, 16)] + [0.5]
+    elif kind == "model":
+        # both ends and seven levels 42.5 mV or more from a threshold, whose
+        # residues alternate in sign, so an offset of a comparator cannot
+        # change a decision
+        steps = [-0.5, -0.42, -0.23, -0.145, 0.02, 0.105, 0.27, 0.42, 0.5]
     else:
         # each decision centre with the same two offsets, so the residue does
         # not correlate with D
@@ -44,22 +49,31 @@ def pwl(values, value_at, change):
     return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
 
 
-def source(name, node, text):
+def source_lines(name, node, text):
     words = text.split(" ")
     lines = [" ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
-    print(f"V{name} {node} 0 PWL(" + lines[0])
-    for line in lines[1:]:
-        print("+ " + line)
-    print("+ )")
+    return [f"V{name} {node} 0 PWL(" + lines[0]] + ["+ " + line for line in lines[1:]] + ["+ )"]
+
+
+def input_lines(values):
+    """PWL sources of VINP and VINN holding each level for one conversion."""
+    lines = []
+    for name, sign in (("VINP", 1), ("VINN", -1)):
+        text = pwl(values, lambda v, s=sign: 0.9 + s * v / 2, CHANGE)
+        lines += source_lines(name, f"{name}_SRC", text)
+    return lines
+
+
+def source(name, node, text):
+    print("\n".join(source_lines(name, node, text)))
 
 
 def main():
     parser = argparse.ArgumentParser(description="Input and decision PWL lines")
-    parser.add_argument("kind", choices=["stage", "gain"])
+    parser.add_argument("kind", choices=["stage", "gain", "model"])
     args = parser.parse_args()
     values = levels(args.kind)
-    for name, sign in (("VINP", 1), ("VINN", -1)):
-        source(name, f"{name}_SRC", pwl(values, lambda v, s=sign: 0.9 + s * v / 2, CHANGE))
+    print("\n".join(input_lines(values)))
     if args.kind == "gain":
         # decisions of conversion k follow its sample, with {vdd} as the high level
         for bit in range(6):

@@ -1,0 +1,137 @@
+# ==============================================================================
+# test_model_params.py : netlist capacitors, deck composition, parameter file
+# ==============================================================================
+
+import pytest
+
+from measure import model_params
+from measure.decks import DeckError, compose, corner_params, figures
+from measure.model_params import ParameterError
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def sampler(c2_plates=(6, 7), units=8, extra=""):
+    """A small lysca_sampler netlist: side P only, plates in c2_plates switch
+    to OUTP, the others to the references."""
+    lines = [".subckt lysca_sampler AVDD AVSS VINP VINN VCM VREFP VREFN VXP VXN OUTP OUTN",
+             "+ PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B D0 D1 D2 D3 D4 D5"]
+    for k in range(units):
+        lines.append(f"XC{k} VXP BP{k} {MIM} w=10 l=10")
+        lines.append(f"XI{k} BP{k} PHI1 VINP AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15")
+        if k in c2_plates:
+            lines.append(f"XF{k} BP{k} PHI2 OUTP AVSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15")
+        else:
+            lines.append(f"XR{k} BP{k} GUP{k} VREFP AVDD sky130_fd_pr__pfet_01v8 w=40 l=0.15")
+    lines.append(f"XD AVSS AVSS {MIM} l=10 w=10")
+    lines.append(extra)
+    lines.append(".ends lysca_sampler")
+    return "\n".join(lines) + "\n"
+
+
+def cls(units=6, size=10):
+    lines = [".subckt lysca_cls AVDD AVSS OUTP OUTN AMPP AMPN VCM COARSE COARSEB CLSA CLSAB",
+             "+ PRESET PRESETB"]
+    lines += [f"XCP{k} OUTP XP {MIM} w={size} l={size}" for k in range(units)]
+    lines += [f"XCN{k} OUTN XN {MIM} w={size} l={size}" for k in range(units)]
+    lines.append(".ends lysca_cls")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+def test_sampler_counts_c1_and_c2():
+    assert model_params.sampler_capacitors(sampler()) == (6, 2, (10.0, 10.0))
+
+
+def test_sampler_c2_follows_the_switches():
+    # three plates on OUT is a gain of 8/3, which the count must show
+    assert model_params.sampler_capacitors(sampler(c2_plates=(0, 6, 7)))[:2] == (5, 3)
+
+
+def test_sampler_refuses_unequal_units():
+    text = sampler().replace("XC3 VXP BP3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+                             "XC3 VXP BP3 sky130_fd_pr__cap_mim_m3_1 w=11 l=10")
+    with pytest.raises(ParameterError):
+        model_params.sampler_capacitors(text)
+
+
+def test_sampler_refuses_a_floating_plate():
+    text = sampler().replace("XR2 BP2 GUP2 VREFP", "XR2 BPX GUP2 VREFP")
+    with pytest.raises(ParameterError):
+        model_params.sampler_capacitors(text)
+
+
+def test_missing_subcircuit():
+    with pytest.raises(ParameterError):
+        model_params.sampler_capacitors(cls())
+
+
+def test_cls_units():
+    assert model_params.cls_units(cls()) == (6, (10.0, 10.0))
+    with pytest.raises(ParameterError):
+        model_params.cls_units(cls(units=0))
+
+
+def test_coupling_in_either_order():
+    text = sampler(extra="Cw1 VXP OUTP 1.5e-16\nCw2 OUTP VXP 0.5e-16\nCw3 VXP OUTN 9e-16")
+    assert model_params.coupling(text) == pytest.approx(2e-16)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_compose_inlines_includes(tmp_path):
+    (tmp_path / "bench" / "include").mkdir(parents=True)
+    (tmp_path / "bench" / "include" / "part.sp").write_text("RPART a b 1\n")
+    (tmp_path / "bench" / "top.sp").write_text(
+        "* title\n.include include/part.sp\n.param vdd=1.8 tclk=3n\nV1 a 0 {vdd}\n"
+        ".model m d_cosim simulation=\"$ROOT/x.so\"\n")
+    text = compose("bench/top.sp", "/h.spice", "/n.spice", tmp_path)
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    assert "RPART a b 1" in lines
+    assert ".param tclk=3n" in lines
+    assert "* title" not in lines
+    assert f'simulation="{tmp_path.resolve()}/x.so"' in text
+
+
+def test_compose_refuses_a_missing_include(tmp_path):
+    (tmp_path / "top.sp").write_text("* title\n.include nowhere.sp\n")
+    with pytest.raises(DeckError):
+        compose("top.sp", "/h", "/n", tmp_path)
+
+
+def test_corner_params_drops_only_supplies():
+    assert corner_params([".param vdd=1.8 dvdd=1.8", ".param side=10", "V1 a 0 {vdd}"]) == \
+        [".param side=10", "V1 a 0 {vdd}"]
+
+
+def test_figures_missing_or_repeated(tmp_path):
+    (tmp_path / "run.log").write_text("tau = 1e-9\nloop = 3\nloop = 4\n")
+    assert figures(tmp_path, ["tau"]) == {"tau": 1e-9}
+    with pytest.raises(DeckError):
+        figures(tmp_path, ["loop"])
+    with pytest.raises(DeckError):
+        figures(tmp_path, ["gain"])
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def test_write_in_order(tmp_path):
+    params = {name: float(index) for index, name in enumerate(model_params.ORDER)}
+    model_params.write(params, tmp_path / "p.txt")
+    lines = (tmp_path / "p.txt").read_text().splitlines()
+    assert [line.split()[0] for line in lines] == model_params.ORDER
+    assert lines[-1] == f"seed {len(model_params.ORDER) - 1}"
+
+
+def test_write_refuses_a_missing_parameter(tmp_path):
+    params = {name: 1.0 for name in model_params.ORDER if name != "tau_closed"}
+    with pytest.raises(KeyError):
+        model_params.write(params, tmp_path / "p.txt")
