@@ -23,7 +23,7 @@ ORDER = ["vdd", "vref", "track_level_low", "track_level_mid", "track_level_high"
          "tau_closed", "window", "noise_rms", "seed"]
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-VREF = 0.5            # V, VREFP - VREFN of the stage decks
+SUPPLIES = "bench/include/supplies.sp"
 SEQUENCE_START = 65.675e-9   # s, tick 0 of the sequencer bench's second conversion
 
 
@@ -129,6 +129,17 @@ def coupling(text, side="P"):
         if words[0][0] in "Cc" and len(words) >= 4 and {words[1], words[2]} == {f"VX{side}", f"OUT{side}"}:
             total += float(words[3])
     return total
+
+
+def reference(text):
+    """VREFP - VREFN of the stage decks, from their reference sources."""
+    found = {}
+    for name in ("VVREFP", "VVREFN"):
+        match = re.search(rf"^{name}\s+\S+\s+0\s+(?:dc\s+)?([0-9.eE+-]+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise ParameterError(f"no DC source {name} in the stage fixture")
+        found[name] = float(match.group(1))
+    return found["VVREFP"] - found["VVREFN"]
 
 
 # ------------------------------------------------------------------------------
@@ -271,7 +282,7 @@ def collect(corner, vdd, seed, log=print):
         raise ParameterError(f"CLS units {cls_size} differ from the sampler's {size}")
     unit = unit_capacitance(corner, size)
 
-    params = {"vdd": vdd, "vref": VREF, "seed": seed,
+    params = {"vdd": vdd, "vref": reference((corner.root / SUPPLIES).read_text()), "seed": seed,
               "c1": c1_units * unit, "c2": c2_units * unit + coupling(text),
               "c_cls": cls_count * unit}
     steps = [("ramp", ramp_parameters, ()), ("zcd", zcd_parameters, ()),

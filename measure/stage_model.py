@@ -23,6 +23,7 @@ BACK_END_BITS = 8
 BACK_END_SCALE = 1.0      # V, differential full scale of the back end
 STAGE_GAIN = 4.0
 WARMUP = 2
+NOISE_SEED = 1            # noise draw of runs without a mismatch sample
 
 
 class BenchError(RuntimeError):
@@ -157,9 +158,9 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else NOISE_SEED
     return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
-            float(os.environ["SIGNOFF_VDD"]), int(seed))
+            float(os.environ["SIGNOFF_VDD"]), seed)
 
 
 def main(argv=None):

@@ -85,7 +85,8 @@ module lysca_model_tb;
     // --------------------------------------------------------------------------
 
     string params_path, inputs_path, residues_path;
-    int    inputs_file, residues_file, count, conversions;
+    int    inputs_file, residues_file, count;
+    int    conversions = 0;
 
     initial begin
         if (!$value$plusargs("params=%s", params_path)
@@ -103,7 +104,6 @@ module lysca_model_tb;
             $fatal(1);
         end
 
-        conversions = 0;
         while (!$feof(inputs_file)) begin
             count = $fscanf(inputs_file, "%f %f %f %f %f %f\n",
                             vinp, vinp_slope, vinp_curve, vinn, vinn_slope, vinn_curve);

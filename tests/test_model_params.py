@@ -135,3 +135,17 @@ def test_write_refuses_a_missing_parameter(tmp_path):
     params = {name: 1.0 for name in model_params.ORDER if name != "tau_closed"}
     with pytest.raises(KeyError):
         model_params.write(params, tmp_path / "p.txt")
+
+
+# ------------------------------------------------------------------------------
+# References
+# ------------------------------------------------------------------------------
+
+def test_reference_from_the_sources():
+    text = "VVREFN VREFN_SRC 0 0.65\nVVREFP VREFP_SRC 0 1.2\nVVCM VCM_SRC 0 0.9\n"
+    assert model_params.reference(text) == pytest.approx(0.55)
+
+
+def test_reference_needs_both_sources():
+    with pytest.raises(ParameterError):
+        model_params.reference("VVREFP VREFP_SRC 0 1.15\nVVREFN VREFN_SRC 0 PWL(0 0.65)\n")
