@@ -75,6 +75,17 @@ def read_residues(path, rows):
     return decisions.astype(int), table[:, 1], table[:, 2], table[:, 3]
 
 
+def largest_difference(model, transistor):
+    """Largest |model - transistor| of two residue lists, in volts."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or model.size == 0:
+        raise BenchError(f"{model.size} model residues against {transistor.size} of the stage")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise BenchError("a residue is not finite")
+    return float(np.max(np.abs(model - transistor)))
+
+
 def static_inputs(levels, common=0.9):
     levels = np.asarray(levels, dtype=float)
     zeros = np.zeros_like(levels)
@@ -86,7 +97,8 @@ def static_inputs(levels, common=0.9):
 # ------------------------------------------------------------------------------
 
 def staircase():
-    spec = importlib.util.spec_from_file_location("staircase", "scripts/staircase.py")
+    path = Path(__file__).resolve().parent.parent / "scripts" / "staircase.py"
+    spec = importlib.util.spec_from_file_location("staircase", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -130,14 +142,13 @@ def agreement(corner, params, folder):
     # the transistor run is noiseless, so the model's noise draw is left out
     quiet = dict(params, noise_rms=0.0)
     model_decisions, _, model_coarse, model_residues = run_model(quiet, static_inputs(levels), folder, "agreement")
-    difference = model_residues - residues
     for k, level in enumerate(levels):
         print(f"# level {1e3 * level:+8.1f} mV  D {decisions[k]:+d}/{model_decisions[k]:+d}"
               f"  stage {1e3 * residues[k]:+9.3f}  model {1e3 * model_residues[k]:+9.3f}"
               f"  coarse {1e3 * coarse[k]:+9.3f}/{1e3 * model_coarse[k]:+9.3f} mV")
-    return {"agreement_mv": 1e3 * float(np.max(np.abs(difference))),
+    return {"agreement_mv": 1e3 * largest_difference(model_residues, residues),
             "decision_misses": int(np.sum(model_decisions != decisions)),
-            "model_offset_mv": 1e3 * float(np.mean(difference))}
+            "model_offset_mv": 1e3 * float(np.mean(model_residues - residues))}
 
 
 def sndr(params, folder):

@@ -149,3 +149,29 @@ def test_reference_from_the_sources():
 def test_reference_needs_both_sources():
     with pytest.raises(ParameterError):
         model_params.reference("VVREFP VREFP_SRC 0 1.15\nVVREFN VREFN_SRC 0 PWL(0 0.65)\n")
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+def test_run_reads_a_figure(tmp_path):
+    from measure.decks import run
+    text = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    work, _ = run("good", text, tmp_path)
+    assert figures(work, ["half"])["half"] == pytest.approx(0.75)
+
+
+def test_run_fails_on_an_error(tmp_path):
+    from measure.decks import run
+    text = "* broken\nV1 a 0 1\nX1 a 0 nothing_here\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(DeckError):
+        run("broken", text, tmp_path)
+
+
+def test_run_fails_on_a_failed_measure(tmp_path):
+    from measure.decks import run
+    text = ("* measure\nV1 a 0 pwl(0 0 1n 1)\nR1 a 0 1k\n.control\ntran 10p 1n\n"
+            "meas tran late when v(a)=2 rise=1\n.endc\n.end\n")
+    with pytest.raises(DeckError):
+        run("measure", text, tmp_path)

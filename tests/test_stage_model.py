@@ -147,3 +147,33 @@ def test_reader_refuses_garbled_tables(tmp_path):
         stage_model.read_residues(path, 1)
     with pytest.raises(BenchError):
         stage_model.read_residues(tmp_path / "none.txt", 1)
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+def test_largest_difference_in_both_orders():
+    model = [0.100, -0.200, 0.300]
+    transistor = [0.1004, -0.2030, 0.3001]
+    assert stage_model.largest_difference(model, transistor) == pytest.approx(3e-3)
+    assert stage_model.largest_difference(model[::-1], transistor[::-1]) == pytest.approx(3e-3)
+    assert stage_model.largest_difference(transistor, model) == pytest.approx(3e-3)
+
+
+def test_largest_difference_refuses_garbled_runs():
+    with pytest.raises(BenchError):
+        stage_model.largest_difference([0.1, 0.2], [0.1])
+    with pytest.raises(BenchError):
+        stage_model.largest_difference([], [])
+    with pytest.raises(BenchError):
+        stage_model.largest_difference([0.1, np.nan], [0.1, 0.2])
+
+
+def test_model_levels_keep_clear_of_thresholds():
+    steps = stage_model.staircase()
+    values = steps.levels("model")
+    assert len(values) == 9 + stage_model.WARMUP
+    assert min(values) == -0.5 and max(values) == 0.5
+    inner = [v for v in values if abs(v) < 0.5]
+    assert min(abs(v - t) for v in inner for t in steps.THRESHOLDS) >= 0.0425 - 1e-12
