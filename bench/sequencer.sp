@@ -5,7 +5,6 @@
 
 .include include/sequencer_cosim.sp
 
-.param vdd=1.8 dvdd=1.8
 .param tclk=3.125n
 
 * ------------------------------------------------------------------------------
