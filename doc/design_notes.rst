@@ -77,6 +77,23 @@ commit 92a46b6. Later notes name their own runs.
    edge (measure/stage.py, with a unit test); in the stage bench the change
    moved the error by at most 0.3 mV.
 
+1.8 Next stage's bottom plate followed OUT at the slow corners
+   Symptom: at ss_cold and ss_hot OUTP kept falling after STOP, by about
+   25 mV/ns at ss_hot, and on through the fine phase, and the fitted gain was
+   1.3 to 2% low (stage bench, notes 1.5 and 3.9). Cause: the stage, gain and
+   ripple decks modelled the next stage's bottom-plate switch as one 4 um
+   NMOS, while the loop and noise decks used a CMOS switch. The OUTP ramp
+   kicked its plate to 1.67 V, where the NMOS barely conducts, and the plate
+   took about 8 ns to come back to VCM, dragging OUTP with it. The model's
+   parameter runs found it (its coarse output came 25 mV off the stage's at
+   the slow corners). Fix: the shared fixture takes the CMOS switch of the
+   loop deck (8 um NMOS, 16 um PMOS, and the next stage's own inverter for
+   the complement). On the gain deck at ss_cold without mismatch the gain
+   error fell from 1.434% to 0.328%, and a 12-conversion copy of the ripple
+   deck at tt fell from 1.03 to 0.50 mV (coarse output 10.6 to 2.7 mV pp),
+   because the switch's on-resistance no longer hangs on PHI2E's high level
+   (note 6.7).
+
 2. Drivers
 ==========
 
@@ -349,3 +366,55 @@ commit 92a46b6. Later notes name their own runs.
    probes of bp6 and bp7 made new floating nodes. Fix: the plate labels take
    the schematic's names, and noise reads 72.9 uV at tt in 34 s. The coupling
    reader, which had printed 0 for a net that was not there, now fails.
+
+7.9 Op-amp tail current off in the first extraction
+   Symptom: the extracted op-amp's gain fell by 2.8 dB and its supply
+   current rose by 12%. Cause: the 15 um bias device XNP was drawn as three
+   5 um fingers, which the kit models in another width bin, and VBN moved.
+   Fix: XNP is drawn as one 15 um finger, and every bias mirror keeps the
+   schematic's finger width. The switches XTS, XLS and the holds are drawn
+   as narrower fingers than their schematic devices, so they simulate in
+   other width bins (a small effect on a switch, but a difference all the
+   same).
+
+7.10 CMFB off in the first drawn op-amp
+   Symptom: -57 mV of output common-mode error and 5.3 ns turn-on. Cause:
+   the CMC net ran the full height of the cell and carried 173 fF, which
+   upset the charge balance of XKBC and the sense capacitors. Fix: the CMFB
+   capacitors and refresh switches moved beside the loads, which brought CMC
+   to 75 fF, the error to -1.9 mV and turn-on to 2.2 ns at tt.
+
+7.11 Drawn op-amp short of its unity-gain frequency
+   Symptom: 579 MHz at tt in the first drawing against 650 MHz. Cause: 180 fF
+   on each output, from single-finger units in guard rings of their own and
+   long output tracks. Fix: two-finger units on shared drains, holds split
+   the same way and narrow output buses 3 um apart, 106 fF an output, and
+   671.7 MHz at tt. ss_hot stays at 544.5 MHz, where the schematic with no
+   wiring gives 567.5 MHz (open, signoff/pending).
+
+7.12 Stale GDS after a failed layout script
+   Symptom: make layout passed although the Tcl script had failed. Cause:
+   Magic exits with 0 after a script error, and the previous GDS files were
+   still in place. Fix: make layout deletes the GDS files before it runs.
+
+8. Model
+========
+
+8.1 Fine phase leaves an offset that clips a full-scale tone
+   Symptom: the model's SNDR was 53.8 dB at tt and 47.4 dB at ss_hot and
+   ff_hot, and the transistor stage gave a residue of 517 mV at tt and
+   531 mV at ff_hot for a +0.5 V input, beyond the ideal back end's 500 mV.
+   Cause: the fine phase's closed-loop tau of 4.0 ns at tt (5.6 ns at
+   ss_hot) in a 10.9 ns window leaves about 8% of the 205 to 230 mV coarse
+   overshoot, some 17 mV of offset at tt. Without the overshoot the model
+   gives 60.8 dB at tt. Fix: open, a loop tau of at most 2 ns as budgeted or
+   less overshoot.
+
+8.2 Sub-ADC and MDAC see the input 2.5 ns apart at ss_cold
+   Symptom: the model's SNDR was 43.0 dB at ss_cold, 56.9 dB without the
+   tracking delay. Cause: the sampler's tracking delay is 1.55 to 2.04 ns at
+   ss_cold and the strobe comes 0.53 ns after the sampling instant, so a
+   near-Nyquist full-scale tone moves about 78 mV between the two, more than
+   the 62.5 mV of redundancy (review case S2). Fix: open, faster input
+   switches at ss_cold (note 7.6).
+

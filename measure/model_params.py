@@ -203,7 +203,7 @@ def zcd_parameters(corner):
 
 
 def opamp_parameters(corner):
-    work, _ = corner.deck("opamp", "bench/opamp.sp")
+    work, _ = corner.deck("opamp", "bench/opamp_open.sp")
     dc = read_wrdata(work / "opamp_dc.txt", ["vod", "verr", "vcmo"])
     found = opamp.dc_figures(dc[next(iter(dc))], dc["vod"], dc["verr"], dc["vcmo"])
     return {"opamp_gain": 10 ** (found["dc_gain_db"] / 20)}
