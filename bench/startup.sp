@@ -1,6 +1,6 @@
 * Lysca start-up: AVDD ramped from zero with the sequencer in reset
 
-.include bench/include/stage_fixture.sp
+.include bench/include/mdac_fixture.sp
 .include bench/include/sequencer_cosim.sp
 * RST_N rises 0.2 us after AVDD is up, once the references have settled
 .param reset_release=400n
@@ -16,6 +16,15 @@ VVINP VINP_SRC 0 DC 0.9625
 VVINN VINN_SRC 0 DC 0.8375
 RVINP VINP_SRC VINP 50
 RVINN VINN_SRC VINN 50
+
+* decisions of D = +1, which rise with AVDD; the comparators hold no bias that
+* could fail to start, so the sub-ADC is left out
+VD0 D0_SRC 0 PWL(0 0 200n {vdd})
+VD1 D1_SRC 0 PWL(0 0 200n {vdd})
+VD2 D2_SRC 0 PWL(0 0 200n {vdd})
+VD3 D3_SRC 0 PWL(0 0 200n {vdd})
+VD4 D4_SRC 0 0
+VD5 D5_SRC 0 0
 
 .tran 100p 580n
 
