@@ -76,7 +76,8 @@ $(BUILD)/synth/lysca_sequencer_cells.spice: $(BUILD)/synth/lysca_sequencer.json 
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL := $(wildcard layout/*.tcl)
-LAYOUT_GDS := $(BUILD)/layout/lysca_cls.gds $(BUILD)/layout/lysca_sampler.gds
+LAYOUT_GDS := $(addprefix $(BUILD)/layout/,lysca_cls.gds lysca_sampler.gds \
+              lysca_ramp_p.gds lysca_ramp_n.gds lysca_zcd.gds)
 
 layout: $(LAYOUT_GDS)
 

@@ -175,7 +175,262 @@ proc write_cell {cell} {
     gds write $out_dir/$cell.gds
 }
 
+# ------------------------------------------------------------------------------
+# Device rows between supply rails and a bus stack
+# ------------------------------------------------------------------------------
+# The ramp sources and the ZCD are each one row of devices with their tops at
+# y = 0. The signal buses, one a net in metal2, are stacked above the row and
+# AVDD and AVSS run as wide rails below it, so no supply crosses a signal.
+# Terminals reach their bus or rail on metal3: the gate from the left of its
+# device, terminal B from the centre and terminal A from a pad right of the
+# guard ring. Bodies drop from the lower side of the ring on metal1. Each row
+# helper takes the left edge x0 and returns the next one.
+
+set stack [dict create]
+set risers [dict create]
+
+# buses from y0 upwards, entries {net width} (0.5 um by default); the rails
+# below the lowest device, AVDD nearer the row
+proc bus_stack {entries y0 depth} {
+    set ::stack [dict create]
+    set ::risers [dict create]
+    dict set ::stack AVDD [list [expr {-$depth - 2.5}] 2.0]
+    dict set ::stack AVSS [list [expr {-$depth - 5.5}] 2.0]
+    set y $y0
+    foreach entry $entries {
+        lassign $entry net width
+        if {$width eq ""} { set width 0.5 }
+        dict set ::stack $net [list [expr {$y + $width / 2.0}] $width]
+        set y [expr {$y + $width + 1.0}]
+    }
+    return $y
+}
+
+proc stack_y {net} { return [lindex [dict get $::stack $net] 0] }
+
+proc supply {net} { return [expr {$net in {AVDD AVSS}}] }
+
+# metal3 from (x, y) to the net's bus or rail; the supplies take a wider one
+proc riser {net x y} {
+    if {[supply $net]} {
+        stub metal3 $x $y [stack_y $net] 1.0
+        via via2 $x [stack_y $net] 0.8
+    } else {
+        stub metal3 $x $y [stack_y $net] 0.5 via2
+    }
+    dict lappend ::risers $net $x
+}
+
+proc body_drop {net x y} {
+    stub metal1 $x $y [stack_y $net] 0.4 via1
+}
+
+# metal2 pad right of a device, from which terminal A leaves
+proc exit_pad {net ax y} {
+    set half [expr {[supply $net] ? 0.5 : 0.3}]
+    rect metal2 [expr {$ax - $half}] [expr {$y - $half}] [expr {$ax + $half}] [expr {$y + $half}]
+    via via2 $ax $y [expr {2 * $half - 0.2}]
+    riser $net $ax $y
+}
+
+proc ring_half_y {model w} {
+    return [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.915 : 0.87)}]
+}
+
+# the guard ring is contacted on its lower side, which mirrors with the row
+proc lower_tap {} { return [expr {$::mirror > 0 ? "viagb" : "viagt"}] }
+
+# gate straps above and below the fingers, joined on the left and lifted to
+# metal3 above the ring; returns the x of the gate riser
+proc gate_strap {net x y w ring_x last_gate} {
+    set gate_x [expr {$x - $ring_x - 0.5}]
+    set bar_low [expr {$w / 2.0 + 0.16}]
+    set bar_high [expr {$w / 2.0 + 0.435}]
+    foreach side {1 -1} {
+        rect metal1 [expr {$gate_x - 0.15}] [expr {$y + $side * $bar_low}] \
+                    $last_gate [expr {$y + $side * $bar_high}]
+    }
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$y - $bar_high}] [expr {$gate_x + 0.15}] 1.0
+    rect metal1 [expr {$gate_x - 0.25}] 0.5 [expr {$gate_x + 0.25}] 1.0
+    via via1 $gate_x 0.75
+    rect metal2 [expr {$gate_x - 0.25}] 0.5 [expr {$gate_x + 0.25}] 1.8
+    via via2 $gate_x 1.55
+    riser $net $gate_x 1.55
+}
+
+# transistor of w >= 2 um per finger. Fingers alternate between terminal A
+# (even strips, strapped in metal2 on the lower half) and terminal B (odd
+# strips, upper half), as in mos.
+proc row_mos {x0 model name w l nf gate term_a term_b body} {
+    if {$l <= 0.15} { set pitch 0.48 } else { set pitch [expr {$l + 0.29}] }
+    set span [expr {$nf * $pitch / 2.0}]
+    set ring_x [expr {$span + 0.655}]
+    set ring_y [ring_half_y $model $w]
+    set x [expr {$x0 + 0.75 + $ring_x}]
+    set y [expr {-$ring_y}]
+    place $model $name $x $y w $w l $l nf $nf [lower_tap] 100
+    gate_strap $gate $x $y $w $ring_x [expr {$x + $span - $pitch / 2.0 + 0.16}]
+
+    # source and drain straps
+    set low_a [expr {$y - $w / 2.0 + 0.15}]
+    set high_b [expr {$y + $w / 2.0 - 0.15}]
+    rect metal2 [expr {$x - $span - 0.2}] $low_a [expr {$x + $span + 0.2}] [expr {$y - 0.25}]
+    rect metal2 [expr {$x - $span - 0.2}] [expr {$y + 0.25}] [expr {$x + $span + 0.2}] $high_b
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set sx [expr {$x - $span + $strip * $pitch}]
+        if {$strip % 2 == 0} {
+            set y1 [expr {$low_a + 0.1}]
+            set y2 [expr {$y - 0.35}]
+        } else {
+            set y1 [expr {$y + 0.35}]
+            set y2 [expr {$high_b - 0.1}]
+        }
+        rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y2 + 0.1}]
+        rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+    }
+
+    set b_y [expr {($high_b + $y + 0.25) / 2.0}]
+    via via2 $x $b_y
+    riser $term_b $x $b_y
+    set a_y [expr {($low_a + $y - 0.25) / 2.0}]
+    set ax [expr {$x + $ring_x + 0.75}]
+    rect metal2 [expr {$x + $span}] [expr {$a_y - 0.25}] $ax [expr {$a_y + 0.25}]
+    exit_pad $term_a $ax $a_y
+    body_drop $body [expr {$x + $ring_x - 0.45}] [expr {$y - $ring_y + 0.1}]
+    return [expr {$ax + 0.85}]
+}
+
+# single finger under 2 um, too narrow for strapped strips: terminal A leaves
+# below the device, terminal B straight up
+proc row_small {x0 model name w gate term_a term_b body} {
+    set ring_x 0.895
+    set ring_y [ring_half_y $model $w]
+    set x [expr {$x0 + 0.75 + $ring_x}]
+    set y [expr {-$ring_y}]
+    place $model $name $x $y w $w l 0.15 nf 1 [lower_tap] 100
+    gate_strap $gate $x $y $w $ring_x [expr {$x + 0.16}]
+
+    # one via on each strip
+    foreach sx [list [expr {$x - 0.24}] [expr {$x + 0.24}]] {
+        rect metal1 [expr {$sx - 0.13}] [expr {$y - 0.23}] [expr {$sx + 0.13}] [expr {$y + 0.23}]
+        rect via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+    }
+
+    # terminal B up past the ring
+    set bx [expr {$x + 0.24}]
+    rect metal2 [expr {$bx - 0.13}] [expr {$y - 0.2}] [expr {$bx + 0.13}] 0.6
+    rect metal2 [expr {$bx - 0.2}] 0.2 [expr {$bx + 0.2}] 0.6
+    via via2 $bx 0.4
+    riser $term_b $bx 0.4
+
+    # terminal A down under the ring and out to its pad
+    set sx [expr {$x - 0.24}]
+    set low [expr {$y - $ring_y - 0.9}]
+    set ax [expr {$x + $ring_x + 0.75}]
+    rect metal2 [expr {$sx - 0.13}] [expr {$low - 0.2}] [expr {$sx + 0.13}] [expr {$y + 0.2}]
+    rect metal2 [expr {$sx - 0.13}] [expr {$low - 0.2}] $ax [expr {$low + 0.2}]
+    exit_pad $term_a $ax $low
+
+    body_drop $body [expr {$x + $ring_x - 0.45}] [expr {$y - $ring_y + 0.1}]
+    return [expr {$ax + 0.85}]
+}
+
+# high-resistance poly, one straight strip: terminal A at the top, B at the
+# bottom, body on the guard ring
+proc row_resistor {x0 name w l term_a term_b body} {
+    set ring_x 0.825
+    set ring_y [expr {$l / 2.0 + 2.73}]
+    set x [expr {$x0 + 0.75 + $ring_x}]
+    set y [expr {-$ring_y}]
+    place sky130_fd_pr__res_high_po_0p35 $name $x $y w $w l $l [lower_tap] 100
+    set end [expr {$l / 2.0 + 1.0}]
+
+    # top terminal
+    set top [expr {$y + $end}]
+    rect metal1 [expr {$x - 0.13}] [expr {$top - 0.45}] [expr {$x + 0.13}] [expr {$top + 0.45}]
+    rect via1 [expr {$x - 0.13}] [expr {$top - 0.33}] [expr {$x + 0.13}] [expr {$top - 0.07}]
+    rect metal2 [expr {$x - 0.2}] [expr {$top - 0.4}] [expr {$x + 0.2}] [expr {$top + 0.65}]
+    via via2 $x [expr {$top + 0.45}]
+    riser $term_a $x [expr {$top + 0.45}]
+
+    # bottom terminal, out under the ring
+    set bottom [expr {$y - $end}]
+    set low [expr {$y - $ring_y - 0.9}]
+    set ax [expr {$x + $ring_x + 0.75}]
+    rect metal1 [expr {$x - 0.13}] [expr {$bottom - 0.45}] [expr {$x + 0.13}] [expr {$bottom + 0.45}]
+    rect via1 [expr {$x - 0.13}] [expr {$bottom - 0.13}] [expr {$x + 0.13}] [expr {$bottom + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$low - 0.2}] [expr {$x + 0.13}] [expr {$bottom + 0.2}]
+    rect metal2 [expr {$x - 0.13}] [expr {$low - 0.2}] $ax [expr {$low + 0.2}]
+    exit_pad $term_b $ax $low
+
+    body_drop $body [expr {$x + $ring_x - 0.45}] [expr {$y - $ring_y + 0.1}]
+    return [expr {$ax + 0.85}]
+}
+
+# one device of a row: {model name w l nf gate A B body}
+proc row_device {x0 device} {
+    lassign $device model name w l nf gate term_a term_b body
+    if {[string match *res_high_po* $model]} {
+        return [row_resistor $x0 $name $w $l $term_a $term_b $body]
+    }
+    if {$w < 2.0} {
+        return [row_small $x0 $model $name $w $gate $term_a $term_b $body]
+    }
+    return [row_mos $x0 $model $name $w $l $nf $gate $term_a $term_b $body]
+}
+
+# depth of the row below y = 0, with the pads under its lowest device
+proc row_depth {devices} {
+    set depth 0.0
+    foreach device $devices {
+        lassign $device model name w l
+        if {[string match *res_high_po* $model]} {
+            set half [expr {$l / 2.0 + 2.73}]
+        } else {
+            set half [ring_half_y $model $w]
+        }
+        set depth [expr {max($depth, 2 * $half + 1.4)}]
+    }
+    return $depth
+}
+
+# the rails run the whole width; a bus runs over its risers, and a port's
+# bus on to the nearer edge, where it is labelled. A port with no riser is a
+# pad at x_left.
+proc draw_stack {ports x_left x_right} {
+    dict for {net entry} $::stack {
+        lassign $entry y width
+        set y1 [expr {$y - $width / 2.0}]
+        set y2 [expr {$y + $width / 2.0}]
+        if {[supply $net]} {
+            rect metal2 $x_left $y1 $x_right $y2
+            port_label $net metal2 $x_left $y1 [expr {$x_left + 0.8}] $y2
+            continue
+        }
+        if {![dict exists $::risers $net]} {
+            rect metal2 $x_left $y1 [expr {$x_left + 1.0}] $y2
+            port_label $net metal2 $x_left $y1 [expr {$x_left + 0.8}] $y2
+            continue
+        }
+        set xs [dict get $::risers $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        if {$net ni $ports} {
+            rect metal2 $x1 $y1 $x2 $y2
+            net_label $net metal2 $x1 $y1 [expr {$x1 + 0.8}] $y2
+        } elseif {$x1 - $x_left <= $x_right - $x2} {
+            rect metal2 $x_left $y1 $x2 $y2
+            port_label $net metal2 $x_left $y1 [expr {$x_left + 0.8}] $y2
+        } else {
+            rect metal2 $x1 $y1 $x_right $y2
+            port_label $net metal2 [expr {$x_right - 0.8}] $y1 $x_right $y2
+        }
+    }
+}
+
 source $layout_dir/lysca_cls.tcl
 source $layout_dir/lysca_sampler.tcl
+source $layout_dir/lysca_ramp.tcl
+source $layout_dir/lysca_zcd.tcl
 
 quit -noprompt

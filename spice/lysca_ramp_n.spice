@@ -38,7 +38,19 @@ XMC      OUT    GC     S2     AVSS  sky130_fd_pr__nfet_01v8 w=154 l=0.5 ad=44.66
 * dump, low-Vt so it lifts S2 far enough to cut the cascode off
 XSD      AVDD   GD     S2     AVSS  sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-XGO RAMPB        AVSS AVSS AVDD AVDD GO sky130_fd_sc_hd__inv_4
-XGD RAMPB STOPB  AVSS AVSS AVDD AVDD GD sky130_fd_sc_hd__nor2_4
+* ------------------------------------------------------------------------------
+* Steering gates
+* ------------------------------------------------------------------------------
+* Transistors of an inv_4 and a nor2_4 of the standard cells, one instance for
+* each parallel group.
+
+* enable drive, GO = not RAMPB
+XGON     GO     RAMPB  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XGOP     GO     RAMPB  AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dump drive, GD = not (RAMPB or STOPB)
+XGDA     GD     RAMPB  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XGDB     GD     STOPB  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XGDC     GDM    RAMPB  AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDD     GD     STOPB  GDM    AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lysca_ramp_n

@@ -44,7 +44,19 @@ XMC      OUT    GC     S2     AVDD  sky130_fd_pr__pfet_01v8 w=440 l=0.35 ad=127.
 * dump, holds S2 near |Vtp| while it carries the source current
 XSD      AVSS   GD     S2     AVDD  sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-XGO RAMP         AVSS AVSS AVDD AVDD GO sky130_fd_sc_hd__inv_4
-XGD RAMP STOP    AVSS AVSS AVDD AVDD GD sky130_fd_sc_hd__nand2_4
+* ------------------------------------------------------------------------------
+* Steering gates
+* ------------------------------------------------------------------------------
+* Transistors of an inv_4 and a nand2_4 of the standard cells, one instance
+* for each parallel group, so a simulation evaluates six devices, not 24.
+
+* enable drive, GO = not RAMP
+XGON     GO     RAMP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XGOP     GO     RAMP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dump drive, GD = not (RAMP and STOP)
+XGDA     GD     RAMP   GDM    AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XGDB     GDM    STOP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XGDC     GD     RAMP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDD     GD     STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lysca_ramp_p

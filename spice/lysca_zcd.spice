@@ -42,6 +42,8 @@ XGE      B      COARSE BS     AVSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 a
 * inverter with a strong PMOS, so STOP rises as soon as B leaves the rail
 XDP      STOP   B      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDN      STOP   B      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI2 STOP AVSS AVSS AVDD AVDD STOPB sky130_fd_sc_hd__inv_4
+* transistors of an inv_4 of the standard cells
+XI2N     STOPB  STOP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XI2P     STOPB  STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lysca_zcd

@@ -1,0 +1,57 @@
+# ==============================================================================
+# lysca_zcd.tcl : zero-crossing detector and STOP driver
+# ==============================================================================
+# One row between the supply rails and a bus stack, from the tail through the
+# pair and the gain stage to the STOP driver. The sink of the gain stage
+# closes the row, so that B and STOP stay short. The input pair is split into
+# two halves a side, placed P N N P between dummies so both sides share one
+# centroid.
+
+load lysca_zcd -silent
+set mirror 1
+
+# ------------------------------------------------------------------------------
+# Devices (model, name, w per finger, l, fingers, gate, terminal A, terminal B, body)
+# ------------------------------------------------------------------------------
+
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set hvt  sky130_fd_pr__pfet_01v8_hvt
+
+set zcd_devices [list \
+    [list $nfet XT    16  1    10 IBIAS   AVSS T     AVSS] \
+    [list $nfet XE    10  0.15 4  COARSE  T    S     AVSS] \
+    [list $nlvt XDUM0 4   0.15 2  AVSS    AVSS AVSS  AVSS] \
+    [list $nlvt XIP0  4   0.15 2  INP     S    D1    AVSS] \
+    [list $nlvt XIN0  4   0.15 2  INN     S    A     AVSS] \
+    [list $nlvt XIN1  4   0.15 2  INN     S    A     AVSS] \
+    [list $nlvt XIP1  4   0.15 2  INP     S    D1    AVSS] \
+    [list $nlvt XDUM1 4   0.15 2  AVSS    AVSS AVSS  AVSS] \
+    [list $pfet XLM   4   0.15 2  D1      AVDD A     AVDD] \
+    [list $pfet XLD   4   0.15 2  D1      AVDD D1    AVDD] \
+    [list $nfet XR    0.5 0.15 1  COARSEB AVSS A     AVSS] \
+    [list $pfet XG    4   0.15 2  A       AVDD B     AVDD] \
+    [list $nfet XGE   10  0.15 2  COARSE  BS   B     AVSS] \
+    [list $pfet XDP   4   0.15 2  B       AVDD STOP  AVDD] \
+    [list $nfet XDN   1   0.15 1  B       AVSS STOP  AVSS] \
+    [list $nfet XI2N  2.6 0.15 1  STOP    AVSS STOPB AVSS] \
+    [list $hvt  XI2P  2   0.15 2  STOP    AVDD STOPB AVDD] \
+    [list $nfet XGS   16  1    4  IBIAS   AVSS BS    AVSS]]
+
+# the fast nodes take the tracks nearest the row
+set zcd_buses {A D1 B STOP S BS T INP INN COARSE COARSEB STOPB IBIAS}
+set zcd_ports {AVSS AVDD INP INN IBIAS COARSE COARSEB STOP STOPB}
+
+# ------------------------------------------------------------------------------
+# Row and buses
+# ------------------------------------------------------------------------------
+
+bus_stack $zcd_buses 2.6 [row_depth $zcd_devices]
+set x 0.0
+foreach device $zcd_devices {
+    set x [row_device $x $device]
+}
+draw_stack $zcd_ports -1.0 $x
+
+write_cell lysca_zcd
