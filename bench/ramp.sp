@@ -16,6 +16,9 @@
 
 VAVDD AVDD_SRC 0 {vdd}
 RAVDD AVDD_SRC AVDD 2
+* the bias block is no leaf of the MDAC core; its own file is read here for
+* configurations that do not list it
+.include spice/lysca_bias.spice
 IBIAS AVDD IBIAS 50u
 XB AVDD 0 IBIAS VBP lysca_bias
 

@@ -17,6 +17,9 @@ VVCM VCM_SRC 0 0.9
 RVCM VCM_SRC VCM 20
 IBIAS AVDD IBIAS 50u
 
+* the bias block is no leaf of the MDAC core; its own file is read here for
+* configurations that do not list it
+.include spice/lysca_bias.spice
 XB AVDD 0 IBIAS VBP lysca_bias
 XZ AVDD 0 VXP VXN IBIAS COARSE COARSEB STOP STOPB lysca_zcd
 XRP AVDD 0 RAMPP IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_p

@@ -259,8 +259,10 @@ proc gate_strap {net x y w ring_x last_gate} {
 }
 
 # transistor of w >= 2 um per finger. Fingers alternate between terminal A
-# (even strips, strapped in metal2 on the lower half) and terminal B (odd
-# strips, upper half), as in mos.
+# (even strips, strapped in metal2 at the lower end) and terminal B (odd
+# strips, upper end), as in mos. The straps are at most 1.2 um tall, because
+# a strap over the whole half of a wide device doubles the wiring capacitance
+# of its net.
 proc row_mos {x0 model name w l nf gate term_a term_b body} {
     if {$l <= 0.15} { set pitch 0.48 } else { set pitch [expr {$l + 0.29}] }
     set span [expr {$nf * $pitch / 2.0}]
@@ -272,27 +274,30 @@ proc row_mos {x0 model name w l nf gate term_a term_b body} {
     gate_strap $gate $x $y $w $ring_x [expr {$x + $span - $pitch / 2.0 + 0.16}]
 
     # source and drain straps
+    set strap [expr {min($w / 2.0 - 0.4, 1.2)}]
     set low_a [expr {$y - $w / 2.0 + 0.15}]
+    set high_a [expr {$low_a + $strap}]
     set high_b [expr {$y + $w / 2.0 - 0.15}]
-    rect metal2 [expr {$x - $span - 0.2}] $low_a [expr {$x + $span + 0.2}] [expr {$y - 0.25}]
-    rect metal2 [expr {$x - $span - 0.2}] [expr {$y + 0.25}] [expr {$x + $span + 0.2}] $high_b
+    set low_b [expr {$high_b - $strap}]
+    rect metal2 [expr {$x - $span - 0.2}] $low_a [expr {$x + $span + 0.2}] $high_a
+    rect metal2 [expr {$x - $span - 0.2}] $low_b [expr {$x + $span + 0.2}] $high_b
     for {set strip 0} {$strip <= $nf} {incr strip} {
         set sx [expr {$x - $span + $strip * $pitch}]
         if {$strip % 2 == 0} {
             set y1 [expr {$low_a + 0.1}]
-            set y2 [expr {$y - 0.35}]
+            set y2 [expr {$high_a - 0.1}]
         } else {
-            set y1 [expr {$y + 0.35}]
+            set y1 [expr {$low_b + 0.1}]
             set y2 [expr {$high_b - 0.1}]
         }
         rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y2 + 0.1}]
         rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
     }
 
-    set b_y [expr {($high_b + $y + 0.25) / 2.0}]
+    set b_y [expr {($low_b + $high_b) / 2.0}]
     via via2 $x $b_y
     riser $term_b $x $b_y
-    set a_y [expr {($low_a + $y - 0.25) / 2.0}]
+    set a_y [expr {($low_a + $high_a) / 2.0}]
     set ax [expr {$x + $ring_x + 0.75}]
     rect metal2 [expr {$x + $span}] [expr {$a_y - 0.25}] $ax [expr {$a_y + 0.25}]
     exit_pad $term_a $ax $a_y

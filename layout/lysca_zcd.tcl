@@ -33,11 +33,11 @@ set zcd_devices [list \
     [list $nfet XR    0.5 0.15 1  COARSEB AVSS A     AVSS] \
     [list $pfet XG    4   0.15 2  A       AVDD B     AVDD] \
     [list $nfet XGE   10  0.15 2  COARSE  BS   B     AVSS] \
+    [list $nfet XGS   16  1    4  IBIAS   AVSS BS    AVSS] \
     [list $pfet XDP   4   0.15 2  B       AVDD STOP  AVDD] \
     [list $nfet XDN   1   0.15 1  B       AVSS STOP  AVSS] \
     [list $nfet XI2N  2.6 0.15 1  STOP    AVSS STOPB AVSS] \
-    [list $hvt  XI2P  2   0.15 2  STOP    AVDD STOPB AVDD] \
-    [list $nfet XGS   16  1    4  IBIAS   AVSS BS    AVSS]]
+    [list $hvt  XI2P  2   0.15 2  STOP    AVDD STOPB AVDD]]
 
 # the fast nodes take the tracks nearest the row
 set zcd_buses {A D1 B STOP S BS T INP INN COARSE COARSEB STOPB IBIAS}
