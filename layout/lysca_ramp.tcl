@@ -52,7 +52,9 @@ set ramp_devices(N) [list \
     [list $hvt  XGDC 2    0.15 2  RAMPB  AVDD GDM  AVDD] \
     [list $hvt  XGDD 2    0.15 2  STOPB  GDM  GD   AVDD]]
 
-set ramp_buses {STOP STOPB GD GO GDM RAMP RAMPB S1 S2 GS GCX GC IBIAS VBP {OUT 1.2}}
+# ports that a side does not use end the stack as pads
+set ramp_buses(P) {STOP GD GO GDM RAMP S1 S2 GS GCX GC IBIAS {OUT 1.2} STOPB RAMPB VBP}
+set ramp_buses(N) {STOPB GD GO GDM RAMPB S1 S2 GS GCX GC VBP {OUT 1.2} STOP RAMP IBIAS}
 set ramp_ports {AVSS AVDD IBIAS VBP RAMP RAMPB STOP STOPB OUT}
 
 # ------------------------------------------------------------------------------
@@ -64,7 +66,7 @@ proc draw_ramp {side} {
     set cell lysca_ramp_[string tolower $side]
     load $cell -silent
     set ::mirror [expr {$side eq "P" ? 1 : -1}]
-    bus_stack $ramp_buses 2.6 [row_depth $ramp_devices($side)]
+    bus_stack $ramp_buses($side) 2.3 [row_depth $ramp_devices($side)]
 
     set x 0.0
     foreach device $ramp_devices($side) {

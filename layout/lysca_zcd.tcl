@@ -40,14 +40,14 @@ set zcd_devices [list \
     [list $hvt  XI2P  2   0.15 2  STOP    AVDD STOPB AVDD]]
 
 # the fast nodes take the tracks nearest the row
-set zcd_buses {A D1 B STOP S BS T INP INN COARSE COARSEB STOPB IBIAS}
+set zcd_buses {STOP B A D1 S BS T INP INN COARSE COARSEB STOPB IBIAS}
 set zcd_ports {AVSS AVDD INP INN IBIAS COARSE COARSEB STOP STOPB}
 
 # ------------------------------------------------------------------------------
 # Row and buses
 # ------------------------------------------------------------------------------
 
-bus_stack $zcd_buses 2.6 [row_depth $zcd_devices]
+bus_stack $zcd_buses 2.3 [row_depth $zcd_devices]
 set x 0.0
 foreach device $zcd_devices {
     set x [row_device $x $device]
