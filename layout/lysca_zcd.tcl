@@ -20,22 +20,22 @@ set pfet sky130_fd_pr__pfet_01v8
 set hvt  sky130_fd_pr__pfet_01v8_hvt
 
 set zcd_devices [list \
-    [list $nfet XT    16  1    10 IBIAS   AVSS T     AVSS] \
-    [list $nfet XE    10  0.15 4  COARSE  T    S     AVSS] \
-    [list $nlvt XDUM0 4   0.15 2  AVSS    AVSS AVSS  AVSS] \
-    [list $nlvt XIP0  4   0.15 2  INP     S    D1    AVSS] \
-    [list $nlvt XIN0  4   0.15 2  INN     S    A     AVSS] \
-    [list $nlvt XIN1  4   0.15 2  INN     S    A     AVSS] \
-    [list $nlvt XIP1  4   0.15 2  INP     S    D1    AVSS] \
-    [list $nlvt XDUM1 4   0.15 2  AVSS    AVSS AVSS  AVSS] \
-    [list $pfet XLM   4   0.15 2  D1      AVDD A     AVDD] \
-    [list $pfet XLD   4   0.15 2  D1      AVDD D1    AVDD] \
+    [list $nfet XT    16  1    20 IBIAS   AVSS T     AVSS] \
+    [list $nfet XE    10  0.15 8  COARSE  T    S     AVSS] \
+    [list $nlvt XDUM0 4   0.15 4  AVSS    AVSS AVSS  AVSS] \
+    [list $nlvt XIP0  4   0.15 4  INP     S    D1    AVSS] \
+    [list $nlvt XIN0  4   0.15 4  INN     S    A     AVSS] \
+    [list $nlvt XIN1  4   0.15 4  INN     S    A     AVSS] \
+    [list $nlvt XIP1  4   0.15 4  INP     S    D1    AVSS] \
+    [list $nlvt XDUM1 4   0.15 4  AVSS    AVSS AVSS  AVSS] \
+    [list $pfet XLM   4   0.15 4  D1      AVDD A     AVDD] \
+    [list $pfet XLD   4   0.15 4  D1      AVDD D1    AVDD] \
     [list $nfet XR    0.5 0.15 1  COARSEB AVSS A     AVSS] \
-    [list $pfet XG    4   0.15 2  A       AVDD B     AVDD] \
-    [list $nfet XGE   10  0.15 2  COARSE  BS   B     AVSS] \
-    [list $nfet XGS   16  1    4  IBIAS   AVSS BS    AVSS] \
-    [list $pfet XDP   4   0.15 2  B       AVDD STOP  AVDD] \
-    [list $nfet XDN   1   0.15 1  B       AVSS STOP  AVSS] \
+    [list $pfet XG    4   0.15 4  A       AVDD B     AVDD] \
+    [list $nfet XGE   10  0.15 4  COARSE  BS   B     AVSS] \
+    [list $nfet XGS   16  1    8  IBIAS   AVSS BS    AVSS] \
+    [list $pfet XDP   4   0.15 4  B       AVDD STOP  AVDD] \
+    [list $nfet XDN   2   0.15 1  B       AVSS STOP  AVSS] \
     [list $nfet XI2N  2.6 0.15 1  STOP    AVSS STOPB AVSS] \
     [list $hvt  XI2P  2   0.15 2  STOP    AVDD STOPB AVDD]]
 

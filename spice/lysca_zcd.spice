@@ -11,16 +11,17 @@
 * Preamplifier
 * ------------------------------------------------------------------------------
 
-* tail of eighty bias units, 400 uA
-XT       T      IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* tail of 160 bias units, 800 uA, so the drawn ZCD, with the wiring of its
+* leaf and the ramp sources on STOP, stops within 0.43 ns at the slow corners
+XT       T      IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * enable in series with the tail
-XE       S      COARSE T      AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XE       S      COARSE T      AVSS  sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * input pair, low-Vt so the tail keeps its headroom with VX at 0.9 V
-XIP      D1     INP    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XIN      A      INN    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XIP      D1     INP    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XIN      A      INN    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * mirror load
-XLD      D1     D1     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLM      A      D1     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLD      D1     D1     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLM      A      D1     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * hold A low while disabled, so STOP starts low
 XR       A      COARSEB AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -30,18 +31,18 @@ XR       A      COARSEB AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 * The PMOS matches the load, so it carries the load current at balance and
 * B trips with A just above D1 at every corner.
 
-XG       B      A      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sink of thirty-two bias units, 160 uA, below the 200 uA of the PMOS at balance
-XGS      BS     IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XGE      B      COARSE BS     AVSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XG       B      A      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sink of 64 bias units, 320 uA, below the 400 uA of the PMOS at balance
+XGS      BS     IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XGE      B      COARSE BS     AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * Drivers
 * ------------------------------------------------------------------------------
 
 * inverter with a strong PMOS, so STOP rises as soon as B leaves the rail
-XDP      STOP   B      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDN      STOP   B      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP      STOP   B      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDN      STOP   B      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * transistors of an inv_4 of the standard cells
 XI2N     STOPB  STOP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XI2P     STOPB  STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
