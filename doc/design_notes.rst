@@ -312,6 +312,33 @@ commit 92a46b6. Later notes name their own runs.
    rejection fall with them. Fix: open; narrower output devices at the same
    current, or more CLS units.
 
+6.9 ZCD slowed by its drawn wiring
+   Symptom: the extracted ZCD took 0.65 ns from the VX crossing to STOP at
+   tt against 0.35 ns on its schematic, and 0.50 ns at ss_cold against the
+   0.43 ns row. Cause: 15 to 30 fF of wiring on A, D1, B and STOP, and the
+   STOP wiring inside the ramp sources. Fix: supply rails away from the
+   signal buses, the fast nets on the nearest tracks and short straps
+   (0.465 ns at tt), then the ZCD at twice its size (800 uA tail, 320 uA
+   sink, pair, loads, gain stage and STOP driver doubled): 0.368 ns at tt
+   and 0.400 ns at ss_cold extracted (signoff/mdac.toml run on the drawing
+   branch). A 1.5 times ZCD read 0.438 ns at ss_cold. The larger ZCD costs
+   0.26 mW, and the power row read 2.03 mW at tt against 1.77 mW. Doubling
+   the STOP driver alone gained 12 ps, because B slowed almost as much as
+   STOP sped up.
+
+6.10 Gain-stage sink node tracked B
+   Symptom: the sink node BS carried 25 fF, mostly from full-height straps.
+   Cause: the enable switch above the sink runs in triode, so BS moves with B
+   and its capacitance adds to B's. Fix: short straps and the sink placed
+   beside its switch (19 fF).
+
+6.11 OUTP ramp source's output resistance below 200 kohm when hot (open)
+   Symptom: the chord output resistance over the swing is 204 kohm at tt,
+   175 kohm at ss_hot and 146 kohm at ff_hot extracted (216, 184 and 155
+   kohm on the schematic), against the plan's 200 kohm. Cause: the PMOS
+   source with its replica cascode bias, not the layout. Fix: open,
+   signoff/pending.
+
 7. Layout
 =========
 
@@ -397,6 +424,13 @@ commit 92a46b6. Later notes name their own runs.
    Magic exits with 0 after a script error, and the previous GDS files were
    still in place. Fix: make layout deletes the GDS files before it runs.
 
+7.13 One-sided gate straps split short devices
+   Symptom: LVS found more devices than the schematic on the 0.15 um
+   transistors of the ramp sources and the ZCD. Cause: at l = 0.15 um the
+   generator places the gate contacts alternately above and below the
+   fingers, so a strap on one side left every other finger's gate apart.
+   Fix: gate straps above and below the fingers.
+
 8. Model
 ========
 
@@ -417,4 +451,3 @@ commit 92a46b6. Later notes name their own runs.
    near-Nyquist full-scale tone moves about 78 mV between the two, more than
    the 62.5 mV of redundancy (review case S2). Fix: open, faster input
    switches at ss_cold (note 7.6).
-
