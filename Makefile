@@ -76,16 +76,20 @@ $(BUILD)/synth/lysca_sequencer_cells.spice: $(BUILD)/synth/lysca_sequencer.json 
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL := $(wildcard layout/*.tcl)
-LAYOUT_GDS := $(addprefix $(BUILD)/layout/,lysca_cls.gds lysca_sampler.gds lysca_opamp.gds \
-              lysca_ramp_p.gds lysca_ramp_n.gds lysca_zcd.gds)
+LEAVES     := lysca_cls lysca_sampler lysca_opamp lysca_ramp_p lysca_ramp_n lysca_zcd
+LAYOUT_GDS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(LEAVES) lysca_mdac))
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: $(LAYOUT_TCL)
+# Magic writes the core once, and each leaf is cut from it (see lysca_mdac.tcl)
+$(LAYOUT_GDS) &: $(LAYOUT_TCL) scripts/split_layout.py
 	mkdir -p $(BUILD)/layout
 	rm -f $(LAYOUT_GDS)
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/lysca_mdac.tcl > $(BUILD)/layout/magic.log 2>&1 \
+	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	klayout -b -r scripts/split_layout.py -rd gds=$(BUILD)/layout/lysca_mdac.gds \
+	    -rd cells="$(LEAVES)" >> $(BUILD)/layout/magic.log 2>&1 \
 	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	for gds in $(LAYOUT_GDS); do test -f $$gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; done
 

@@ -1,8 +1,8 @@
 # ==============================================================================
-# lysca_mdac.tcl : drawn leaves of the MDAC core
+# lysca_mdac.tcl : drawn leaves and top cell of the MDAC core
 # ==============================================================================
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#       layout/lysca_mdac.tcl     (writes $LAYOUT_DIR, default build/layout)
+#       layout/lysca_mdac.tcl     (writes $LAYOUT_DIR/lysca_mdac.gds, default build/layout)
 
 set layout_dir [file dirname [file normalize [info script]]]
 set out_dir build/layout
@@ -43,10 +43,16 @@ proc via {type x y {size 0.4}} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# every port is also kept, with its layer and box, until write_cell files it
+# under its cell for the parent's straps
+set drawn_ports {}
+set leaf_ports [dict create]
+
 proc port_label {name layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     label $name c $layer
     port make
+    lappend ::drawn_ports [list $name $layer {*}[box values]]
 }
 
 proc net_label {name layer x1 y1 x2 y2} {
@@ -244,11 +250,12 @@ proc draw_channel {nets} {
     }
 }
 
+# Magic writes the RPM implant of a res_high_po only in the first GDS of a
+# session that holds it, so the leaves are not written one by one: the core
+# is written once, and make cuts each leaf's GDS from it.
 proc write_cell {cell} {
-    global out_dir
-    load $cell
-    select top cell
-    gds write $out_dir/$cell.gds
+    dict set ::leaf_ports $cell $::drawn_ports
+    set ::drawn_ports {}
 }
 
 # ------------------------------------------------------------------------------
@@ -514,5 +521,12 @@ source $layout_dir/lysca_sampler.tcl
 source $layout_dir/lysca_opamp.tcl
 source $layout_dir/lysca_ramp.tcl
 source $layout_dir/lysca_zcd.tcl
+source $layout_dir/lysca_mdac_top.tcl
+
+# the RPM implant is also lost under an unexpanded cell
+load lysca_mdac
+select top cell
+expand
+gds write $out_dir/lysca_mdac.gds
 
 quit -noprompt

@@ -22,8 +22,4 @@ XRN AVDD AVSS OUTN IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_n
 XO AVDD AVSS VXN VXP AMPP AMPN VCM IBIAS VBP FINE FINEB CLSA CLSAB lysca_opamp
 XC AVDD AVSS OUTP OUTN AMPP AMPN VCM COARSE COARSEB CLSA CLSAB PRESET PRESETB lysca_cls
 
-* estimated wiring on OUT (goes with the layout)
-CWP OUTP AVSS 0.2p
-CWN OUTN AVSS 0.2p
-
 .ends lysca_mdac
