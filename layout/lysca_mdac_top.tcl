@@ -92,13 +92,20 @@ set bottom_nets   {IBIAS OUTN VINN PRESETB STOPB RAMPB}
 set vx_nets       {VXP VXN}
 set amp_nets      {AMPP AMPN}
 
-# channel of each leaf whose ports leave level; the op-amp's leave upright
-set channel_of [dict create XC A XRP A XRN A XZ S XS S]
+# channel of each leaf whose ports leave level; the op-amp's leave upright.
+# STOP and STOPB cross the op-amp on metal4 to the ramp sources, which keeps
+# them off the headers and short.
+set channel_of   [dict create XC A XRP A XRN A XZ S XS S]
+set channel_port [dict create XZ,STOP A XZ,STOPB A]
 
 # leaves whose every port crosses the leaf on metal4
 set lifted {XZ}
 
 proc wire_width {net} { return [expr {$net in $::supplies ? 2.0 : 0.8}] }
+
+# OUT keeps a wider gap to its neighbours, because all its wiring loads the
+# residue
+proc wire_gap {net} { return [expr {$net in {OUTP OUTN} ? 3.0 : 0.0}] }
 
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
 
@@ -209,11 +216,18 @@ proc centre {a b} { return [expr {($a + $b) / 2.0}] }
 # A channel holds one track for each net that a port of its leaves reaches
 # level; the VX and AMP straps pass it by.
 
+# channel of a port, empty for one that leaves upright
+proc port_channel {inst port} {
+    if {[dict exists $::channel_port $inst,$port]} { return [dict get $::channel_port $inst,$port] }
+    if {[dict exists $::channel_of $inst]} { return [dict get $::channel_of $inst] }
+    return ""
+}
+
 proc channel_nets {channel} {
     set nets {}
-    dict for {inst name} $::channel_of {
-        if {$name ne $channel} { continue }
-        dict for {port net} [dict get $::port_net $inst] {
+    dict for {inst ports} $::port_net {
+        dict for {port net} $ports {
+            if {[port_channel $inst $port] ne $channel} { continue }
             if {$net in $::vx_nets || $net in $::amp_nets || $net in $nets} { continue }
             lappend nets $net
         }
@@ -226,8 +240,9 @@ proc lay_tracks {channel x0} {
     set x [expr {$x0 + $::channel_edge}]
     foreach net [channel_nets $channel] {
         set width [wire_width $net]
+        set x [expr {$x + [wire_gap $net]}]
         dict set ::track_x $channel $net [snap [expr {$x + $width / 2.0}]]
-        set x [expr {$x + $width + $::track_gap}]
+        set x [expr {$x + $width + $::track_gap + [wire_gap $net]}]
     }
     return [expr {$x - $::track_gap + $::channel_edge}]
 }
@@ -288,26 +303,41 @@ foreach inst [dict keys $placed] {
 # ------------------------------------------------------------------------------
 # Headers
 # ------------------------------------------------------------------------------
-# One metal4 line a net, ports of lysca_mdac first in their order, then the
-# inner nets that join two channels.
+# One metal4 line for each port of lysca_mdac and each inner net that leaves
+# its leaves in more than one place. OUTP and OUTN take the outermost lines,
+# which are the core's edges, so that they need not run on to the left edge.
 
-set header_nets {}
-foreach net $core_ports { lappend header_nets $net }
-foreach channel {A S} {
-    foreach net [channel_nets $channel] {
-        if {$net ni $header_nets} { lappend header_nets $net }
+set places [dict create]
+dict for {inst ports} $port_net {
+    dict for {port net} $ports {
+        if {$net in $vx_nets || $net in $amp_nets} { continue }
+        set place [port_channel $inst $port]
+        if {$place eq ""} { set place $inst,$port }
+        if {![dict exists $places $net] || $place ni [dict get $places $net]} {
+            dict lappend places $net $place
+        }
     }
 }
+
+set header_nets {}
+foreach net [concat $core_ports [dict keys $places]] {
+    if {$net in $header_nets || $net in {OUTP OUTN}} { continue }
+    if {$net in $core_ports || [llength [dict get $places $net]] > 1} { lappend header_nets $net }
+}
+lappend header_nets OUTP OUTN
 
 set header_y [dict create]
 set top_y [expr {$core_top + $row_gap}]
 set bottom_y [expr {$core_bottom - $row_gap}]
 foreach net $header_nets {
     set width [wire_width $net]
+    set gap [wire_gap $net]
     if {$net in $bottom_nets} {
+        set bottom_y [expr {$bottom_y - $gap}]
         dict set header_y $net [snap [expr {$bottom_y - $width / 2.0}]]
         set bottom_y [expr {$bottom_y - $width - $header_gap}]
     } else {
+        set top_y [expr {$top_y + $gap}]
         dict set header_y $net [snap [expr {$top_y + $width / 2.0}]]
         set top_y [expr {$top_y + $width + $header_gap}]
     }
@@ -317,10 +347,13 @@ foreach net $header_nets {
 set header_reach [dict create]
 set track_span [dict create]
 
-proc reach_header {net x} {
-    if {![dict exists $::header_reach $net] || [dict get $::header_reach $net] < $x} {
-        dict set ::header_reach $net $x
+proc reach_header {net x1 x2} {
+    if {[dict exists $::header_reach $net]} {
+        lassign [dict get $::header_reach $net] low high
+        set x1 [expr {min($x1, $low)}]
+        set x2 [expr {max($x2, $high)}]
     }
+    dict set ::header_reach $net [list $x1 $x2]
 }
 
 proc extend_track {channel net y} {
@@ -357,7 +390,7 @@ proc lift {layer x y width out} {
 # level strap from a port to its channel track
 proc strap_port {inst port net} {
     lassign [port_box $inst $port] layer x1 y1 x2 y2
-    set channel [dict get $::channel_of $inst]
+    set channel [port_channel $inst $port]
     set tx [dict get $::track_x $channel $net]
     set x [centre $x1 $x2]
     set y [centre $y1 $y2]
@@ -388,13 +421,13 @@ proc rise_port {inst port net} {
     set half [expr {[wire_width $net] / 2.0}]
     rect metal3 $x1 [expr {min($y1, $y - $half)}] $x2 [expr {max($y2, $y + $half)}]
     via via3 [centre $x1 $x2] $y [via_size [expr {min($x2 - $x1, 2 * $half)}]]
-    reach_header $net [expr {$x2 + 0.5}]
+    reach_header $net [expr {$x1 - 0.5}] [expr {$x2 + 0.5}]
 }
 
 dict for {inst ports} $port_net {
     dict for {port net} $ports {
         if {$net in $vx_nets || $net in $amp_nets} { continue }
-        if {[dict exists $channel_of $inst]} {
+        if {[port_channel $inst $port] ne ""} {
             strap_port $inst $port $net
         } else {
             rise_port $inst $port $net
@@ -470,9 +503,12 @@ dict for {key span} $track_span {
     lassign [split $key ,] channel net
     lassign $span low high
     set x [dict get $track_x $channel $net]
-    set y [dict get $header_y $net]
-    set low [expr {min($low, $y)}]
-    set high [expr {max($high, $y)}]
+    set header [dict exists $header_y $net]
+    if {$header} {
+        set y [dict get $header_y $net]
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
     if {$channel eq "S" && ($high > $vx_y || $low < -$vx_y) && $high > -$vx_y && $low < $vx_y} {
         set reach [expr {$vx_y + 3.0}]
         set low [expr {min($low, -$reach)}]
@@ -481,25 +517,37 @@ dict for {key span} $track_span {
     set half [expr {[wire_width $net] / 2.0}]
     rect metal3 [expr {$x - $half}] [expr {$low - [wire_width $net] / 2.0}] \
                 [expr {$x + $half}] [expr {$high + [wire_width $net] / 2.0}]
-    via via3 $x $y [via_size [wire_width $net]]
-    reach_header $net [expr {$x + $half}]
+    if {$header} {
+        via via3 $x $y [via_size [wire_width $net]]
+        reach_header $net [expr {$x - $half}] [expr {$x + $half}]
+    } else {
+        net_label $net metal3 [expr {$x - $half}] [expr {$high - 1.0}] [expr {$x + $half}] $high
+    }
 }
 
+# headers run on to the left edge, except the outermost
 foreach net $header_nets {
     if {![dict exists $header_reach $net]} { error "net $net reaches no header" }
+    lassign [dict get $header_reach $net] x1 x2
+    if {$net ni {OUTP OUTN}} { set x1 $core_left }
+    dict set header_reach $net [list $x1 $x2]
     set y [dict get $header_y $net]
     set half [expr {[wire_width $net] / 2.0}]
-    rect metal4 $core_left [expr {$y - $half}] [dict get $header_reach $net] [expr {$y + $half}]
+    rect metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 # ports in the order of the schematic, inner nets named
-foreach net $header_nets {
+foreach net [concat $core_ports $header_nets] {
+    if {[info exists labelled($net)] || ![dict exists $header_y $net]} { continue }
+    set labelled($net) 1
     set y [dict get $header_y $net]
     set half [expr {[wire_width $net] / 2.0}]
+    set x1 [lindex [dict get $header_reach $net] 0]
+    set box [list $x1 [expr {$y - $half}] [expr {$x1 + 1.0}] [expr {$y + $half}]]
     if {$net in $core_ports} {
-        port_label $net metal4 $core_left [expr {$y - $half}] [expr {$core_left + 1.0}] [expr {$y + $half}]
+        port_label $net metal4 {*}$box
     } else {
-        net_label $net metal4 $core_left [expr {$y - $half}] [expr {$core_left + 1.0}] [expr {$y + $half}]
+        net_label $net metal4 {*}$box
     }
 }
 

@@ -11,13 +11,25 @@
 # Every other line is copied unchanged.
 
 import argparse
+import re
 import sys
 
 JUNCTION = ("ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
+         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)$")
 
 
 class NetlistError(Exception):
     pass
+
+
+def spice_number(text):
+    """A SPICE number, with its scale suffix (Magic writes 1.27k for a long perimeter)."""
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def join_continuations(lines):
@@ -46,7 +58,7 @@ def parse_transistor(number, line):
         if not equals or not key or not value:
             raise NetlistError(f"line {number}: parameter '{item}' is not key=value")
         try:
-            float(value)
+            spice_number(value)
         except ValueError:
             raise NetlistError(f"line {number}: parameter '{item}' is not a number") from None
         params[key.lower()] = value
@@ -63,15 +75,15 @@ def merge_group(fingers):
     totals = dict.fromkeys(JUNCTION, 0.0)
     count = 0
     for _, finger_drain, _, _, _, _, params in fingers:
-        copies = float(params.get("m", 1))
-        if float(params.get("mult", copies)) != copies:
+        copies = spice_number(params.get("m", "1"))
+        if spice_number(params.get("mult", str(copies))) != copies:
             raise NetlistError(f"{name}: m and mult differ, so the fingers can't be joined")
         count += copies
         swapped = finger_drain != drain
         for key in JUNCTION:
             if key in params:
                 other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key]
-                totals[other if swapped else key] += float(params[key]) * copies
+                totals[other if swapped else key] += spice_number(params[key]) * copies
     merged = {key: value for key, value in first.items() if key not in JUNCTION + ("m", "mult")}
     for key in JUNCTION:
         if key in first:

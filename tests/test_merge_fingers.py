@@ -71,8 +71,20 @@ X1 A G B S sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.1 as=0.1 pd=1 ps=1
     assert params(devices(text)["X0"])["m"] == "3"
 
 
+def test_scaled_perimeters_are_read_in_full():
+    text = merge(""".subckt c A B G S
+X0 A G B S sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.1 as=0.2 pd=1 ps=1.5k
+X1 A G B S sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.1 as=0.2 pd=1 ps=500
+.ends c
+""")[0]
+    merged = params(devices(text)["X0"])
+    assert float(merged["ps"]) * 2 == pytest.approx(2000.0)
+    assert float(merged["pd"]) * 2 == pytest.approx(2.0)
+
+
 @pytest.mark.parametrize("text", [
     ".subckt c A\nX0 A A A A sky130_fd_pr__nfet_01v8 w=1 l\n.ends c\n",
+    ".subckt c A\nX0 A A A A sky130_fd_pr__nfet_01v8 w=1 l=0.15x\n.ends c\n",
     ".subckt c A\nX0 A A A A sky130_fd_pr__nfet_01v8 w=1 l=abc\n.ends c\n",
     ".subckt c A\nX0 A A A A sky130_fd_pr__nfet_01v8 w=1\n.ends c\n",
     ".subckt c A\nX0 A A A A sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
