@@ -235,10 +235,24 @@ proc channel_nets {channel} {
     return $nets
 }
 
-# track centres from x0 rightwards; returns the channel's right edge
+# track centres from x0 rightwards; returns the channel's right edge. Nets
+# that come in from across the channel take the far tracks, so that their
+# straps cross no strap of the same layer from the near side.
 proc lay_tracks {channel x0} {
-    set x [expr {$x0 + $::channel_edge}]
+    set near {}
+    set far {}
     foreach net [channel_nets $channel] {
+        set crossing 0
+        dict for {key name} $::channel_port {
+            set port [lindex [split $key ,] 1]
+            if {$name eq $channel && [dict get $::port_net [lindex [split $key ,] 0] $port] eq $net} {
+                set crossing 1
+            }
+        }
+        if {$crossing} { lappend far $net } else { lappend near $net }
+    }
+    set x [expr {$x0 + $::channel_edge}]
+    foreach net [concat $near $far] {
         set width [wire_width $net]
         set x [expr {$x + [wire_gap $net]}]
         dict set ::track_x $channel $net [snap [expr {$x + $width / 2.0}]]
