@@ -1,11 +1,12 @@
 # ==============================================================================
 # lysca_mdac_top.tcl : MDAC core, the six leaves placed and strapped
 # ==============================================================================
-# Columns from left to right: the CLS with a ramp source above and below it,
-# channel A, the op-amp, the VX taps, the ZCD, channel S and the sampler. The
-# CLS and the op-amp are mirrored left to right, so that the CLS ports, the
-# ramp outputs and the op-amp outputs meet in channel A, and the ZCD is drawn
-# upside down, so that its inputs lie in the order of the op-amp's.
+# Columns from left to right: the CLS, channel A, the op-amp, the VX taps,
+# the ZCD between the two ramp sources, channel S and the sampler. The CLS and
+# the op-amp are mirrored left to right, so that the op-amp's outputs meet the
+# CLS across channel A, and the ZCD is drawn upside down, so that its inputs
+# lie in the order of the op-amp's. The ramp sources sit by the sampler's OUT
+# ports, and STOP and STOPB run between them and the ZCD in channel S.
 #
 # Every strap is straight. A port leaves its leaf level to a metal3 track of
 # its channel (on metal4 where it crosses the leaf), and the tracks of a net
@@ -64,9 +65,28 @@ proc subckt_instances {cell} {
     return $instances
 }
 
+# nets that some card of a subcircuit uses, besides its ports
+proc subckt_used {cell} {
+    set inside 0
+    set used {}
+    foreach card [spice_cards $cell] {
+        set key [string tolower [lindex $card 0]]
+        if {$key eq ".subckt"} {
+            set inside [expr {[lindex $card 1] eq $cell}]
+        } elseif {$key eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend used {*}[lrange $card 1 end]
+        }
+    }
+    return [lsort -unique $used]
+}
+
 set core_ports [subckt_ports lysca_mdac]
 set instances  [subckt_instances lysca_mdac]
 
+# A port that no device of its leaf uses (a ramp source's STOP or STOPB of
+# the other side) gets no strap, which would only load its net.
 set port_net [dict create]
 dict for {inst entry} $instances {
     lassign $entry cell nets
@@ -74,7 +94,10 @@ dict for {inst entry} $instances {
     if {[llength $ports] != [llength $nets]} {
         error "$inst has [llength $nets] nets for the [llength $ports] ports of $cell"
     }
-    foreach port $ports net $nets { dict set port_net $inst $port $net }
+    set used [subckt_used $cell]
+    foreach port $ports net $nets {
+        if {$port in $used} { dict set port_net $inst $port $net }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -92,20 +115,23 @@ set bottom_nets   {IBIAS OUTN VINN PRESETB STOPB RAMPB}
 set vx_nets       {VXP VXN}
 set amp_nets      {AMPP AMPN}
 
-# channel of each leaf whose ports leave level; the op-amp's leave upright.
-# STOP and STOPB cross the op-amp on metal4 to the ramp sources, which keeps
-# them off the headers and short.
-set channel_of   [dict create XC A XRP A XRN A XZ S XS S]
-set channel_port [dict create XZ,STOP A XZ,STOPB A]
+# channel of each leaf whose ports leave level, the op-amp's leave upright,
+# and ports sent to another channel than their leaf's
+set channel_of   [dict create XC A XRP S XRN S XZ S XS S]
+set channel_port [dict create]
 
-# leaves whose every port crosses the leaf on metal4
-set lifted {XZ}
+# leaves whose every port leaves on metal4, so that their straps cross none
+# of the sampler's metal2 straps in channel S
+set lifted {XZ XRP XRN}
 
 proc wire_width {net} { return [expr {$net in $::supplies ? 2.0 : 0.8}] }
 
-# OUT keeps a wider gap to its neighbours, because all its wiring loads the
-# residue
-proc wire_gap {net} { return [expr {$net in {OUTP OUTN} ? 3.0 : 0.0}] }
+# OUT and STOP keep wider gaps to their neighbours, because all wiring on OUT
+# loads the residue, and STOP's sets the ZCD delay
+proc wire_gap {net} {
+    if {$net in {OUTP OUTN}} { return 3.0 }
+    return [expr {$net in {STOP STOPB} ? 2.0 : 0.0}]
+}
 
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
 
@@ -272,20 +298,8 @@ set opamp_ty [expr {-[centre [label_y XO VXP] [label_y XO VXN]]}]
 
 # CLS mirrored, its AMPP on the op-amp's output OUTP
 set cls_ty [expr {[label_y XO AMPP] + $opamp_ty - [label_y XC AMPP]}]
-lassign [leaf_height XC] cls_y1 cls_y2
-set cls_bottom [expr {$cls_y1 + $cls_ty}]
-set cls_top [expr {$cls_y2 + $cls_ty}]
-
-# ramp sources above and below the CLS, right edges in line
-lassign [leaf_height XRP] y1 y2
-set ramp_p_ty [expr {$cls_top + $row_gap - $y1}]
-lassign [leaf_height XRN] y1 y2
-set ramp_n_ty [expr {$cls_bottom - $row_gap - $y2}]
-
 set column_right 0.0
-place_leaf XRP 1 1 [expr {$column_right - [leaf_width XRP]}] $ramp_p_ty
 place_leaf XC -1 1 [expr {$column_right - [leaf_width XC]}] $cls_ty
-place_leaf XRN 1 1 [expr {$column_right - [leaf_width XRN]}] $ramp_n_ty
 
 set opamp_left [lay_tracks A $column_right]
 place_leaf XO -1 1 $opamp_left $opamp_ty
@@ -296,13 +310,18 @@ set vx_x [snap [expr {$opamp_right + 4.0}]]
 set zcd_left [expr {$vx_x + 4.4}]
 set zcd_ty [centre [label_y XZ VXP] [label_y XZ VXN]]
 place_leaf XZ 1 -1 $zcd_left $zcd_ty
-set zcd_right [lindex [inst_box XZ] 2]
 
-set sampler_left [lay_tracks S $zcd_right]
-place_leaf XS 1 1 $sampler_left 0.0
-
-# the VX lines pass above and below the ZCD
+# the VX lines pass above and below the ZCD, and the ramp sources stand
+# beyond them, by the sampler's OUT ports
 set vx_y [snap [expr {max([lindex [inst_box XZ] 3], -[lindex [inst_box XZ] 1]) + $vx_clearance}]]
+lassign [leaf_height XRP] y1 y2
+place_leaf XRP 1 1 $zcd_left [expr {$vx_y + 0.8 + $row_gap - $y1}]
+lassign [leaf_height XRN] y1 y2
+place_leaf XRN 1 1 $zcd_left [expr {-$vx_y - 0.8 - $row_gap - $y2}]
+
+set column_right [tcl::mathfunc::max {*}[lmap inst {XZ XRP XRN} {lindex [inst_box $inst] 2}]]
+set sampler_left [lay_tracks S $column_right]
+place_leaf XS 1 1 $sampler_left 0.0
 
 set core_left 1e9
 set core_bottom 1e9
@@ -384,19 +403,25 @@ proc extend_track {channel net y} {
 # Straps
 # ------------------------------------------------------------------------------
 
-# metal2 or metal3 up to metal4 at (x, y): via2 there and via3 beside it on
-# side `out`; returns the x of the via3
-proc lift {layer x y width out} {
+# a port from x1 to x2 at y up to metal4 on side `out`; returns the x where
+# the metal4 starts. A metal2 port steps out past its end first, because a
+# leaf's metal3 may pass right by the end of a bus, and there takes via2 and
+# via3 side by side.
+proc lift {layer x1 x2 y width out} {
     set size [via_size $width]
+    set x [centre $x1 $x2]
     if {$layer eq "metal4"} { return $x }
     if {$layer eq "metal3"} {
         via via3 $x $y $size
         return $x
     }
-    set x3 [expr {$x + $out * ($size + 0.3)}]
-    via via2 $x $y $size
-    rect metal3 [expr {min($x, $x3) - $size / 2.0}] [expr {$y - $size / 2.0}] \
-                [expr {max($x, $x3) + $size / 2.0}] [expr {$y + $size / 2.0}]
+    set end [expr {$out > 0 ? $x2 : $x1}]
+    set x2 [expr {$end + $out * ($size / 2.0 + 0.3)}]
+    set x3 [expr {$x2 + $out * ($size + 0.3)}]
+    rect metal2 [expr {min($x, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x, $x2)}] [expr {$y + $width / 2.0}]
+    via via2 $x2 $y $size
+    rect metal3 [expr {min($x2, $x3) - $size / 2.0}] [expr {$y - $size / 2.0}] \
+                [expr {max($x2, $x3) + $size / 2.0}] [expr {$y + $size / 2.0}]
     via via3 $x3 $y $size
     return $x3
 }
@@ -416,7 +441,7 @@ proc strap_port {inst port net} {
 
     # across the leaf, or from a lifted leaf, on metal4
     if {$layer eq "metal3" || $out != $toward || $inst in $::lifted} {
-        set x [lift $layer $x $y $width $out]
+        set x [lift $layer $x1 $x2 $y $width $out]
         set layer metal4
     }
     set half [expr {$width / 2.0}]
@@ -461,9 +486,9 @@ foreach net $amp_nets {
     set y [centre $y1 $y2]
     set width [expr {$y2 - $y1}]
     set half [expr {$width / 2.0}]
-    set step [expr {$column_right + 1.0}]
+    set step [expr {[lindex [inst_box XC] 2] + 1.0}]
     rect metal2 [centre $x1 $x2] [expr {$y - $half}] $step [expr {$y + $half}]
-    set x3 [lift metal2 $step $y $width 1]
+    set x3 [lift metal2 $step $step $y $width 1]
     set tx [centre $tx1 $tx2]
     rect metal4 $x3 [expr {$y - $half}] $tx [expr {$y + $half}]
     via via3 $tx $y [via_size [expr {min($width, $tx2 - $tx1)}]]
@@ -497,7 +522,7 @@ foreach net $vx_nets sign {1 -1} {
         set y [centre $py1 $py2]
         set half [expr {($py2 - $py1) / 2.0}]
         set out [expr {$vx_x > [centre $px1 $px2] ? 1 : -1}]
-        set x3 [lift $layer [centre $px1 $px2] $y [expr {2 * $half}] $out]
+        set x3 [lift $layer $px1 $px2 $y [expr {2 * $half}] $out]
         rect metal4 [expr {min($x3, $vx_x)}] [expr {$y - $half}] [expr {max($x3, $vx_x)}] \
                     [expr {$y + $half}]
         lappend tap_ys [expr {$y - $sign * $half}]
