@@ -61,6 +61,7 @@ built, so no figure comes from the model. Noise is an estimate from .noise.
 | cls_pole (drawn core) | 1.6 GHz | 1.59 GHz (open) | 0.36 GHz at ss_cold (open) | extracted |
 | sampler_tracking_bow (drawn core) | 41 ps | 24 ps | -369 ps at ss_cold (open) | extracted |
 | vx_out_coupling (drawn core, review case C4) | 0.2 fF | 0 fF | | extracted sampler |
+| vx_out_coupling_core (review case C4) | 0.2 fF | 0 fF | | extracted core |
 
 The following figures describe the design at tt and gate nothing; the coarse
 error is the coarse-phase output against the exact residue.
@@ -203,17 +204,59 @@ doc/design_notes.rst, and the open items in signoff/pending.
 
 ## 6. Layout
 
-lysca_cls and lysca_sampler are drawn by layout/lysca_mdac.tcl from the PDK's
-device generators in Magic (`make layout`, GDS in build/layout). The sampler's
-16 units form a common-centroid array inside a ring of 20 dummies, with the
-two sides mirrored about the centre and the C2 units in the four centre
-places. VX runs on metal5 strips of equal length on both sides, and no VX
-wire runs beside an OUT wire. The twelve CLS units of both sides interleave in
-one row. Both leaves pass the PDK's KLayout DRC deck and Magic's full rules
-and match their schematics in Netgen, and the stage, gain and ripple benches
-simulate their extracted netlists. The ramp sources, the ZCD, the op-amp and
-lysca_mdac itself are not drawn yet, so their wiring is still estimated.
+The MDAC core is drawn by layout/lysca_mdac.tcl from the PDK's device
+generators in Magic (`make layout`, GDS in build/layout). The script draws the
+six leaves as cells of their own and then lysca_mdac, which places them and
+joins them with straight straps. Magic writes the core in one GDS, from which
+scripts/split_layout.py cuts each leaf, because Magic writes the RPM implant
+of a res_high_po only into the first GDS of a session. The sampler's 16 units
+form a common-centroid array inside a ring of 20 dummies, with the two sides
+mirrored about the centre and the C2 units in the four centre places, and VX
+runs on metal5 strips of equal length on both sides. The twelve CLS units of
+both sides interleave in one row. The op-amp's branch rows and the ZCD's pair
+are interdigitated between dummies, and one procedure draws both ramp sources.
 
-![Drawn sampler](doc/lysca_sampler_layout.png)
+In lysca_mdac the leaves stand in columns, from left to right: the CLS,
+channel A, the op-amp, the VX taps, the ZCD with lysca_ramp_p above and
+lysca_ramp_n below it, channel S and the sampler, whose OUT ports face the
+ramp sources across channel S. The CLS and the op-amp are mirrored left to
+right, so that the op-amp's outputs meet the CLS across channel A, and the ZCD
+is drawn upside down, so that its inputs lie in the op-amp's order. A port
+leaves its leaf level to a metal3 track of its channel, on metal4 where it
+crosses the leaf, and the op-amp's ports run on along their own metal3 tracks.
+The tracks of a net meet on a metal4 header above or below the core, where the
+ports of lysca_mdac are labelled at the left edge, except OUTP and OUTN, whose
+headers are the outermost and form the top and bottom edges. Each strap takes
+its port's position and layer from the label that the leaf drew, and its net
+from the schematics. A leaf port that no device of the leaf uses is left
+unstrapped.
+
+VXP and VXN leave the sampler on metal5, pass above and below the ZCD and
+descend between the op-amp and the ZCD to short metal4 taps into both inputs.
+VXN is VXP mirrored about the sampler's centre line, every track of channel S
+that crosses one VX line also crosses the other, and no VX wire runs beside an
+OUT wire.
+
+All seven cells pass the PDK's KLayout DRC deck and Magic's full rules and
+match their schematics in Netgen (signoff/mdac.toml). The extracted core gives
+the figures below. A net's capacitance counts the wiring inside the leaves,
+and the part drawn between the leaves is given in parentheses.
+
+| Figure | Value |
+|---|---|
+| Size | 904 x 406 um |
+| Devices, extracted | 817 transistor fingers, 56 MIM units, 2 resistors |
+| Wiring capacitance (lysca_mdac.wiring_fF) | 9.69 pF |
+| VX to OUT coupling, core and sampler alone | 0 fF, 0 fF |
+| VXP, VXN | 254 fF, 254 fF (31 fF, 31 fF) |
+| OUTP, OUTN | 331 fF, 269 fF (96 fF, 72 fF) |
+| AMPP, AMPN | 140 fF, 137 fF (7 fF, 6 fF) |
+| STOP, STOPB | 47 fF, 46 fF (33 fF, 35 fF) |
+
+The stage, gain and ripple benches still simulate the extracted CLS and
+sampler with the other leaves and the wiring between them from their
+schematics, so the wiring above is not yet in their figures.
+
+![Drawn MDAC core](doc/lysca_mdac_layout.png)
 
 The pictures are drawn by scripts/plot_layout.py from the GDS.
