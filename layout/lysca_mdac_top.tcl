@@ -65,7 +65,8 @@ proc subckt_instances {cell} {
     return $instances
 }
 
-# nets that some card of a subcircuit uses, besides its ports
+# words of the cards inside a subcircuit, which tell the ports that some
+# device uses
 proc subckt_used {cell} {
     set inside 0
     set used {}
@@ -111,14 +112,12 @@ set header_gap    0.8
 set vx_clearance  6.0
 set vx_tap_end    2.4
 set supplies      {AVDD AVSS}
-set bottom_nets   {IBIAS OUTN VINN PRESETB STOPB RAMPB}
+set bottom_nets   {IBIAS OUTN VINN PRESETB RAMPB}
 set vx_nets       {VXP VXN}
 set amp_nets      {AMPP AMPN}
 
-# channel of each leaf whose ports leave level, the op-amp's leave upright,
-# and ports sent to another channel than their leaf's
-set channel_of   [dict create XC A XRP S XRN S XZ S XS S]
-set channel_port [dict create]
+# channel of each leaf whose ports leave level; the op-amp's leave upright
+set channel_of [dict create XC A XRP S XRN S XZ S XS S]
 
 # leaves whose every port leaves on metal4, so that their straps cross none
 # of the sampler's metal2 straps in channel S
@@ -189,7 +188,7 @@ proc leaf_label {cell port} {
     error "$cell has no label for its port $port"
 }
 
-# a box of a leaf in the core, with fx, fy and ty of a leaf not yet placed
+# a box in a leaf's own frame, in the core's
 proc map_box {cell fx fy tx ty x1 y1 x2 y2} {
     set xa [expr {$fx * $x1 + $tx}]
     set xb [expr {$fx * $x2 + $tx}]
@@ -229,7 +228,7 @@ proc leaf_width {inst} {
     return [expr {$x2 - $x1}]
 }
 
-proc leaf_height {inst} {
+proc leaf_y_span {inst} {
     lassign [dict get $::leaf_box [lindex [dict get $::instances $inst] 0]] x1 y1 x2 y2
     return [list $y1 $y2]
 }
@@ -242,9 +241,8 @@ proc centre {a b} { return [expr {($a + $b) / 2.0}] }
 # A channel holds one track for each net that a port of its leaves reaches
 # level; the VX and AMP straps pass it by.
 
-# channel of a port, empty for one that leaves upright
-proc port_channel {inst port} {
-    if {[dict exists $::channel_port $inst,$port]} { return [dict get $::channel_port $inst,$port] }
+# channel of a leaf, empty for one whose ports leave upright
+proc leaf_channel {inst} {
     if {[dict exists $::channel_of $inst]} { return [dict get $::channel_of $inst] }
     return ""
 }
@@ -253,7 +251,7 @@ proc channel_nets {channel} {
     set nets {}
     dict for {inst ports} $::port_net {
         dict for {port net} $ports {
-            if {[port_channel $inst $port] ne $channel} { continue }
+            if {[leaf_channel $inst] ne $channel} { continue }
             if {$net in $::vx_nets || $net in $::amp_nets || $net in $nets} { continue }
             lappend nets $net
         }
@@ -261,24 +259,10 @@ proc channel_nets {channel} {
     return $nets
 }
 
-# track centres from x0 rightwards; returns the channel's right edge. Nets
-# that come in from across the channel take the far tracks, so that their
-# straps cross no strap of the same layer from the near side.
+# track centres from x0 rightwards; returns the channel's right edge
 proc lay_tracks {channel x0} {
-    set near {}
-    set far {}
-    foreach net [channel_nets $channel] {
-        set crossing 0
-        dict for {key name} $::channel_port {
-            set port [lindex [split $key ,] 1]
-            if {$name eq $channel && [dict get $::port_net [lindex [split $key ,] 0] $port] eq $net} {
-                set crossing 1
-            }
-        }
-        if {$crossing} { lappend far $net } else { lappend near $net }
-    }
     set x [expr {$x0 + $::channel_edge}]
-    foreach net [concat $near $far] {
+    foreach net [channel_nets $channel] {
         set width [wire_width $net]
         set x [expr {$x + [wire_gap $net]}]
         dict set ::track_x $channel $net [snap [expr {$x + $width / 2.0}]]
@@ -314,9 +298,9 @@ place_leaf XZ 1 -1 $zcd_left $zcd_ty
 # the VX lines pass above and below the ZCD, and the ramp sources stand
 # beyond them, by the sampler's OUT ports
 set vx_y [snap [expr {max([lindex [inst_box XZ] 3], -[lindex [inst_box XZ] 1]) + $vx_clearance}]]
-lassign [leaf_height XRP] y1 y2
+lassign [leaf_y_span XRP] y1 y2
 place_leaf XRP 1 1 $zcd_left [expr {$vx_y + 0.8 + $row_gap - $y1}]
-lassign [leaf_height XRN] y1 y2
+lassign [leaf_y_span XRN] y1 y2
 place_leaf XRN 1 1 $zcd_left [expr {-$vx_y - 0.8 - $row_gap - $y2}]
 
 set column_right [tcl::mathfunc::max {*}[lmap inst {XZ XRP XRN} {lindex [inst_box $inst] 2}]]
@@ -344,7 +328,7 @@ set places [dict create]
 dict for {inst ports} $port_net {
     dict for {port net} $ports {
         if {$net in $vx_nets || $net in $amp_nets} { continue }
-        set place [port_channel $inst $port]
+        set place [leaf_channel $inst]
         if {$place eq ""} { set place $inst,$port }
         if {![dict exists $places $net] || $place ni [dict get $places $net]} {
             dict lappend places $net $place
@@ -416,20 +400,21 @@ proc lift {layer x1 x2 y width out} {
         return $x
     }
     set end [expr {$out > 0 ? $x2 : $x1}]
-    set x2 [expr {$end + $out * ($size / 2.0 + 0.3)}]
-    set x3 [expr {$x2 + $out * ($size + 0.3)}]
-    rect metal2 [expr {min($x, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x, $x2)}] [expr {$y + $width / 2.0}]
-    via via2 $x2 $y $size
-    rect metal3 [expr {min($x2, $x3) - $size / 2.0}] [expr {$y - $size / 2.0}] \
-                [expr {max($x2, $x3) + $size / 2.0}] [expr {$y + $size / 2.0}]
-    via via3 $x3 $y $size
-    return $x3
+    set at2 [expr {$end + $out * ($size / 2.0 + 0.3)}]
+    set at3 [expr {$at2 + $out * ($size + 0.3)}]
+    rect metal2 [expr {min($x, $at2)}] [expr {$y - $width / 2.0}] [expr {max($x, $at2)}] \
+                [expr {$y + $width / 2.0}]
+    via via2 $at2 $y $size
+    rect metal3 [expr {min($at2, $at3) - $size / 2.0}] [expr {$y - $size / 2.0}] \
+                [expr {max($at2, $at3) + $size / 2.0}] [expr {$y + $size / 2.0}]
+    via via3 $at3 $y $size
+    return $at3
 }
 
 # level strap from a port to its channel track
 proc strap_port {inst port net} {
     lassign [port_box $inst $port] layer x1 y1 x2 y2
-    set channel [port_channel $inst $port]
+    set channel [leaf_channel $inst]
     set tx [dict get $::track_x $channel $net]
     set x [centre $x1 $x2]
     set y [centre $y1 $y2]
@@ -466,7 +451,7 @@ proc rise_port {inst port net} {
 dict for {inst ports} $port_net {
     dict for {port net} $ports {
         if {$net in $vx_nets || $net in $amp_nets} { continue }
-        if {[port_channel $inst $port] ne ""} {
+        if {[leaf_channel $inst] ne ""} {
             strap_port $inst $port $net
         } else {
             rise_port $inst $port $net
