@@ -71,7 +71,7 @@ $(BUILD)/synth/lysca_sequencer_cells.spice: $(BUILD)/synth/lysca_sequencer.json 
 	    --supplies DVDD DVSS $(addprefix --port ,$(SEQUENCER_PORTS)) --output $@
 
 # ------------------------------------------------------------------------------
-# Drawn leaves of the MDAC core (Magic, from the PDK's device generators)
+# Drawn MDAC core and its leaves (Magic, from the PDK's device generators)
 # ------------------------------------------------------------------------------
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -94,9 +94,9 @@ $(LAYOUT_GDS) &: $(LAYOUT_TCL) scripts/split_layout.py
 	for gds in $(LAYOUT_GDS); do test -f $$gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; done
 
 # ------------------------------------------------------------------------------
-# Extracted leaves for the stage benches
+# Extracted core and leaves for the stage benches
 # ------------------------------------------------------------------------------
-# signoff extract writes Magic's flat netlist of each drawn leaf, one instance a
+# signoff extract writes Magic's flat netlist of each drawn cell, one instance a
 # finger. The stage benches simulate it with parallel fingers as one instance,
 # which halves their CPU time and changes no net.
 
