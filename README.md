@@ -245,13 +245,13 @@ and the part drawn between the leaves is given in parentheses.
 | Figure | Value |
 |---|---|
 | Size | 904 x 406 um |
-| Devices, extracted | 817 transistor fingers, 56 MIM units, 2 resistors |
-| Wiring capacitance (lysca_mdac.wiring_fF) | 9.69 pF |
+| Devices, extracted | 857 transistor fingers, 56 MIM units, 2 resistors |
+| Wiring capacitance (lysca_mdac.wiring_fF) | 9.79 pF |
 | VX to OUT coupling, core and sampler alone | 0 fF, 0 fF |
-| VXP, VXN | 254 fF, 254 fF (31 fF, 31 fF) |
+| VXP, VXN | 258 fF, 258 fF (31 fF, 31 fF) |
 | OUTP, OUTN | 331 fF, 269 fF (96 fF, 72 fF) |
 | AMPP, AMPN | 140 fF, 137 fF (7 fF, 6 fF) |
-| STOP, STOPB | 47 fF, 46 fF (33 fF, 35 fF) |
+| STOP, STOPB | 47 fF, 42 fF (31 fF, 30 fF) |
 
 The stage, gain and ripple benches still simulate the extracted CLS and
 sampler with the other leaves and the wiring between them from their
