@@ -16,7 +16,7 @@
 * Each threshold gets its own window of points spaced by step, one point a
 * strobe. The input ramps slowly, so each strobe sees the next point, and
 * jumps between windows at a tick 0, far from any strobe.
-.param points=20 step=3.5m warmup=2
+.param points=14 step=4.5m warmup=2
 .param window={points*period}
 .param first={((100p - strobe_at)/period - (points - 1)/2)*step}
 .param last={((window - strobe_at)/period - (points - 1)/2)*step}
