@@ -228,33 +228,149 @@ the attempts made. At the slow corners the fine phase has not settled at
 PHI2E, so the fitted gain is 1 to 2% low and part of the supply ripple reaches
 the residue (design notes 1.5, 6.7 and 6.8).
 
-5. Layout
+5. Real-number model
+====================
+
+model/lysca_stage_model.sv models one conversion by its equations and runs in
+Verilator and in Icarus with the same results. Each side of the input is
+sampled one tracking delay before the sampling instant, with the delay taken
+at the input's own level from three measured points (review case S2). The
+comparators decide on the input at the strobe, the strobe lag after the
+sampling instant (review case R5), against their six measured thresholds. The
+coarse output is the ideal residue plus the overshoot td/C (I0 - v0/R_O) of
+both ramps, after Precision Hybrid Pipelined ADC, section 2.3.1. The fine phase
+leaves 1/(1 + A beta gamma) of the overshoot plus its unsettled part
+exp(-T/tau) over the window T from CLSA to PHI2E, with beta and gamma from the
+capacitors by charge conservation (section 2.4 of the same work). The
+input-referred noise from .noise is added as a seeded normal draw.
+
+The model's parameters are measured at each corner by the block decks that
+the model and sndr benches run themselves through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so nothing is carried from an earlier run. The sources are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Deck
+     - Reader
+   * - I0 and R_O of each ramp source
+     - bench/ramp.sp
+     - figures of the deck
+   * - ZCD delay td and the load C of a ramp
+     - bench/zcd.sp
+     - current over slope at the crossing
+   * - op-amp gain A
+     - bench/opamp_open.sp
+     - measure/opamp.py
+   * - closed-loop tau and feedback factor
+     - bench/loop.sp
+     - measure/loop.py
+   * - tracking delay at three input levels
+     - bench/sampler.sp
+     - figures of the deck
+   * - six thresholds
+     - bench/subadc.sp
+     - measure/thresholds.py
+   * - strobe lag and the CLSA to PHI2E window
+     - bench/sequencer.sp
+     - phase edges
+   * - input-referred noise
+     - bench/noise.sp
+     - measure/noise.py
+   * - C1, C2, C_CLS and the VX parasitic
+     - the netlist and one AC run
+     - measure/model_params.py
+
+The model bench runs the transistor stage at nine inputs over the full scale
+and compares the residues raw, without a fit (row model_agreement). The sndr
+bench drives the model with a coherent 9.995 MHz tone of 1.0 V pp, 4096
+points, and an ideal 8-bit back end of +-0.5 V full scale (row sndr). Both
+rows are open: the stage's overshoot is left 9% unsettled at PHI2E, so a
+full-scale residue exceeds the back end's range and every error of the
+modelled overshoot reaches the residue (design notes 8.1 and 8.2). The
+spectrum of the model's record at tt is shown below.
+
+.. image:: sndr_tt.png
+
+6. Layout
 =========
 
 The MDAC core is drawn by layout/lysca_mdac.tcl in Magic from the PDK's device
-generators (``make layout``, GDS in build/layout, never committed). The
-sampler's 16 units form a common-centroid array inside a ring of 20 dummies,
-with the two sides mirrored about the centre and the C2 units in the four
-centre places. VX runs on metal5 strips of equal length on both sides, and no
-VX wire runs beside an OUT wire. The twelve CLS units of both sides interleave
-in one row. The op-amp's pair, cascodes and loads are rows of two-finger units
-in the order P N N P P N N P P N, with a dummy at each row end, and its inputs
-and outputs leave on opposite edges. The two ramp sources are drawn by one
-procedure, the NMOS side as the complement of the PMOS side, each as one row of
-devices between its supply rails and a stack of signal buses. The ZCD's input
-pair is split into halves in the order P N N P between dummies. Every drawn
-cell passes the PDK's KLayout
-DRC deck and Magic's full rules and matches its schematic in Netgen
-(signoff/mdac.toml).
+generators (``make layout``, GDS in build/layout, never committed). The script
+draws the six leaves as cells of their own and then lysca_mdac, which places
+them and joins them with straight straps. Magic writes the core in one GDS,
+from which scripts/split_layout.py cuts each leaf, because Magic writes the
+RPM implant of a res_high_po only into the first GDS of a session.
+
+The sampler's 16 units form a common-centroid array inside a ring of 20
+dummies, with the two sides mirrored about the centre and the C2 units in the
+four centre places. The twelve CLS units of both sides interleave in one row.
+The op-amp's pair, cascodes and loads are rows of two-finger units in the
+order P N N P P N N P P N with a dummy at each row end, and its inputs and
+outputs leave on opposite edges. The ZCD's pair is split into halves in the
+order P N N P between dummies, and one procedure draws both ramp sources, the
+NMOS side as the complement of the PMOS side.
+
+In lysca_mdac the leaves stand in columns, from left to right: the CLS, a
+channel, the op-amp, the VX taps, the ZCD with lysca_ramp_p above and
+lysca_ramp_n below it, a second channel and the sampler, whose OUT ports face
+the ramp sources. The CLS and the op-amp are mirrored left to right, so that
+the op-amp's outputs meet the CLS across the first channel. Each strap takes
+its port's position and layer from the label that the leaf drew, and its net
+from the schematics, so a leaf can change without the core script. VXP and
+VXN leave the sampler on metal5 and reach both the ZCD and the op-amp. VXN is
+VXP mirrored about the sampler's centre line, and no VX wire runs beside an
+OUT wire.
+
+All seven cells pass the PDK's KLayout DRC deck and Magic's full rules and
+match their schematics in Netgen (signoff/mdac.toml). The extracted core gives
+the figures in the following table, taken from the drawing branch's run of
+signoff/mdac.toml. A net's capacitance counts the wiring inside the leaves,
+and the part drawn between the leaves is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Size
+     - 904 x 406 um
+   * - Devices, extracted
+     - 857 transistor fingers, 56 MIM units, 2 resistors
+   * - Wiring capacitance
+     - 9.79 pF
+   * - VX to OUT coupling, core and sampler alone
+     - 0 fF, 0 fF
+   * - VXP, VXN
+     - 258 fF, 258 fF (31 fF, 31 fF)
+   * - OUTP, OUTN
+     - 331 fF, 269 fF (96 fF, 72 fF)
+   * - AMPP, AMPN
+     - 140 fF, 137 fF (7 fF, 6 fF)
+   * - STOP, STOPB
+     - 47 fF, 42 fF (31 fF, 30 fF)
 
 The stage benches simulate Magic's extraction of each drawn leaf with its
 parallel fingers written as one instance (m and mult equal to the finger
 count) by scripts/merge_fingers.py. The nets, junction areas and wiring
 capacitors are Magic's, and the device model is evaluated once per device
-instead of once per finger, which halves the ripple bench's CPU time.
+instead of once per finger. The leaves are joined by the schematic's wires,
+with the core's OUT wiring between the leaves (96 and 72 fF) as capacitors in
+the benches' fixture. The core itself is not yet simulated whole: on its
+extraction the stage bench read 8.25 mV at one level at tt (the first level
+with D = -2, 12.5 mV from a threshold) and the STOP wiring slows the ZCD, so
+this stays an open item (signoff/pending).
 
-The drawn leaves are shown below (pictures drawn by scripts/plot_layout.py
-from the GDS).
+The drawn core is shown below (pictures drawn by scripts/plot_layout.py from
+the GDS).
+
+.. image:: lysca_mdac_layout.png
+
+The leaves are shown below at a larger scale.
 
 .. image:: lysca_sampler_layout.png
 
@@ -266,7 +382,7 @@ from the GDS).
 
 .. image:: lysca_zcd_layout.png
 
-6. Verification
+7. Verification
 ===============
 
 Every bench is a plain ngspice deck in bench/. The residue is read at the fall
@@ -312,14 +428,21 @@ the whole sawtooth. The benches are listed in the following table.
    * - sequencer, logic, flow
      - drivers with the cosimulated sequencer; cocotb and Icarus; OpenROAD
      - phase timing, failures, slack
-   * - cls, sampler, opamp, coupling
-     - drawn leaves, extracted (signoff/mdac.toml)
-     - plate pole, tracking delay, unity-gain frequency, VX to OUT coupling
+   * - model, sndr
+     - block decks at the corner, then the model; the model bench also runs
+       the stage at nine inputs
+     - agreement_mv, sndr_db
+   * - cls, sampler, opamp, ramp, zcd, coupling
+     - drawn leaves and core, extracted (signoff/mdac.toml)
+     - plate pole, tracking delay, unity-gain frequency, ramp output
+       resistance, ZCD delay, VX to OUT coupling
 
-Three faults are planted as patches applied to a copy: a STOP driver drawn at
-a plain inverter's width (row zcd_delay), a sequencer whose PHI2 loses its
-falling-edge copy (row logic_bench), and a CLS unit drawn on the wrong side
-(LVS of the drawn core). Each turns a passing item into a failing one.
+Three faults are planted as patches applied to a copy: a STOP driver sized and
+drawn at a plain inverter's width (row zcd_delay, on the extracted ZCD), a
+sequencer whose PHI2 loses its falling-edge copy (row logic_bench), and a CLS
+unit drawn on the wrong side (LVS of the drawn core). Each turns a passing
+item into a failing one. The fault that must move a figure of the model is
+not planted yet, because no row of the model passes.
 
 The block benches were also run once, outside CI, at five crossed corners
 (``make crossed``, table in doc/crossed_corners.md). The review of the plan

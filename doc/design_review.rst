@@ -57,8 +57,10 @@ failing case, its severity, the fix and the run that covers it now.
        tracking plates, stepping with D.
      - major
      - The strobe is LATCH gated by the delayed complement of PHI1E in
-       lysca_drivers.
-     - stage bench, strobe_lag_ns; sequencer bench
+       lysca_drivers, and the model decides on the input at the strobe lag
+       after the sampling instant.
+     - stage bench, strobe_lag_ns; sequencer bench; sndr bench (model),
+       local sign-off run of commit 0ce364a
    * - R6
      - With sigma of 10 mV and 10 mV systematic the worst-of-six statistic fails
        on 69% of seed sets.
@@ -115,19 +117,21 @@ stands.
        ss_cold gives 0.56 mV rms of third harmonic and about 55 dB of SNDR,
        while the model would report 61 dB.
      - major
-     - Not built yet: a sampler bench measures the tracking delay against the
-       input level at every corner, and the model applies that delay to the
-       sampled input.
-     - open item on the model (signoff/pending)
+     - The sampler bench measures the tracking delay at three input levels at
+       every corner, and the model samples each side one delay, taken at its
+       own level, before the sampling instant.
+     - sndr bench (model) at every corner, local sign-off run of commit
+       0ce364a; the row sndr is still open (signoff/pending)
    * - S3
      - The residue and ripple rows must hold on the extracted core, but no
        configuration draws the core, so 5 fF between VX and one C1 plate
        (2.4% on that unit, about 12 mV of residue step) would go unseen.
      - major
-     - Not built yet: lysca_mdac gets a configuration of kind analog once it
-       is drawn, and the stage and ripple benches load its extracted netlist
-       for the rows residue_error and ripple.
-     - open item on the drawn core (signoff/pending)
+     - lysca_mdac is drawn and checked in signoff/mdac.toml, and the stage and
+       ripple benches load the six extracted leaves. The whole extracted core
+       is not yet in them, because it read 8.25 mV at one level at tt.
+     - DRC and LVS of lysca_mdac; open item on the drawn core
+       (signoff/pending)
 
 3. Findings on the first transistor-level cut
 =============================================
@@ -241,7 +245,8 @@ plan, with arithmetic and no simulation.
        previous residue into the next.
      - major
      - At most 0.2 fF per side, read from the extracted core.
-     - figure of the drawn sampler read from its extracted netlist
+     - coupling benches of signoff/mdac.toml on the extracted sampler and on
+       the extracted lysca_mdac (0 fF on both)
    * - C5
      - Slow transistors with low capacitors ramp at 0.35 V/ns, so 0.5 ns of
        ZCD delay overshoots by 0.35 V.
