@@ -431,6 +431,21 @@ commit 92a46b6. Later notes name their own runs.
    fingers, so a strap on one side left every other finger's gate apart.
    Fix: gate straps above and below the fingers.
 
+7.14 Whole core misses function_tt at the first level of D = -2 (open)
+   Symptom: with the whole extracted lysca_mdac in the stage bench (a trial
+   configuration, not kept), the level at -300 mV read 8.25 mV after the fit
+   at tt and the other 32 levels stayed within 1.2 mV. Cause: that level is
+   the only one where D0 rises, and in the drawn core each decision line
+   carries 240 fF of wiring against 123 fF in the sampler alone, because the
+   D ports enter at the core's left edge and cross it to the sampler. The
+   comparator's latch drives that load with a 4 ns edge, so D0 reached
+   1.75 V only as PHI2 rose, where the sampler alone had it at 1.69 V 2 ns
+   earlier, and VX was still 2 mV higher at PHI2E. The comparator bench
+   loads each output with 13 fF. Fix: open. The decisions need a buffer
+   sized for the line, and the D ports belong on the sampler's side of the
+   core. Until then the stage benches join the extracted leaves by the
+   schematic's wires (signoff/pending).
+
 8. Model
 ========
 
