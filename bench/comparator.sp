@@ -60,8 +60,9 @@ xbuf STROBE_IN 0 0 VDRV VDRV STROBE sky130_fd_sc_hd__buf_4
 
 xdut AVDD 0 VINP VINN T9 T7 STROBE OUT OUTB lysca_comparator
 
-* sampler gates and route on the decision, estimated
-cout OUT 0 13f
+* decision line across the drawn core (240 fF in its extraction) and the
+* sampler's gates
+cout OUT 0 0.3p
 
 .save v(vinp_s) v(vinn_s) v(VINP) v(VINN) v(STROBE) v(OUT) i(vavdd) v(avdd_s)
 * Decisions within 1 mV of a threshold came out at random with the default

@@ -61,13 +61,14 @@ xbuf STROBE_IN 0 0 VDRV VDRV STROBE sky130_fd_sc_hd__buf_4
 xdut AVDD 0 VINP VINN LREFP LREFN STROBE D0 D1 D2 D3 D4 D5 lysca_subadc
 .include spice/lysca_subadc.spice
 
-* sampler gates on each decision, estimated
-cl0 D0 0 10f
-cl1 D1 0 10f
-cl2 D2 0 10f
-cl3 D3 0 10f
-cl4 D4 0 10f
-cl5 D5 0 10f
+* decision lines across the drawn core (240 fF each in its extraction) and
+* the sampler's gates
+cl0 D0 0 0.3p
+cl1 D1 0 0.3p
+cl2 D2 0 0.3p
+cl3 D3 0 0.3p
+cl4 D4 0 0.3p
+cl5 D5 0 0.3p
 
 .save v(VINP) v(VINN) v(STROBE) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5)
 + i(vavdd) v(avdd_s) i(vlrefp) v(LREFP) v(LREFN)

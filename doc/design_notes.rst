@@ -434,17 +434,21 @@ commit 92a46b6. Later notes name their own runs.
 7.14 Whole core misses function_tt at the first level of D = -2 (open)
    Symptom: with the whole extracted lysca_mdac in the stage bench (a trial
    configuration, not kept), the level at -300 mV read 8.25 mV after the fit
-   at tt and the other 32 levels stayed within 1.2 mV. Cause: that level is
-   the only one where D0 rises, and in the drawn core each decision line
-   carries 240 fF of wiring against 123 fF in the sampler alone, because the
-   D ports enter at the core's left edge and cross it to the sampler. The
-   comparator's latch drives that load with a 4 ns edge, so D0 reached
-   1.75 V only as PHI2 rose, where the sampler alone had it at 1.69 V 2 ns
-   earlier, and VX was still 2 mV higher at PHI2E. The comparator bench
-   loads each output with 13 fF. Fix: open. The decisions need a buffer
-   sized for the line, and the D ports belong on the sampler's side of the
-   core. Until then the stage benches join the extracted leaves by the
-   schematic's wires (signoff/pending).
+   at tt and the other 32 levels stayed within 1.2 mV. That level is the only
+   one where D0 rises. Cause, first reading: each decision line carries
+   240 fF of wiring in the drawn core against 123 fF in the sampler alone,
+   and the comparator's latch drove it with a 4 ns edge (its bench loaded it
+   with 13 fF). With output drivers in the comparator D0 rose within 1 ns,
+   but the level still read 7.87 mV, so the edge was not the cause. Cause,
+   second reading: the D0 header ran 0.8 um from the VBP header across the
+   core, 38 fF between them, so the rise of D0 kicked VBP, which has about
+   260 fF in all, by some 0.25 V, and the ramp sources and the op-amp lost
+   their bias for that conversion. IBIAS likewise had 36 fF to VINN. Fix:
+   the bias headers keep 12 um to their neighbours on both sides (0.4 fF from
+   each decision line to VBP, under 8 fF from IBIAS to any signal), and the
+   comparators drive their decisions through inverters sized for 0.3 pF
+   (decision time 1.32 ns at tt and 1.87 ns at ss_cold into that load). The
+   core is not yet in the stage benches (signoff/pending).
 
 8. Model
 ========

@@ -126,9 +126,13 @@ set lifted {XZ XRP XRN}
 proc wire_width {net} { return [expr {$net in $::supplies ? 2.0 : 0.8}] }
 
 # OUT and STOP keep wider gaps to their neighbours, because all wiring on OUT
-# loads the residue, and STOP's sets the ZCD delay
+# loads the residue, and STOP's sets the ZCD delay. The bias lines keep the
+# widest on both sides: a decision line 0.8 um from VBP kicked it by 0.2 V.
+set bias_nets {IBIAS VBP}
+
 proc wire_gap {net} {
     if {$net in {OUTP OUTN}} { return 3.0 }
+    if {$net in $::bias_nets} { return 12.0 }
     return [expr {$net in {STOP STOPB} ? 2.0 : 0.0}]
 }
 
@@ -349,14 +353,15 @@ set bottom_y [expr {$core_bottom - $row_gap}]
 foreach net $header_nets {
     set width [wire_width $net]
     set gap [wire_gap $net]
+    set after [expr {$net in $bias_nets ? $gap : 0.0}]
     if {$net in $bottom_nets} {
         set bottom_y [expr {$bottom_y - $gap}]
         dict set header_y $net [snap [expr {$bottom_y - $width / 2.0}]]
-        set bottom_y [expr {$bottom_y - $width - $header_gap}]
+        set bottom_y [expr {$bottom_y - $width - $header_gap - $after}]
     } else {
         set top_y [expr {$top_y + $gap}]
         dict set header_y $net [snap [expr {$top_y + $width / 2.0}]]
-        set top_y [expr {$top_y + $width + $header_gap}]
+        set top_y [expr {$top_y + $width + $header_gap + $after}]
     }
 }
 

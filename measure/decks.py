@@ -37,8 +37,9 @@ def resolve(name, folder, root):
     raise DeckError(f"{name}: included file not found from {folder} or {root}")
 
 
-def flatten(path, root, seen=None):
-    """Lines of a deck file with every .include of the project inlined."""
+def flatten(path, root, seen=None, cells=frozenset()):
+    """Lines of a deck file with every .include of the project inlined, except
+    a cell's own file (spice/CELL.spice) where the netlist already holds CELL."""
     path = Path(path)
     seen = set() if seen is None else seen
     if path in seen:
@@ -47,11 +48,23 @@ def flatten(path, root, seen=None):
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line)
+        if match and Path(match.group(1)).stem.lower() in cells:
+            continue
         if match:
-            lines.extend(flatten(resolve(match.group(1), path.parent, root), root, seen))
+            lines.extend(flatten(resolve(match.group(1), path.parent, root), root, seen, cells))
         else:
             lines.append(line.replace("$ROOT", str(root)))
     return lines
+
+
+def netlist_cells(netlist):
+    """Names of the subcircuits that a cell netlist defines, lower case; none
+    where the file does not exist yet."""
+    path = Path(netlist)
+    if not path.is_file():
+        return frozenset()
+    return frozenset(line.split()[1].lower() for line in path.read_text().splitlines()
+                     if line.lower().startswith(".subckt") and len(line.split()) > 1)
 
 
 def corner_params(lines):
@@ -73,17 +86,20 @@ def compose(deck, header, netlist, root, body=None):
     """A runnable deck: title, corner header, cell netlist, then the deck's
     own lines without its title. body replaces the deck file's lines."""
     root = Path(root).resolve()
+    cells = netlist_cells(netlist)
     if body is None:
         deck = Path(deck)
         if not deck.is_absolute():
             deck = root / deck
-        lines = flatten(deck, root)[1:]
+        lines = flatten(deck, root, cells=cells)[1:]
     else:
         lines = []
         for line in body:
             match = INCLUDE.match(line)
+            if match and Path(match.group(1)).stem.lower() in cells:
+                continue
             if match:
-                lines.extend(flatten(resolve(match.group(1), root, root), root))
+                lines.extend(flatten(resolve(match.group(1), root, root), root, cells=cells))
             else:
                 lines.append(line.replace("$ROOT", str(root)))
     title = f"* {Path(str(deck)).stem} at the corner"

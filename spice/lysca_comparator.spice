@@ -45,22 +45,31 @@ XIPN   XPB   XP     AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 XINP   XNB   XN     AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XINN   XNB   XN     AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* NOR latch, series PMOS twice as wide to drive the sampler gates
-* XPB rises when the INP side wins, which clears OUTB and sets OUT.
+* NOR latch, series PMOS twice as wide as the NMOS
+* XPB rises when the INP side wins, which clears QB and sets Q.
 XSPA   SPA   XNB    AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XSPB   OUT   OUTB   SPA   AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XSNA   OUT   XNB    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSNB   OUT   OUTB   AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSPB   Q     QB     SPA   AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XSNA   Q     XNB    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSNB   Q     QB     AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRPA   RPA   XPB    AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRPB   OUTB  OUT    RPA   AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRNA   OUTB  XPB    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRNB   OUTB  OUT    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRPB   QB    Q      RPA   AVDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XRNA   QB    XPB    AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRNB   QB    Q      AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output drivers for the 0.3 pF of a decision line across the drawn core,
+* about 0.5 ns edges; one on each latch node, so both carry the same load
+XOPP   OUT   QB     AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XOPN   OUT   QB     AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XONP   OUTB  Q      AVDD  AVDD  sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XONN   OUTB  Q      AVSS  AVSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * wire loads, estimated
 CWXP   XP    AVSS   1f
 CWXN   XN    AVSS   1f
 CWXPB  XPB   AVSS   1f
 CWXNB  XNB   AVSS   1f
+CWQ    Q     AVSS   2f
+CWQB   QB    AVSS   2f
 CWOUT  OUT   AVSS   2f
 CWOUTB OUTB  AVSS   2f
 

@@ -99,6 +99,19 @@ def test_compose_inlines_includes(tmp_path):
     assert f'simulation="{tmp_path.resolve()}/x.so"' in text
 
 
+def test_compose_leaves_out_cells_that_the_netlist_holds(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "lysca_mdac.spice").write_text(".subckt lysca_mdac a\n.ends\n")
+    (tmp_path / "spice" / "lysca_bias.spice").write_text(".subckt lysca_bias a\n.ends\n")
+    (tmp_path / "top.sp").write_text("* title\n.include spice/lysca_mdac.spice\n"
+                                     ".include spice/lysca_bias.spice\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt LYSCA_MDAC a b\nR1 a b 1\n.ends LYSCA_MDAC\n")
+    text = compose("top.sp", "/h.spice", str(netlist), tmp_path)
+    assert text.count(".subckt lysca_mdac") == 0
+    assert ".subckt lysca_bias a" in text
+
+
 def test_compose_refuses_a_missing_include(tmp_path):
     (tmp_path / "top.sp").write_text("* title\n.include nowhere.sp\n")
     with pytest.raises(DeckError):
