@@ -213,10 +213,12 @@ The rows on the drawn leaves of the MDAC core are given in the following table.
 
 .. include:: characteristics_mdac.rst
 
-The transfer and the error after the fit at tt are shown below, from the stage
-bench's 33 levels.
+The transfer and the error after the fit are shown below at tt and at ff_hot,
+the corner with the largest residue error, from the stage bench's 33 levels.
 
 .. image:: stage_tt.png
+
+.. image:: stage_ff_hot.png
 
 The supply ripple record at tt is shown below, 32 conversions with 20 mV pp at
 3.1 MHz on AVDD through 2 ohm.

@@ -75,10 +75,11 @@ def test_worst_takes_the_failing_side_in_either_order():
 def test_table_gives_tt_worst_and_netlist(run):
     config, values = run
     lines = {line[0]: line for line in table_rows(load_rows(config), load_values(values))}
-    assert lines["noise"][1:] == ("Input-referred noise", "at most 200 uV", "72.9", "80.3 at ff_hot", "extracted")
+    assert lines["noise"][1:] == ("Input-referred noise", "at most 200 uV", "72.9", "80.3 at ff_hot", "extracted", "met")
     assert lines["margin"][3:5] == ("85", "85 at tt")
     assert lines["gain"][2] == "3.98 to 4.02"
     assert lines["gain"][4] == "3.92 at ss_hot"
+    assert lines["gain"][6] == "missed"
 
 
 def test_a_row_without_values_says_not_run(run, tmp_path):
