@@ -447,8 +447,15 @@ commit 92a46b6. Later notes name their own runs.
    the bias headers keep 12 um to their neighbours on both sides (0.4 fF from
    each decision line to VBP, under 8 fF from IBIAS to any signal), and the
    comparators drive their decisions through inverters sized for 0.3 pF
-   (decision time 1.32 ns at tt and 1.87 ns at ss_cold into that load). The
-   core is not yet in the stage benches (signoff/pending).
+   (decision time 1.32 ns at tt and 1.87 ns at ss_cold into that load). With
+   both, the stage bench on the whole extracted core read 1.30 mV at tt and
+   1.54 mV at ss_hot, but 2.03 mV at ff_hot against the 2 mV of
+   residue_error, at the two ends of the full scale (trial configurations,
+   not kept). The core's STOP wiring puts the ZCD delay in the stage at
+   0.42 ns against 0.31 ns, so the overshoot and the offset it leaves after
+   the fine phase grow (47 mV at ff_hot), and the residue at +0.5 V input
+   reaches 547 mV, where the fine phase compresses. The core is therefore
+   not yet in the stage benches (signoff/pending).
 
 8. Model
 ========

@@ -129,7 +129,8 @@ stands.
      - major
      - lysca_mdac is drawn and checked in signoff/mdac.toml, and the stage and
        ripple benches load the six extracted leaves. The whole extracted core
-       is not yet in them, because it read 8.25 mV at one level at tt.
+       is not yet in them, because it read 2.03 mV at ff_hot against 2 mV
+       (design note 7.14).
      - DRC and LVS of lysca_mdac; open item on the drawn core
        (signoff/pending)
 
