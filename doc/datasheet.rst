@@ -362,10 +362,11 @@ count) by scripts/merge_fingers.py. The nets, junction areas and wiring
 capacitors are Magic's, and the device model is evaluated once per device
 instead of once per finger. The leaves are joined by the schematic's wires,
 with the core's OUT wiring between the leaves (96 and 72 fF) as capacitors in
-the benches' fixture. The core itself is not yet simulated whole: on its
-extraction the stage bench read 8.25 mV at one level at tt (the first level
-with D = -2, 12.5 mV from a threshold) and the STOP wiring slows the ZCD, so
-this stays an open item (signoff/pending).
+the benches' fixture. The core itself is not yet simulated whole. On its
+extraction the stage bench met residue_error at tt and ss_hot but read
+2.03 mV at ff_hot, because the core's STOP wiring slows the ZCD and the larger
+overshoot leaves more offset for the fine phase (design note 7.14), so this
+stays an open item (signoff/pending).
 
 The drawn core is shown below (pictures drawn by scripts/plot_layout.py from
 the GDS).
