@@ -32,7 +32,7 @@ is doc/datasheet.rst.
 ## 1. Results
 
 The table below gives the main figures. They come from `signoff run` on
-signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit 07aa2d0
+signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit 34b0143
 (../shared/tools/clean-ci, 8 cores), and the datasheet gives every row. The
 six leaves of the MDAC core are simulated from their extracted layouts in
 every bench, joined by the schematic's wires with the core's OUT wiring as
@@ -42,14 +42,14 @@ Noise is an estimate from .noise.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function, residue error after the fit, 33 levels | 3.9 mV | 1.29 mV | 1.86 mV at ff_hot | met |
-| residue_error | 2 mV | 1.29 mV | 1.86 mV at ff_hot | met |
+| function, residue error after the fit, 33 levels | 3.9 mV | 1.28 mV | 1.86 mV at ff_hot | met |
+| residue_error | 2 mV | 1.28 mV | 1.86 mV at ff_hot | met |
 | gain_corners, fitted gain | 3.98 to 4.02 | 3.994 | 3.989 at ss_cold | met |
 | gain_error, 10 mismatch samples | 0.5% | 0.06 to 0.31% | | met |
-| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 22.4 mV | | met |
+| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 22.9 mV | | met |
 | noise, input-referred | 200 uV | | 79.6 uV at ff_hot | met |
 | ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | | 3.14 mV at ff_hot | open |
-| power | 2.5 mW | 2.05 mW | | met |
+| power | 2.5 mW | 2.06 mW | | met |
 | loop_margin, cmfb_margin | 60 deg, 45 deg | | 89.9 deg, 85.5 deg | met |
 | opamp_startup | 10 mV | | 725 mV at ss_cold | open |
 | model_agreement (model) | 0.5 mV | | 8.3 mV at ff_hot | open |
@@ -101,25 +101,27 @@ The following tools are needed, each on the PATH:
 
 Each ngspice run is single-threaded, and the whole CI must stay under 200 CPU
 minutes so that it lands on a two-core machine within 120 minutes. In the
-clean-CI run of commit 07aa2d0, .ci/run printed 175.7 CPU minutes for
-signoff/lysca.toml and 14.6 for signoff/mdac.toml, 190.3 in all, and took 28
-wall minutes on eight cores. The minutes of each run below are the wall times
+clean-CI run of commit 34b0143, .ci/run printed 202.5 CPU minutes for
+signoff/lysca.toml and 16.5 for signoff/mdac.toml, 219.0 in all, and took 31
+wall minutes on eight cores. That is over the ceiling, an open item in
+signoff/pending. The clean-CI run of commit 07aa2d0 took 190.3, before the
+comparators' output drivers and their 0.3 pF loads were added. The minutes of each run below are the wall times
 of its run folder in that run, in which signoff ran eight simulations at once
 on eight cores, so they stand for CPU minutes.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| stage | 4 corners | 12.3 to 12.7 | 50.0 |
-| ripple | 4 corners | 8.9 to 9.3 | 36.6 |
-| gain | 10 samples at tt | 2.2 to 2.4 | 23.5 |
-| model | 4 corners | 5.6 to 6.2 | 23.4 |
-| subadc | 30 samples at tt | 0.5 to 0.6 | 15.7 |
-| startup | 4 corners | 2.7 to 2.9 | 11.2 |
-| sndr | 4 corners | 2.0 to 2.3 | 8.7 |
+| stage | 4 corners | 13.1 to 14.1 | 55.4 |
+| ripple | 4 corners | 9.5 to 9.7 | 38.3 |
+| model | 4 corners | 6.7 to 7.0 | 27.4 |
+| gain | 10 samples at tt | 2.4 to 2.7 | 25.4 |
+| subadc | 30 samples at tt | 0.6 to 0.9 | 22.1 |
+| startup | 4 corners | 3.0 to 3.2 | 12.1 |
+| sndr | 4 corners | 2.1 to 2.4 | 9.1 |
 | power | tt | 5.5 | 5.5 |
-| flow, logic | once | 2.1 | 2.1 |
+| flow, logic | once | 2.2 | 2.2 |
 | zcd, loop, noise | 4 corners each | 0.1 to 0.4 | 3.2 |
-| sampler, zcd, ramp, opamp, cls, coupling (drawn core) | 4 corners each | under 1.3 | 14.3 |
+| drawn core (signoff/mdac.toml), extraction, DRC, LVS and its benches | | | 16.5 |
 
 The stage benches simulate Magic's extraction of each leaf with the parallel
 fingers of a device written as one instance (scripts/merge_fingers.py), which
