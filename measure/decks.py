@@ -37,24 +37,29 @@ def resolve(name, folder, root):
     raise DeckError(f"{name}: included file not found from {folder} or {root}")
 
 
+def expand(lines, folder, root, seen, cells):
+    """lines with every .include of the project inlined, except a cell's own
+    file (spice/CELL.spice) where the netlist already holds CELL."""
+    expanded = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and Path(match.group(1)).stem.lower() in cells:
+            continue
+        if match:
+            expanded.extend(flatten(resolve(match.group(1), folder, root), root, seen, cells))
+        else:
+            expanded.append(line.replace("$ROOT", str(root)))
+    return expanded
+
+
 def flatten(path, root, seen=None, cells=frozenset()):
-    """Lines of a deck file with every .include of the project inlined, except
-    a cell's own file (spice/CELL.spice) where the netlist already holds CELL."""
+    """Lines of a deck file with its includes inlined (see expand)."""
     path = Path(path)
     seen = set() if seen is None else seen
     if path in seen:
         raise DeckError(f"{path}: included twice")
     seen.add(path)
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match and Path(match.group(1)).stem.lower() in cells:
-            continue
-        if match:
-            lines.extend(flatten(resolve(match.group(1), path.parent, root), root, seen, cells))
-        else:
-            lines.append(line.replace("$ROOT", str(root)))
-    return lines
+    return expand(path.read_text().splitlines(), path.parent, root, seen, cells)
 
 
 def netlist_cells(netlist):
@@ -93,15 +98,7 @@ def compose(deck, header, netlist, root, body=None):
             deck = root / deck
         lines = flatten(deck, root, cells=cells)[1:]
     else:
-        lines = []
-        for line in body:
-            match = INCLUDE.match(line)
-            if match and Path(match.group(1)).stem.lower() in cells:
-                continue
-            if match:
-                lines.extend(flatten(resolve(match.group(1), root, root), root, cells=cells))
-            else:
-                lines.append(line.replace("$ROOT", str(root)))
+        lines = expand(body, root, root, set(), cells)
     title = f"* {Path(str(deck)).stem} at the corner"
     lines = corner_params(lines)
     return "\n".join([title, f".include {header}", f".include {netlist}"] + lines) + "\n"
