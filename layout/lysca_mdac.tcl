@@ -83,6 +83,23 @@ proc place {model name x y args} {
 # The guard ring is contacted on its upper side only. Returns a dict of the
 # stub positions: a_y and b_y (at x), gate_x and gate_y, body_x and body_y.
 
+# via1 from each source and drain strip to its metal2 strap: even strips
+# (terminal A) between a1 and a2, odd strips (terminal B) between b1 and b2
+proc strip_vias {x span pitch nf a1 a2 b1 b2} {
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set sx [expr {$x - $span + $strip * $pitch}]
+        if {$strip % 2 == 0} {
+            lassign [list $a1 $a2] y1 y2
+        } else {
+            lassign [list $b1 $b2] y1 y2
+        }
+        # metal1 past the via ends, because the strip of the device does not
+        # count as enclosure across the cell boundary
+        rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y2 + 0.1}]
+        rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+    }
+}
+
 proc mos {model name w l nf x y} {
     # finger pitch of the generator, checked at l = 0.15 and 0.35
     if {$l <= 0.15} { set pitch 0.48 } else { set pitch [expr {$l + 0.29}] }
@@ -117,20 +134,8 @@ proc mos {model name w l nf x y} {
     set high_b [expr {$y + $w / 2.0 - 0.15}]
     rect metal2 [expr {$x - $span - 0.2}] $low_a [expr {$x + $span + 0.2}] [expr {$y - 0.25}]
     rect metal2 [expr {$x - $span - 0.2}] [expr {$y + 0.25}] [expr {$x + $span + 0.2}] $high_b
-    for {set strip 0} {$strip <= $nf} {incr strip} {
-        set sx [expr {$x - $span + $strip * $pitch}]
-        if {$strip % 2 == 0} {
-            set y1 [expr {$low_a + 0.1}]
-            set y2 [expr {$y - 0.35}]
-        } else {
-            set y1 [expr {$y + 0.35}]
-            set y2 [expr {$high_b - 0.1}]
-        }
-        # metal1 past the via ends, because the strip of the device does not
-        # count as enclosure across the cell boundary
-        rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y2 + 0.1}]
-        rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
-    }
+    strip_vias $x $span $pitch $nf [expr {$low_a + 0.1}] [expr {$y - 0.35}] \
+        [expr {$y + 0.35}] [expr {$high_b - 0.1}]
     set mid_a [expr {($low_a + $y - 0.25) / 2.0}]
     set mid_b [expr {($high_b + $y + 0.25) / 2.0}]
 
@@ -364,18 +369,8 @@ proc row_mos {x0 model name w l nf gate term_a term_b body} {
     set low_b [expr {$high_b - $strap}]
     rect metal2 [expr {$x - $span - 0.2}] $low_a [expr {$x + $span + 0.2}] $high_a
     rect metal2 [expr {$x - $span - 0.2}] $low_b [expr {$x + $span + 0.2}] $high_b
-    for {set strip 0} {$strip <= $nf} {incr strip} {
-        set sx [expr {$x - $span + $strip * $pitch}]
-        if {$strip % 2 == 0} {
-            set y1 [expr {$low_a + 0.1}]
-            set y2 [expr {$high_a - 0.1}]
-        } else {
-            set y1 [expr {$low_b + 0.1}]
-            set y2 [expr {$high_b - 0.1}]
-        }
-        rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y2 + 0.1}]
-        rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
-    }
+    strip_vias $x $span $pitch $nf [expr {$low_a + 0.1}] [expr {$high_a - 0.1}] \
+        [expr {$low_b + 0.1}] [expr {$high_b - 0.1}]
 
     set b_y [expr {($low_b + $high_b) / 2.0}]
     via via2 $x $b_y
