@@ -16,7 +16,7 @@ load lysca_opamp -silent
 # Floor plan (um)
 # ------------------------------------------------------------------------------
 
-set unit_pitch  5.09
+set unit_pitch  6.37
 set unit_x0     12.0
 set bus_gap     0.5
 set track_gap   0.8
@@ -24,10 +24,10 @@ set supplies    {AVDD AVSS}
 set ports       {AVDD AVSS INP INN OUTP OUTN VCM IBIAS VBP FINE FINEB CLSA CLSAB}
 set right_nets  {OUTP OUTN}
 
-# A branch unit is two fingers on one drain strip, so the drain has half the
-# junction and none of it faces the guard ring. Positions 0 and 11 are dummies,
-# and the five units of each side take this order, whose centroids lie 1 um
-# apart, the least that five units a side allow in one row.
+# A branch unit is four fingers on two drain strips, so the drain has half
+# the junction and none of it faces the guard ring. Positions 0 and 11 are
+# dummies, and the five units of each side take this order, whose centroids
+# lie 1.3 um apart, the least that five units a side allow in one row.
 set pattern {P N N P P N N P P N}
 
 proc unit_x {position} { return [expr {$::unit_x0 + $position * $::unit_pitch}] }
@@ -53,7 +53,7 @@ set stacks [dict create \
     s2     {AVSS INP - INN XP XN VCM} \
     s3     {AVSS VCASN CLSAB - OUTP - - OUTN - CLSA VCASP AVDD} \
     s4     {VCM YP YN VBCM} \
-    s5     {AVDD AVSS FINEB CLSA CLSAB FINE - OUTP - - OUTN - LP LN CMC AVDD} \
+    s5     {AVDD AVSS FINEB CLSA CLSAB FINE - OUTP - - OUTN - LP LN - - CMC AVDD} \
     s6     {AVDD QY RY VBCM} \
     s7     {AVDD VBP VBN VCASN VCASP QY AVSS VBCM RL FINEB VCASN VBN AVSS} \
     top    {VCASP AVDD VBCM}]
@@ -96,21 +96,21 @@ dict set rows R0 [list \
 # tail and its enable under the pair, the enable's stub on a unit's own x
 set tail_x [expr {[unit_x 5.5] - 3.0}]
 dict set rows R1 [list \
-    [list mos $nfet XT  4 0.5  20 VBN  TD AVSS $tail_x] \
-    [list mos $nfet XTS 5 0.15 4  FINE TD TAIL [unit_x 9]]]
+    [list mos $nfet XT  4 0.5  40 VBN  TD AVSS $tail_x] \
+    [list mos $nfet XTS 5 0.15 8  FINE TD TAIL [unit_x 9]]]
 
 # branch rows: input pair, NMOS and PMOS cascodes, loads; a P position
 # carries the branch of INP, which drives OUTN
 proc branch_row {prefix model w nets_p nets_n rail} {
-    set devices [list [list dummy $model ${prefix}D0 $w 0.35 2 $rail $rail $rail [unit_x 0]]]
+    set devices [list [list dummy $model ${prefix}D0 $w 0.35 4 $rail $rail $rail [unit_x 0]]]
     set count [dict create P 0 N 0]
     foreach side $::pattern position {1 2 3 4 5 6 7 8 9 10} {
         if {$side eq "P"} { lassign $nets_p name gate a b } else { lassign $nets_n name gate a b }
-        lappend devices [list mos $model $name[dict get $count $side] $w 0.35 2 $gate $a $b \
+        lappend devices [list mos $model $name[dict get $count $side] $w 0.35 4 $gate $a $b \
                              [unit_x $position]]
         dict incr count $side
     }
-    lappend devices [list dummy $model ${prefix}D1 $w 0.35 2 $rail $rail $rail [unit_x 11]]
+    lappend devices [list dummy $model ${prefix}D1 $w 0.35 4 $rail $rail $rail [unit_x 11]]
     return $devices
 }
 
@@ -130,11 +130,11 @@ dict set rows R4 [concat \
 # short
 set cmfb_x [expr {[unit_x 11] + 4.0}]
 dict set rows R5 [list \
-    [list mos    $pfet XLSN 5   0.15 8 FINEB YN   LN  [unit_x 5]] \
-    [list mos    $pfet XLSP 5   0.15 8 FINEB YP   LP  [unit_x 7]] \
+    [list mos    $pfet XLSN 5   0.15 16 FINEB YN   LN  [unit_x 5]] \
+    [list mos    $pfet XLSP 5   0.15 16 FINEB YP   LP  [unit_x 7]] \
     [list narrow $nfet XRCN 1   0.15 1 CLSAB VBCM CMC $cmfb_x] \
     [list mos    $pfet XRCP 2   0.15 1 CLSA  VBCM CMC] \
-    [list mim    XKBC 2.1 CMC  FINE] \
+    [list mim    XKBC 3.0 CMC  FINE] \
     [list mim    XCCP 7   OUTP CMC] \
     [list mim    XCCN 7   OUTN CMC]]
 
@@ -151,7 +151,7 @@ dict set rows R7 [list \
     [list mos    $pfet XRLS 4   0.15 1 AVSS  RY   RL] \
     [list mos    $pfet XRM  6   0.35 1 VBCM  AVDD RL]]
 
-dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS} {XKTC 2.2 VBN FINEB}}
+dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS} {XKTC 3.1 VBN FINEB}}
 dict set rows M2 {{XKP 31 VCASP AVDD} {XKB 31 VBCM AVDD}}
 
 # ------------------------------------------------------------------------------

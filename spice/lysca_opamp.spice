@@ -13,34 +13,35 @@
 * Tail
 * ------------------------------------------------------------------------------
 
-* twenty units of 23 uA on a local gate, so that their turn-on kick stays
+* forty units of 23 uA on a local gate, so that their turn-on kick stays
 * off IBIAS
-XT       TD     VBN    AVSS   AVSS   sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT       TD     VBN    AVSS   AVSS   sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* enable, 18 mV at 0.45 mA; in the drain so the current stays set by the gate
-XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* enable, 18 mV at 0.92 mA; in the drain so the current stays set by the gate
+XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
 
 * low-Vt so the tail keeps 0.19 V under VX = 0.9 V at ss_cold; 2.8 uA/um
-* for gm/Id of 17
-XIP      XP     INP    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN      XN     INN    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* for gm/Id of 17; twenty units a side give 8 mS, for a closed-loop tau of
+* 2 ns at tt against the 1.6 pF on OUT (ten gave 3.4 ns)
+XIP      XP     INP    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIN      XN     INN    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
 
 * NMOS, same type and density as the pair so that VCASN tracks it
-XCNP     OUTN   VCASN  XP     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN     OUTP   VCASN  XN     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCNP     OUTN   VCASN  XP     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCNN     OUTP   VCASN  XN     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS at 1.4 uA/um, 0.13 V of saturation voltage, so OUT reaches 1.24 V at
 * ss_hot
-XCPP     OUTP   VCASP  YP     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCPP     OUTP   VCASP  YP     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -49,12 +50,12 @@ XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=10 mu
 * All of the load current is under CMFB, so no shared bias line sees the
 * loads' gate charge change when they turn on. Short, to keep CMC light
 * against the sense capacitors.
-XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=20 mult=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=20 mult=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * enables, 23 mV, in the drains for the same reason as the tail's
-XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * ------------------------------------------------------------------------------
 * Output hold and CMFB
@@ -86,7 +87,7 @@ XND      VBN    VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as
 XKT      VBN    AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The tail's gate charge drops when it turns on and kicks VBN up; FINEB
 * falling takes about the same charge back.
-XKTC     VBN    FINEB  sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+XKTC     VBN    FINEB  sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * VCASN: SR copies the tail node (a pair unit at VCM over one tail unit, less
 * the diode current), and a weak diode on top adds the cascode Vgs plus about
@@ -108,7 +109,7 @@ XKP      VCASP  AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * CMFB reference
 * ------------------------------------------------------------------------------
 
-* half-circuit replica at 1/10, one unit of each row, enables always on and
+* half-circuit replica at 1/20, one unit of each row, enables always on and
 * scaled with it; the CMFB load is diode-connected through the cascodes, so
 * CMC = VBCM balances the op-amp's branches
 XRT      RD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -122,6 +123,6 @@ XRM      RL     VBCM   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 a
 XKB      VBCM   AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The loads pull CMC down as they turn on; FINE rising puts about the same
 * charge back while the refresh still ties CMC to VBCM.
-XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
 .ends lysca_opamp
