@@ -63,7 +63,7 @@ The blocks are listed in the following table.
      - 400 uA tail while COARSE is high
    * - lysca_opamp
      - telescopic op-amp, switched-capacitor CMFB, output hold switches
-     - 0.45 mA tail while FINE is high
+     - 0.92 mA tail while FINE is high
    * - lysca_bias
      - NMOS mirrors from IBIAS, no self-biased loop
      -
@@ -310,7 +310,7 @@ RPM implant of a res_high_po only into the first GDS of a session.
 The sampler's 16 units form a common-centroid array inside a ring of 20
 dummies, with the two sides mirrored about the centre and the C2 units in the
 four centre places. The twelve CLS units of both sides interleave in one row.
-The op-amp's pair, cascodes and loads are rows of two-finger units in the
+The op-amp's pair, cascodes and loads are rows of four-finger units in the
 order P N N P P N N P P N with a dummy at each row end, and its inputs and
 outputs leave on opposite edges. The ZCD's pair is split into halves in the
 order P N N P between dummies, and one procedure draws both ramp sources, the

@@ -204,6 +204,37 @@ commit 92a46b6. Later notes name their own runs.
    times their current. The two charge-compensation capacitors tuned at tt
    are still in. Fix: open.
 
+3.11 Fine phase at twice its budgeted tau on the drawn core
+   Symptom: with the six leaves extracted, the loop bench read f_u of 36 MHz
+   and tau of 4.2 ns at tt (3.4 ns on the schematic), and about 9% of the
+   coarse overshoot was still on OUT at PHI2E. Cause: the loop crosses at
+   beta gm over the whole capacitance the op-amp drives through the CLS
+   units, about 2.7 pF with OUT's 1.6 pF, and ten units a side give 4 mS.
+   Trials on the schematic at tt: twelve CLS units a side 3.0 ns, twice the
+   op-amp 2.05 ns, both 1.77 ns, and both with the plate switches doubled to
+   keep cls_pole 2.0 ns, because the wider switches load AMP. Fix: the
+   op-amp at twice its units (0.92 mA while FINE is high, 2.31 mW for the
+   stage at tt). Extracted, in loop bench runs of commit 59a8cca, tau is
+   2.46 ns at tt, 2.01 ns at ss_cold and 3.3 ns at ss_hot and ff_hot (open
+   at those), and the drawn op-amp reaches 927 MHz at ss_hot in its
+   open-loop bench. In a diagnosis deck on the schematic at tt the fine
+   phase now ends with about 1 mV on VX, the op-amp's 0.55 V excursion over
+   its gain, not an unsettled tail.
+
+3.12 Standing common-mode error of the drawn op-amp (open)
+   Symptom: in the start-up bench the first three fine phases at tt end -73,
+   -19 and -14 mV from VCM with the drawn op-amp at twice its units, against
+   -22, -2 and +1 mV on its schematic. Cause, as far as read: the extracted
+   CMC node carries 14 fF of wiring to the load drains LN and LP, which fall
+   when the loads turn on, and 3 fF to FINE and CLSA, which rise, so CMC keeps
+   a charge that the switched-capacitor CMFB cannot remove. Two more empty
+   slots between the LN and CMC buses took 2.5 fF off and left the first three
+   phases at -74, -20 and -16 mV. A larger compensation capacitor on FINE (3.4
+   um against 3.0 um) made it worse (-101 mV), because CMC ends high. Fix:
+   open. Sense capacitors of 10 um instead of 7 um gave 44 mV at tt and 111 mV
+   at ss_hot on the drawn op-amp, but tau rose from 2.46 to 2.65 ns at tt, so
+   they were not kept.
+
 4. Sub-ADC
 ==========
 
@@ -416,8 +447,9 @@ commit 92a46b6. Later notes name their own runs.
    on each output, from single-finger units in guard rings of their own and
    long output tracks. Fix: two-finger units on shared drains, holds split
    the same way and narrow output buses 3 um apart, 106 fF an output, and
-   671.7 MHz at tt. ss_hot stays at 544.5 MHz, where the schematic with no
-   wiring gives 567.5 MHz (open, signoff/pending).
+   671.7 MHz at tt. ss_hot stayed at 544.5 MHz, where the schematic with no
+   wiring gave 567.5 MHz. The op-amp at twice its units (note 3.11) reaches
+   927 MHz at ss_hot and 1098 to 1184 MHz at the other corners.
 
 7.12 Stale GDS after a failed layout script
    Symptom: make layout passed although the Tcl script had failed. Cause:
