@@ -23,6 +23,7 @@ set row_y        55.0
 set bus_y0       62.0
 set bus_pitch    1.6
 set device_x0    -57.0
+set plate_gap    6.0
 
 set channel {AVSS AVDD VCM VREFP VREFN PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B
              D0 D1 D2 D3 D4 D5}
@@ -97,22 +98,30 @@ foreach side {P N} {
 # the left half and side N on the right, so the strips of the two sides are
 # mirror images. Side P's strips climb to a header above the array and side
 # N's descend to one below it.
+#
+# Every strip runs the full height of the array, and the dummy column on the
+# right carries a pair without vias. A strip that stopped inside an end unit,
+# or a unit in column 4 with no strip beyond its plate contact, coupled up to
+# 0.1 fF less to its own VX than an inner unit.
 
-set header_x0 -57.5
-set header_x1 [expr {[column_x 4] - 3.03 + 0.8}]
+set header_x0  -57.5
+set header_x1  [expr {[column_x 5] - 3.03 + 0.8}]
+set strip_end  [expr {$vx_join - 3.0}]
 foreach side {P N} {
     set sign [expr {$side eq "P" ? 1 : -1}]
     set offset [expr {$side eq "P" ? -3.03 : 1.57}]
-    set far [expr {[row_y_of [expr {$side eq "P" ? 1 : 4}]] - $sign * 4.0}]
-    for {set column 1} {$column < 5} {incr column} {
+    for {set column 1} {$column < 6} {incr column} {
         set x [expr {[column_x $column] + $offset}]
-        rect metal5 [expr {$x - 0.8}] $far [expr {$x + 0.8}] [expr {$sign * ($vx_join + 0.8)}]
+        rect metal5 [expr {$x - 0.8}] [expr {-$sign * $strip_end}] [expr {$x + 0.8}] \
+                    [expr {$sign * ($vx_join + 0.8)}]
+        if {$column == 5} { continue }
         for {set row 1} {$row < 5} {incr row} {
             set unit_side [expr {($row + $column) % 2 ? "N" : "P"}]
             if {$unit_side eq $side} { via via4 $x [row_y_of $row] 1.2 }
         }
     }
 }
+
 # ------------------------------------------------------------------------------
 # Bottom plates to the channels between columns
 # ------------------------------------------------------------------------------
@@ -254,6 +263,10 @@ proc draw_side {side} {
         set x [expr {$cx + $half + 1.5}]
         set body [expr {[string match *pfet* $model] ? "AVDD" : "AVSS"}]
 
+        # The plate switches stay clear of the VX switches, because the
+        # first of them, unit 0's, coupled 0.2 fF more to VX than the rest.
+        if {$name eq "XV${side}P"} { set x [expr {$x + $::plate_gap}] }
+
         strap_to_buses $d $cx $gate $term_b $body
         via via2 $cx [dict get $d a_y]
         if {$term_a eq "VX"} {
@@ -269,6 +282,11 @@ proc draw_side {side} {
     # VX header from the top-plate switches over the strips, both sides as long
     rect metal5 $::header_x0 [expr {$vx_join - 0.8}] [expr {$::header_x1 + 4.6}] \
                 [expr {$vx_join + 0.8}]
+
+    # AVSS plate from the ring under the header and over the plate buses. The
+    # header coupled up to 0.6 fF to the nearest bus (unit 0's) and a little
+    # to each riser it crosses, so the plate shields both from VX.
+    rect metal4 -47.2 37.6 48.93 52.2
     foreach vx $vx_x {
         rect metal4 [expr {$vx - 0.7}] [expr {$vx_join - 0.7}] [expr {$vx + 0.7}] [expr {$vx_join + 0.7}]
         via via4 $vx $vx_join 1.2
