@@ -35,7 +35,7 @@ capacitors and res_high_po resistors. The sequencer is SystemVerilog.
          lysca_sampler (2 x 8 units, bottom-plate switches, reference DAC on VREFP/VREFN)
                 | VXP/VXN                              | C2 on OUTP/OUTN
                 +--> lysca_zcd --STOP--> lysca_ramp_p / lysca_ramp_n --> OUTP/OUTN
-                +--> lysca_opamp --AMPP/AMPN--> lysca_cls (2 x 6 units) --> OUTP/OUTN --> next stage
+                +--> lysca_opamp --AMPP/AMPN--> lysca_cls (2 x 8 units) --> OUTP/OUTN --> next stage
     CLK 320 MHz --> lysca_sequencer --> lysca_drivers --> PHI1 PHI1E PHI2 PHI2E PRESET RAMP COARSE FINE CLSA STROBE
     IBIAS 50 uA --> lysca_bias --> mirrors in the ramps, the ZCD and the op-amp
 
@@ -53,8 +53,8 @@ The blocks are listed in the following table.
        bottom-plate switches, reference and feedback switches gated by D
      - Cu = 10 x 10 um, 0.21 pF
    * - lysca_cls
-     - 2 x 6 CLS units, plate switches to VCM and to the op-amp, output presets
-     - C_CLS = 1.26 pF a side
+     - 2 x 8 CLS units, plate switches to VCM and to the op-amp, output presets
+     - C_CLS = 1.74 pF a side
    * - lysca_ramp_p, lysca_ramp_n
      - cascoded sources with replica cascode bias, enable and dump switches
      - 0.66 mA a side, 0.30 V/ns
@@ -309,7 +309,7 @@ RPM implant of a res_high_po only into the first GDS of a session.
 
 The sampler's 16 units form a common-centroid array inside a ring of 20
 dummies, with the two sides mirrored about the centre and the C2 units in the
-four centre places. The twelve CLS units of both sides interleave in one row.
+four centre places. The sixteen CLS units of both sides interleave in one row.
 The op-amp's pair, cascodes and loads are rows of four-finger units in the
 order P N N P P N N P P N with a dummy at each row end, and its inputs and
 outputs leave on opposite edges. The ZCD's pair is split into halves in the

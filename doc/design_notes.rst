@@ -405,16 +405,27 @@ commit 92a46b6. Later notes name their own runs.
    plate switch reaches 75 ohm only at tt. Cause: 1.71 V of gate drive on
    slow low-Vt devices at -40 C. Fix: open; see also note 1.5.
 
-7.7 Levels of D = -3 sit 1.3 mV above the rest (open)
+7.7 Levels of D = -3 sit 1.3 mV above the rest
    Symptom: in the stage bench at tt the five levels below -312.5 mV read
    about 1.3 mV above the others after the fit (doc/stage_tt.png, clean CI
-   of commit 00d5196), a step of 0.26% of one unit's 0.5 V weight. Cause, as
-   far as read: in the extracted sampler the fringe from VX to the bottom
-   plate of unit 0, the unit that the -312.5 mV comparator switches, is
-   10.2 fF (side P) and 10.5 fF (side N) against 9.6 to 10.0 fF for units
-   1 to 5, about 0.5 fF (0.24%) more. The C2 plates carry no label in the
-   extraction, so their fringe was not read. Fix: open, in the drawing of
-   the array's first unit.
+   of commit 00d5196). Cause: in the extracted sampler VX coupled 10.22 fF
+   (side P) and 10.54 fF (side N) to the bottom plate of unit 0, the unit of
+   the -312.5 mV comparator, against 9.64 to 10.0 fF for units 1 to 5. Four
+   drawing details added to it, each found by changing it alone and
+   extracting again: unit 0's plate bus ran 1.2 um from the edge of the VX
+   header (0.4 to 0.6 fF), unit 0's input switch stood next to the VX
+   switches (0.2 fF), the VX strips stopped inside the end units of rows 1
+   and 4, and column 4 had no strip beyond its plate contacts, which gave the
+   C1 units a gradient of about 0.4 fF. Fix: the VX strips run the whole
+   height of the array, the right dummy column carries a pair of strips
+   without vias, a metal4 AVSS plate lies under the VX header and over the
+   plate buses, and the plate switches start 6 um clear of the VX switches.
+   The six C1 units of a side now lie within 0.08 fF, at a cost of 48 fF more
+   from each VX to AVSS. In stage bench runs of commit d485022 the
+   residue error went from 1.26 to 0.64 mV at tt and from 1.95 to 1.75 mV at
+   ff_hot, and was 0.73 mV at ss_hot. The cross coupling of the edge units to
+   the other side's VX is still 0.15 to 0.25 fF low, because they have
+   dummies where the others have units of the opposite side.
 
 7.8 Noise bench lost its operating point on the drawn sampler
    Symptom: with lysca_sampler extracted, the noise bench spent about 15
