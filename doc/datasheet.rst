@@ -200,9 +200,10 @@ Netlist says whether the row was simulated on a schematic, on a netlist with
 extracted leaves, or on the model. signoff calls a row "schematic" while any
 block in its bench is still a schematic. The six leaves of the MDAC core
 (lysca_sampler, lysca_cls, lysca_ramp_p, lysca_ramp_n, lysca_zcd and
-lysca_opamp) are simulated from their extracted layouts in every bench that
-uses them, and the sub-ADC, the drivers and the bias from their schematics. Noise is an estimate from
-.noise, since ngspice has no periodic noise analysis.
+lysca_opamp) are simulated from their extracted layouts, as the whole
+extracted lysca_mdac in the benches of the stage, and the sub-ADC, the drivers
+and the bias from their schematics. Noise is an estimate from .noise, since
+ngspice has no periodic noise analysis.
 
 The stage's rows are given in the following table, generated from the run
 named in its first line.
@@ -356,17 +357,12 @@ and the part drawn between the leaves is given in parentheses.
    * - STOP, STOPB
      - 47 fF, 42 fF (31 fF, 30 fF)
 
-The stage benches simulate Magic's extraction of each drawn leaf with its
-parallel fingers written as one instance (m and mult equal to the finger
+The stage, gain, ripple, start-up, power and model benches simulate Magic's
+extraction of the whole lysca_mdac, and the block benches that of each leaf,
+with parallel fingers written as one instance (m and mult equal to the finger
 count) by scripts/merge_fingers.py. The nets, junction areas and wiring
-capacitors are Magic's, and the device model is evaluated once per device
-instead of once per finger. The leaves are joined by the schematic's wires,
-with the core's OUT wiring between the leaves (96 and 72 fF) as capacitors in
-the benches' fixture. The core itself is not yet simulated whole. On its
-extraction the stage bench met residue_error at tt and ss_hot but read
-2.03 mV at ff_hot, because the core's STOP wiring slows the ZCD and the larger
-overshoot leaves more offset for the fine phase (design note 7.14), so this
-stays an open item (signoff/pending).
+capacitors, the wiring between the leaves included, are Magic's, and the
+device model is evaluated once per device instead of once per finger.
 
 The drawn core is shown below (pictures drawn by scripts/plot_layout.py from
 the GDS).

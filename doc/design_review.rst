@@ -255,3 +255,42 @@ plan, with arithmetic and no simulation.
      - ZCD delay at most 0.43 ns with slow transistors, and every block bench
        meets its limits at the crossed corners.
      - zcd bench at every corner; crossed-corner runs (make crossed)
+
+5. Changes after the drawn core
+===============================
+
+Two sizes of the plan changed once the core was drawn and extracted: the
+op-amp carries twice its units (0.92 mA while FINE is high) and the CLS has
+eight units a side instead of six. The structure, the timing and the blocks
+are unchanged. The changes were not read by readers outside the design; the
+runs below are their only check, and the failing cases are those that the
+runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 29 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the six leaves extracted, the fine phase's tau was 4.2 ns at tt
+       against 2.0 ns, and about 9% of the overshoot was left at PHI2E.
+     - major
+     - Op-amp at twice its units (design note 3.11).
+     - loop bench at every corner (tau_ns)
+   * - E2
+     - At ff_hot each op-amp output moved 0.28 V to remove the overshoot,
+       past the 0.625 V where the telescopic stack keeps its gain, and the
+       ripple read 2.67 mV.
+     - major
+     - Eight CLS units a side and plate switches of 55 um (design note 1.9).
+     - ripple and stage benches at every corner; cls bench (cls_pole)
+   * - E3
+     - The wider op-amp's drawn CMC node holds a charge that leaves the first
+       fine phases 74 mV off VCM at tt.
+     - major
+     - Open (design note 3.12).
+     - start-up bench at every corner
