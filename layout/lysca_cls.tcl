@@ -1,8 +1,8 @@
 # ==============================================================================
 # lysca_cls.tcl : level-shifting capacitors and their switches
 # ==============================================================================
-# One row of sixteen units in the order P N N P P N N P P N N P P N N P, so
-# both sides share one centroid. Side P is drawn above the row and side N is the same
+# One row of twelve units in the order P N N P P N N P P N N P, so both sides
+# share one centroid. Side P is drawn above the row and side N is the same
 # code mirrored below it. The nets that both sides use run down a channel of
 # metal3 tracks on the left.
 
@@ -34,7 +34,7 @@ proc track_x {net} {
 }
 
 # slot widths fit the wider device of the two sides
-set slot_half {2.575 3.295 4.175 4.175 3.295}
+set slot_half {2.575 2.575 3.215 3.215 2.575}
 set slot_x {}
 set x 13.0
 foreach half $slot_half {
@@ -47,11 +47,11 @@ set row_end $x
 # Units
 # ------------------------------------------------------------------------------
 
-set order {P N N P P N N P P N N P P N N P}
+set order {P N N P P N N P P N N P}
 set count [dict create P 0 N 0]
 set units [dict create P {} N {}]
 set mirror 1
-foreach side $order position {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+foreach side $order position {0 1 2 3 4 5 6 7 8 9 10 11} {
     set ux [expr {$cap_x0 + $position * $cap_pitch}]
     place sky130_fd_pr__cap_mim_m3_1 XC$side[dict get $count $side] $ux 0 w 10 l 10
     dict incr count $side
@@ -77,10 +77,10 @@ proc draw_side {side} {
         set first [list sky130_fd_pr__pfet_01v8 XPN 8 0.15 PRESET OUT AVDD AVDD]
     }
     set devices [list $first \
-        [list sky130_fd_pr__nfet_01v8_lvt XH${side}N 11 0.15 COARSE  X VCM AVSS] \
-        [list sky130_fd_pr__pfet_01v8_lvt XH${side}P 11 0.35 COARSEB X VCM AVDD] \
-        [list sky130_fd_pr__pfet_01v8_lvt XA${side}P 11 0.35 CLSAB   X AMP AVDD] \
-        [list sky130_fd_pr__nfet_01v8_lvt XA${side}N 11 0.15 CLSA    X AMP AVSS]]
+        [list sky130_fd_pr__nfet_01v8_lvt XH${side}N 8 0.15 COARSE  X VCM AVSS] \
+        [list sky130_fd_pr__pfet_01v8_lvt XH${side}P 8 0.35 COARSEB X VCM AVDD] \
+        [list sky130_fd_pr__pfet_01v8_lvt XA${side}P 8 0.35 CLSAB   X AMP AVDD] \
+        [list sky130_fd_pr__nfet_01v8_lvt XA${side}N 8 0.15 CLSA    X AMP AVSS]]
 
     set plate_x {}
     set out_x {}
