@@ -35,7 +35,7 @@ capacitors and res_high_po resistors. The sequencer is SystemVerilog.
          lysca_sampler (2 x 8 units, bottom-plate switches, reference DAC on VREFP/VREFN)
                 | VXP/VXN                              | C2 on OUTP/OUTN
                 +--> lysca_zcd --STOP--> lysca_ramp_p / lysca_ramp_n --> OUTP/OUTN
-                +--> lysca_opamp --AMPP/AMPN--> lysca_cls (2 x 8 units) --> OUTP/OUTN --> next stage
+                +--> lysca_opamp --AMPP/AMPN--> lysca_cls (2 x 6 units) --> OUTP/OUTN --> next stage
     CLK 320 MHz --> lysca_sequencer --> lysca_drivers --> PHI1 PHI1E PHI2 PHI2E PRESET RAMP COARSE FINE CLSA STROBE
     IBIAS 50 uA --> lysca_bias --> mirrors in the ramps, the ZCD and the op-amp
 
@@ -53,8 +53,8 @@ The blocks are listed in the following table.
        bottom-plate switches, reference and feedback switches gated by D
      - Cu = 10 x 10 um, 0.21 pF
    * - lysca_cls
-     - 2 x 8 CLS units, plate switches to VCM and to the op-amp, output presets
-     - C_CLS = 1.74 pF a side
+     - 2 x 6 CLS units, plate switches to VCM and to the op-amp, output presets
+     - C_CLS = 1.26 pF a side
    * - lysca_ramp_p, lysca_ramp_n
      - cascoded sources with replica cascode bias, enable and dump switches
      - 0.66 mA a side, 0.30 V/ns
@@ -200,9 +200,8 @@ Netlist says whether the row was simulated on a schematic, on a netlist with
 extracted leaves, or on the model. signoff calls a row "schematic" while any
 block in its bench is still a schematic. The six leaves of the MDAC core
 (lysca_sampler, lysca_cls, lysca_ramp_p, lysca_ramp_n, lysca_zcd and
-lysca_opamp) are simulated from their extracted layouts, as the whole
-extracted lysca_mdac in the benches of the stage, and the sub-ADC, the drivers
-and the bias from their schematics. Noise is an estimate from .noise, since
+lysca_opamp) are simulated from their extracted layouts in every bench that
+uses them, and the sub-ADC, the drivers and the bias from their schematics. Noise is an estimate from .noise, since
 ngspice has no periodic noise analysis.
 
 The stage's rows are given in the following table, generated from the run
@@ -310,7 +309,7 @@ RPM implant of a res_high_po only into the first GDS of a session.
 
 The sampler's 16 units form a common-centroid array inside a ring of 20
 dummies, with the two sides mirrored about the centre and the C2 units in the
-four centre places. The sixteen CLS units of both sides interleave in one row.
+four centre places. The twelve CLS units of both sides interleave in one row.
 The op-amp's pair, cascodes and loads are rows of four-finger units in the
 order P N N P P N N P P N with a dummy at each row end, and its inputs and
 outputs leave on opposite edges. The ZCD's pair is split into halves in the
@@ -357,12 +356,17 @@ and the part drawn between the leaves is given in parentheses.
    * - STOP, STOPB
      - 47 fF, 42 fF (31 fF, 30 fF)
 
-The stage, gain, ripple, start-up, power and model benches simulate Magic's
-extraction of the whole lysca_mdac, and the block benches that of each leaf,
-with parallel fingers written as one instance (m and mult equal to the finger
+The stage benches simulate Magic's extraction of each drawn leaf with its
+parallel fingers written as one instance (m and mult equal to the finger
 count) by scripts/merge_fingers.py. The nets, junction areas and wiring
-capacitors, the wiring between the leaves included, are Magic's, and the
-device model is evaluated once per device instead of once per finger.
+capacitors are Magic's, and the device model is evaluated once per device
+instead of once per finger. The leaves are joined by the schematic's wires,
+with the core's OUT wiring between the leaves (96 and 72 fF) as capacitors in
+the benches' fixture. The core itself is not yet simulated whole in the stage
+benches. On its extraction the stage bench reads 2.74 mV at ff_hot against
+the 2 mV of residue_error, because the core's STOP wiring slows the ZCD and
+the larger overshoot takes the op-amp's outputs to the end of their swing
+(design notes 1.9 and 7.14), so this stays an open item (signoff/pending).
 
 The drawn core is shown below (pictures drawn by scripts/plot_layout.py from
 the GDS).

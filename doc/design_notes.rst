@@ -94,21 +94,24 @@ commit 92a46b6. Later notes name their own runs.
    because the switch's on-resistance no longer hangs on PHI2E's high level
    (note 6.7).
 
-1.9 Op-amp outputs past their swing at ff_hot
+1.9 Op-amp outputs past their swing at ff_hot (open)
    Symptom: with the op-amp at twice its units (note 3.11), the ripple at
-   ff_hot read 2.67 mV and the residue error 1.95 mV, and the loop bench's
-   loop gain fell to 16 dB at the ends of the op-amp's excursion. Cause: the
-   fine phase removes about 300 mV of differential overshoot through gamma
-   of 0.53, so each op-amp output moves about 0.28 V from VCM, and the
-   telescopic stack keeps its gain only down to 0.625 V at ff_hot (open-loop
-   bench), where the NMOS cascode runs out of room above the pair. Fix: eight
-   CLS units a side instead of six. Gamma rises to about 0.6 and the extra
-   0.4 pF on OUT slows the ramps, so the overshoot falls and each output
-   moves about 0.24 V. The plate switches grow to 55 um, so cls_pole is
-   1.64 GHz at tt. On the schematic at ff_hot the ripple fell from 1.23 to
-   0.83 mV. Extracted, in runs of commit 95c1633, the residue error is
-   0.50 mV at tt and 1.00 mV at ff_hot, and the ripple 0.86 mV at ss_hot and
-   1.49 mV at ff_hot (open there).
+   ff_hot read 2.67 mV, and the loop bench's loop gain fell to 16 dB at the
+   ends of the op-amp's excursion. Cause: the fine phase removes about 300 mV
+   of differential overshoot through gamma of 0.53, so each op-amp output
+   moves about 0.28 V from VCM, and the telescopic stack keeps its gain only
+   down to 0.625 V at ff_hot (open-loop bench), where the NMOS cascode runs
+   out of room above the pair. Tried: eight CLS units a side with plate
+   switches of 55 um (commit 95c1633). Gamma rose to about 0.6 and the extra
+   0.4 pF on OUT slowed the ramps, so each output moved about 0.24 V. With
+   the leaves extracted the residue error fell to 0.50 mV at tt and 1.00 mV
+   at ff_hot and the ripple to 0.86 mV at ss_hot and 1.49 mV at ff_hot, and
+   cls_pole met at tt (1.64 GHz). But the ramp of a +0.5 V input then stopped
+   6.07 ns into the 6.25 ns window at ss_hot, and on the whole core that
+   level read 6.2 mV against the 2 mV of residue_error, so the change was
+   reverted (commit 413c994). Fix: open. The ramps cannot be slower, so the
+   overshoot must fall through a faster ZCD, or the op-amp's swing must grow
+   at its low end.
 
 2. Drivers
 ==========
@@ -490,7 +493,7 @@ commit 92a46b6. Later notes name their own runs.
    fingers, so a strap on one side left every other finger's gate apart.
    Fix: gate straps above and below the fingers.
 
-7.14 Whole core misses function_tt at the first level of D = -2
+7.14 Whole core misses function_tt at the first level of D = -2 (open)
    Symptom: with the whole extracted lysca_mdac in the stage bench (a trial
    configuration, not kept), the level at -300 mV read 8.25 mV after the fit
    at tt and the other 32 levels stayed within 1.2 mV. That level is the only
@@ -514,10 +517,12 @@ commit 92a46b6. Later notes name their own runs.
    0.42 ns against 0.31 ns, so the overshoot and the offset it leaves after
    the fine phase grow (47 mV at ff_hot), and the residue at +0.5 V input
    reaches 547 mV, where the fine phase compresses. With the op-amp at twice
-   its units (note 3.11), the sampler's equal fringe (note 7.7) and eight
-   CLS units (note 1.9) the whole core read 1.15 mV at ff_hot (commit
-   95c1633 with the core in a trial configuration), and it now stands in the
-   stage, gain, ripple, start-up and power benches and in the model bench.
+   its units (note 3.11) and the sampler's equal fringe (note 7.7) the whole
+   core reads 0.89 mV at ss_hot but 2.74 mV at ff_hot, where the ZCD delay in
+   the stage is 0.42 to 0.43 ns against 0.37 to 0.39 ns on the leaves and
+   the op-amp's outputs reach the end of their swing (note 1.9). With eight
+   CLS units it read 1.15 mV at ff_hot but 6.2 mV at ss_hot. The core is
+   therefore not yet in the stage benches (signoff/pending).
 
 8. Model
 ========

@@ -259,12 +259,11 @@ plan, with arithmetic and no simulation.
 5. Changes after the drawn core
 ===============================
 
-Two sizes of the plan changed once the core was drawn and extracted: the
-op-amp carries twice its units (0.92 mA while FINE is high) and the CLS has
-eight units a side instead of six. The structure, the timing and the blocks
-are unchanged. The changes were not read by readers outside the design; the
-runs below are their only check, and the failing cases are those that the
-runs showed.
+One size of the plan changed once the core was drawn and extracted: the
+op-amp carries twice its units (0.92 mA while FINE is high). The structure,
+the timing and the blocks are unchanged. The change was not read by readers
+outside the design; the runs below are its only check, and the failing cases
+are those that the runs showed.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +285,9 @@ runs showed.
        past the 0.625 V where the telescopic stack keeps its gain, and the
        ripple read 2.67 mV.
      - major
-     - Eight CLS units a side and plate switches of 55 um (design note 1.9).
-     - ripple and stage benches at every corner; cls bench (cls_pole)
+     - Open. Eight CLS units a side moved it inside the swing but left the
+       ramp of a full-scale input no time at ss_hot (design note 1.9).
+     - ripple and stage benches at every corner
    * - E3
      - The wider op-amp's drawn CMC node holds a charge that leaves the first
        fine phases 74 mV off VCM at tt.
