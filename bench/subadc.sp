@@ -72,9 +72,9 @@ cl5 D5 0 0.3p
 
 .save v(VINP) v(VINN) v(STROBE) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5)
 + i(vavdd) v(avdd_s) i(vlrefp) v(LREFP) v(LREFN)
-* Decisions within 1 mV of a threshold came out at random with the default
-* reltol, so the accuracy is raised.
-.option reltol=1e-4
+* At the default reltol a point within about 1 mV of a threshold decides at
+* random. The threshold fit allows two such misfits, and the 4.5 mV steps
+* set its resolution, so the accuracy is left at its default.
 .tran 50p {stop} 0 2n
 
 .control

@@ -440,12 +440,13 @@ the whole sawtooth. The benches are listed in the following table.
      - plate pole, tracking delay, unity-gain frequency, ramp output
        resistance, ZCD delay, VX to OUT coupling
 
-Three faults are planted as patches applied to a copy: a STOP driver sized and
-drawn at a plain inverter's width (row zcd_delay, on the extracted ZCD), a
-sequencer whose PHI2 loses its falling-edge copy (row logic_bench), and a CLS
-unit drawn on the wrong side (LVS of the drawn core). Each turns a passing
-item into a failing one. The fault that must move a figure of the model is
-not planted yet, because no row of the model passes.
+Four faults are planted as patches applied to a copy: a STOP driver sized and
+drawn at a plain inverter's width (row zcd_delay, on the extracted ZCD), an
+op-amp tail written and drawn with 4 units instead of 40, which slows the
+loop that the model reads from its block benches (row sndr_tt, the model's
+SNDR at tt), a sequencer whose PHI2 loses its falling-edge copy (row
+logic_bench), and a CLS unit drawn on the wrong side (LVS of the drawn core).
+Each turns a passing item into a failing one.
 
 The block benches were also run once, outside CI, at five crossed corners
 (``make crossed``, table in doc/crossed_corners.md). The review of the plan
