@@ -289,11 +289,14 @@ listed in the following table.
 The model bench runs the transistor stage at nine inputs over the full scale
 and compares the residues raw, without a fit (row model_agreement). The sndr
 bench drives the model with a coherent 9.995 MHz tone of 1.0 V pp, 4096
-points, and an ideal 8-bit back end of +-0.5 V full scale (row sndr). Both
-rows are open: the stage's overshoot is left 9% unsettled at PHI2E, so a
-full-scale residue exceeds the back end's range and every error of the
-modelled overshoot reaches the residue (design notes 8.1 and 8.2). The
-spectrum of the model's record at tt is shown below.
+points, and an ideal 8-bit back end of +-0.5 V full scale (row sndr, and
+row sndr_tt at the typical corner). The SNDR meets 56 dB at tt (58.8 dB) and
+misses it at the other corners: at the hot corners the stage leaves about 4%
+of its overshoot in the residue, so a full-scale residue exceeds the back
+end's range, and at ss_cold the MDAC and the sub-ADC see the input 2.5 ns
+apart (design notes 8.1 and 8.2). The same 4% carries every error of the
+modelled overshoot into the residue, so model_agreement is open at every
+corner. The spectrum of the model's record at tt is shown below.
 
 .. image:: sndr_tt.png
 
@@ -309,7 +312,11 @@ RPM implant of a res_high_po only into the first GDS of a session.
 
 The sampler's 16 units form a common-centroid array inside a ring of 20
 dummies, with the two sides mirrored about the centre and the C2 units in the
-four centre places. The twelve CLS units of both sides interleave in one row.
+four centre places. The VX strips on metal5 run over the whole height of the
+array, a pair without vias covers the right dummy column, and a metal4 AVSS
+plate lies under the VX headers, so every C1 unit sees the same fringe from
+VX (within 0.08 fF, design note 7.7). The twelve CLS units of both sides
+interleave in one row.
 The op-amp's pair, cascodes and loads are rows of four-finger units in the
 order P N N P P N N P P N with a dummy at each row end, and its inputs and
 outputs leave on opposite edges. The ZCD's pair is split into halves in the

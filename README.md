@@ -32,42 +32,43 @@ is doc/datasheet.rst.
 ## 1. Results
 
 The table below gives the main figures. They come from `signoff run` on
-signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit 34b0143
-(../shared/tools/clean-ci, 8 cores), and the datasheet gives every row. The
-six leaves of the MDAC core are simulated from their extracted layouts in
-every bench, joined by the schematic's wires with the core's OUT wiring as
-capacitors, and the sub-ADC, drivers and bias from their schematics. signoff
-calls such rows "schematic" because some block in each bench is not drawn.
-Noise is an estimate from .noise.
+signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit b9e01eb
+(an empty HOME, 8 cores), and the datasheet gives every row. The six leaves of
+the MDAC core are simulated from their extracted layouts in every bench,
+joined by the schematic's wires with the core's OUT wiring as capacitors, and
+the sub-ADC, drivers and bias from their schematics. signoff calls such rows
+"schematic" because some block in each bench is not drawn. Noise is an
+estimate from .noise.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function, residue error after the fit, 33 levels | 3.9 mV | 1.28 mV | 1.86 mV at ff_hot | met |
-| residue_error | 2 mV | 1.28 mV | 1.86 mV at ff_hot | met |
-| gain_corners, fitted gain | 3.98 to 4.02 | 3.994 | 3.989 at ss_cold | met |
-| gain_error, 10 mismatch samples | 0.5% | 0.06 to 0.31% | | met |
-| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 22.9 mV | | met |
-| noise, input-referred | 200 uV | | 79.6 uV at ff_hot | met |
-| ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | | 3.14 mV at ff_hot | open |
-| power | 2.5 mW | 2.06 mW | | met |
-| loop_margin, cmfb_margin | 60 deg, 45 deg | | 89.9 deg, 85.5 deg | met |
-| opamp_startup | 10 mV | | 725 mV at ss_cold | open |
-| model_agreement (model) | 0.5 mV | | 8.3 mV at ff_hot | open |
-| sndr (model) | 56 dB | 52.6 dB | 42.9 dB at ss_cold | open |
+| function, residue error after the fit, 33 levels | 3.9 mV | 0.64 mV | 1.75 mV at ff_hot | met |
+| residue_error | 2 mV | 0.64 mV | 1.75 mV at ff_hot | met |
+| gain_corners, fitted gain | 3.98 to 4.02 | 3.990 | 3.989 at ss_cold | met |
+| gain_error, 10 mismatch samples | 0.5% | 0.13 to 0.28% | | met |
+| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 24.6 mV | | met |
+| noise, input-referred | 200 uV | | 79.3 uV at ff_hot | met |
+| ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | 0.69 mV | 2.78 mV at ff_hot | open |
+| power | 2.5 mW | 2.31 mW | | met |
+| loop_margin, cmfb_margin | 60 deg, 45 deg | | 89.2 deg, 86.3 deg | met |
+| opamp_startup | 10 mV | 74.4 mV | 898 mV at ss_cold | open |
+| model_agreement (model) | 0.5 mV | 8.5 mV | 13.4 mV at ff_hot | open |
+| sndr (model) | 56 dB | 58.8 dB | 43.0 dB at ss_cold | open (met at tt, row sndr_tt) |
 | zcd_delay, zcd_delay_slow (project rows) | 0.5 ns, 0.43 ns | | 0.400 ns at ss_cold | met |
 | logic, reset, flow slacks and routing | 0 | 0, 0, 0.109 ns, 0.241 ns, 0 | | met |
 | DRC and LVS of the seven drawn cells | 0 errors, match | 7 of 7 | | met |
 | VX to OUT coupling, whole core (review case C4) | 0.2 fF | 0 fF | | met |
-| cls_pole, sampler_tracking_bow, opamp_unity, ramp_p_rout | | | ss_cold, ss_cold, ss_hot, ff_hot | open |
+| opamp_unity (project row, extracted op-amp) | 650 MHz | 1132 MHz | 927 MHz at ss_hot | met |
+| cls_pole, sampler_tracking_bow, ramp_p_rout (project rows) | | | ss_cold, ss_cold, ff_hot | open |
 
 The open rows are listed with their figures and attempts in signoff/pending.
-Most of them share one cause: the fine phase settles with a closed-loop tau of
-4 to 5.6 ns against the 2 ns of its budget, so about 9% of the coarse
-overshoot is left at PHI2E. That offset takes a full-scale residue past the
-back end's range (sndr), makes the model's overshoot error show in the residue
-(model_agreement) and lets the supply reach the residue at the hot corners
-(ripple). The whole extracted core is drawn and checked but not yet in the
-stage benches (design note 7.14).
+With the op-amp at twice its units the fine phase settles with a closed-loop
+tau of 2.1 to 3.5 ns (2.5 ns at tt), and what it leaves is mostly the op-amp's
+finite gain over its excursion: at the hot corners each op-amp output moves
+about 0.28 V to remove the ramps' overshoot, close to the end of its swing, so
+the supply reaches the residue there (ripple) and the residue of a full-scale
+input passes the back end's range (sndr). The whole extracted core is drawn
+and checked but not yet in the stage benches (design notes 1.9 and 7.14).
 
 ## 2. Use
 
@@ -101,31 +102,32 @@ The following tools are needed, each on the PATH:
 
 Each ngspice run is single-threaded, and the whole CI must stay under 200 CPU
 minutes so that it lands on a two-core machine within 120 minutes. In the
-clean-CI run of commit 34b0143, .ci/run printed 202.5 CPU minutes for
-signoff/lysca.toml and 16.5 for signoff/mdac.toml, 219.0 in all, and took 31
-wall minutes on eight cores. That is over the ceiling, an open item in
-signoff/pending. The clean-CI run of commit 07aa2d0 took 190.3, before the
-comparators' output drivers and their 0.3 pF loads were added. The minutes of each run below are the wall times
+clean-CI run of commit b9e01eb, .ci/run printed 176.3 CPU minutes for
+signoff/lysca.toml and 17.3 for signoff/mdac.toml, 193.6 in all, and took 30
+wall minutes on eight cores. The minutes of each run below are the wall times
 of its run folder in that run, in which signoff ran eight simulations at once
 on eight cores, so they stand for CPU minutes.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| stage | 4 corners | 13.1 to 14.1 | 55.4 |
-| ripple | 4 corners | 9.5 to 9.7 | 38.3 |
-| model | 4 corners | 6.7 to 7.0 | 27.4 |
-| gain | 10 samples at tt | 2.4 to 2.7 | 25.4 |
-| subadc | 30 samples at tt | 0.6 to 0.9 | 22.1 |
-| startup | 4 corners | 3.0 to 3.2 | 12.1 |
-| sndr | 4 corners | 2.1 to 2.4 | 9.1 |
-| power | tt | 5.5 | 5.5 |
-| flow, logic | once | 2.2 | 2.2 |
-| zcd, loop, noise | 4 corners each | 0.1 to 0.4 | 3.2 |
-| drawn core (signoff/mdac.toml), extraction, DRC, LVS and its benches | | | 16.5 |
+| stage | 4 corners | 12.7 to 13.7 | 53.1 |
+| ripple | 4 corners | 8.1 to 8.5 | 33.6 |
+| model | 4 corners | 5.4 to 5.7 | 22.0 |
+| gain | 10 samples at tt | 1.9 to 2.4 | 21.9 |
+| subadc | 30 samples at tt | 0.3 to 0.6 | 13.3 |
+| startup | 4 corners | 2.8 to 3.1 | 11.6 |
+| sndr | 4 corners | 1.3 to 2.0 | 7.0 |
+| power | tt | 4.6 | 4.6 |
+| flow, logic | once | 2.0 | 2.0 |
+| zcd, loop, noise | 4 corners each | 0.2 to 0.4 | 3.1 |
+| planted faults of signoff/lysca.toml | 3 | | 2.4 (wall minutes of the check) |
+| drawn core (signoff/mdac.toml), extraction, DRC, LVS, its benches and fault | | | 17.3 |
 
 The stage benches simulate Magic's extraction of each leaf with the parallel
 fingers of a device written as one instance (scripts/merge_fingers.py), which
 cut the ripple bench from 14.4 to 8.6 CPU minutes at tt with the same figures.
+The sub-ADC search runs at ngspice's default reltol, which halves its time and
+stays within the search's 2.25 mV resolution.
 
 ## 4. Documents
 
