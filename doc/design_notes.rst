@@ -268,7 +268,20 @@ commit 92a46b6. Later notes name their own runs.
 
 4.3 Random decisions within 3 mV of a threshold
    Cause: the default reltol of 1e-3. Fix: reltol = 1e-4 in the sub-ADC and
-   comparator decks.
+   comparator decks. The sub-ADC deck later went back to the default reltol
+   to meet the CPU budget, because its threshold fit allows two misfits and
+   its 4.5 mV steps set the resolution. The 3-sigma threshold error moved
+   from 22.9 to 24.6 mV (clean-CI runs of 2c88696 and b9e01eb), and a sample
+   takes 33 CPU seconds instead of 54.
+
+4.4 Comparator undecided at ss_cold_rclow (open)
+   Symptom: in make crossed on commit ae02257 the comparator bench at
+   ss_cold_rclow found no decision within 10 ns of the strobe, where it read
+   2.15 ns on commit d40b9a6. Cause, as far as read: the bench steps the
+   input to 1 mV below the ideal threshold, the comparator's own offset
+   without mismatch is about -1 mV there, so almost no overdrive is left, and
+   since d40b9a6 the comparator drives 0.3 pF through output inverters. Fix:
+   open. The bench should step from the comparator's own threshold.
 
 5. Sequencer and flow
 =====================
