@@ -126,8 +126,8 @@ on eight cores, so they stand for CPU minutes.
 The stage benches simulate Magic's extraction of each leaf with the parallel
 fingers of a device written as one instance (scripts/merge_fingers.py), which
 cut the ripple bench from 14.4 to 8.6 CPU minutes at tt with the same figures.
-The sub-ADC search runs at ngspice's default reltol, which halves its time and
-stays within the search's 2.25 mV resolution.
+The sub-ADC search runs at ngspice's default reltol, which takes about 40% off
+its time and stays within the search's 2.25 mV resolution.
 
 ## 4. Documents
 
