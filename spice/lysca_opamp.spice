@@ -25,8 +25,8 @@ XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 
 * ------------------------------------------------------------------------------
 
 * low-Vt so the tail keeps 0.19 V under VX = 0.9 V at ss_cold; 2.8 uA/um
-* for gm/Id of 17; twenty units a side give 8 mS, for a closed-loop tau of
-* 2 ns at tt against the 1.6 pF on OUT (ten gave 3.4 ns)
+* for gm/Id of 17; twenty units a side give 8 mS, for a closed-loop tau at
+* tt of 2.05 ns on the schematic and 2.5 ns extracted (ten gave 3.4 and 4.2)
 XIP      XP     INP    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XIN      XN     INN    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
