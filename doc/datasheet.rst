@@ -290,7 +290,8 @@ The model bench runs the transistor stage at nine inputs over the full scale
 and compares the residues raw, without a fit (row model_agreement). The sndr
 bench drives the model with a coherent 9.995 MHz tone of 1.0 V pp, 4096
 points, and an ideal 8-bit back end of +-0.5 V full scale (row sndr, and
-row sndr_tt at the typical corner). The SNDR meets 56 dB at tt (58.8 dB) and
+row sndr_tt at the typical corner). In the clean-CI run of commit b9e01eb
+the SNDR meets 56 dB at tt (58.8 dB) and
 misses it at the other corners: at the hot corners the stage leaves about 4%
 of its overshoot in the residue, so a full-scale residue exceeds the back
 end's range, and at ss_cold the MDAC and the sub-ADC see the input 2.5 ns
@@ -315,7 +316,7 @@ dummies, with the two sides mirrored about the centre and the C2 units in the
 four centre places. The VX strips on metal5 run over the whole height of the
 array, a pair without vias covers the right dummy column, and a metal4 AVSS
 plate lies under the VX headers, so every C1 unit sees the same fringe from
-VX (within 0.08 fF, design note 7.7). The twelve CLS units of both sides
+VX (within 0.08 fF in the extraction of commit d485022, design note 7.7). The twelve CLS units of both sides
 interleave in one row.
 The op-amp's pair, cascodes and loads are rows of four-finger units in the
 order P N N P P N N P P N with a dummy at each row end, and its inputs and

@@ -452,7 +452,8 @@ commit 92a46b6. Later notes name their own runs.
    height of the array, the right dummy column carries a pair of strips
    without vias, a metal4 AVSS plate lies under the VX header and over the
    plate buses, and the plate switches start 6 um clear of the VX switches.
-   The six C1 units of a side now lie within 0.08 fF, at a cost of 48 fF more
+   The six C1 units of a side now lie within 0.08 fF (extraction of commit
+   d485022), at a cost of 48 fF more
    from each VX to AVSS. In stage bench runs of commit d485022 the
    residue error went from 1.26 to 0.64 mV at tt and from 1.95 to 1.75 mV at
    ff_hot, and was 0.73 mV at ss_hot. The cross coupling of the edge units to

@@ -276,21 +276,22 @@ are those that the runs showed.
      - Covered by
    * - E1
      - With the six leaves extracted, the fine phase's tau was 4.2 ns at tt
-       against 2.0 ns, and about 9% of the overshoot was left at PHI2E.
+       against 2.0 ns (loop bench on commit 9841d8f), and about 9% of the
+       overshoot was left at PHI2E.
      - major
      - Op-amp at twice its units (design note 3.11).
      - loop bench at every corner (tau_ns)
    * - E2
      - At ff_hot each op-amp output moved 0.28 V to remove the overshoot,
        past the 0.625 V where the telescopic stack keeps its gain, and the
-       ripple read 2.67 mV.
+       ripple read 2.67 mV (ripple run of commit 59a8cca).
      - major
      - Open. Eight CLS units a side moved it inside the swing but left the
        ramp of a full-scale input no time at ss_hot (design note 1.9).
      - ripple and stage benches at every corner
    * - E3
      - The wider op-amp's drawn CMC node holds a charge that leaves the first
-       fine phases 74 mV off VCM at tt.
+       fine phases 74 mV off VCM at tt (clean-CI run of commit b9e01eb).
      - major
      - Open (design note 3.12).
      - start-up bench at every corner
