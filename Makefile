@@ -27,7 +27,9 @@ build: cosim synth layout extract model
 # Stage at the typical corner
 # ------------------------------------------------------------------------------
 
-stage: cosim
+# the stage bench simulates the sequencer through d_cosim and the drawn core
+# from its extraction
+stage: cosim extract
 	signoff sim signoff/lysca.toml stage --corner tt
 
 # ------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ VD5 D5_SRC 0 0
 .control
 set num_threads=1
 save v(phi2e) v(xdut.xm.ampp) v(xdut.xm.ampn) v(vcm) v(ibias) v(xdut.vbp)
-+ v(xdut.xm.xo.vbn) v(xdut.xm.xo.vcasn) v(xdut.xm.xo.vcasp) v(xdut.xm.xo.vbcm)
++ v(xdut.xm.xo_vbn) v(xdut.xm.xo_vcasn) v(xdut.xm.xo_vcasp) v(xdut.xm.xo_vbcm)
 run
 let cm = (v(xdut.xm.ampp) + v(xdut.xm.ampn)) / 2 - v(vcm)
 
@@ -61,19 +61,19 @@ let away = (abs(deriv(v(xdut.vbp))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-let away = (abs(deriv(v(xdut.xm.xo.vbn))) gt 1e5) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo_vbn))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-let away = (abs(deriv(v(xdut.xm.xo.vcasn))) gt 1e5) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo_vcasn))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-let away = (abs(deriv(v(xdut.xm.xo.vcasp))) gt 1e5) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo_vcasp))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end
-let away = (abs(deriv(v(xdut.xm.xo.vbcm))) gt 1e5) * (time lt 399n) * time
+let away = (abs(deriv(v(xdut.xm.xo_vbcm))) gt 1e5) * (time lt 399n) * time
 if vecmax(away) > settled
   let settled = vecmax(away)
 end

@@ -103,6 +103,8 @@ def conversions(data, vdd, warmup):
         delay = stopped[0] - crossed[0] if len(stopped) and len(crossed) else np.nan
         window = (time >= start[-1]) & (time <= end[0])
         excursion = max(np.max(np.abs(data[side][window] - data["vcm"][window])) for side in ("xp", "xn"))
+        # the CLS plates sit on the op-amp's outputs from CLSA to the residue
+        amplifier = max(abs(at(time, data[side], instant) - at(time, data["vcm"], instant)) for side in ("xp", "xn"))
         records.append({
             "vin": at(time, data["vinp"], sampled - READ_AHEAD) - at(time, data["vinn"], sampled - READ_AHEAD),
             "decision": int(decision),
@@ -112,6 +114,8 @@ def conversions(data, vdd, warmup):
             "fired": bool(len(stopped)),
             "zcd_delay": delay,
             "excursion": excursion,
+            "amplifier": amplifier,
+            "vx_residue": at(time, data["vxp"], instant) - at(time, data["vxn"], instant),
         })
     if len(records) <= warmup:
         raise SpiceDataError(f"{len(records)} conversions found, more than {warmup} of warm-up are needed")
@@ -165,6 +169,8 @@ def report(data, vdd, warmup, kind):
             "coarse_error_max_mv": 1e3 * np.max(coarse),
             "zcd_missed": sum(not r["fired"] for r in records),
             "cls_excursion_mv": 1e3 * max(r["excursion"] for r in records),
+            "opamp_excursion_mv": 1e3 * max(r["amplifier"] for r in records),
+            "vx_residue_mv": 1e3 * max((r["vx_residue"] for r in records), key=abs),
             "reference_error_mv": 1e3 * max(abs(r["reference"] - VREF) for r in records),
             "release_delay_ns": 1e9 * release,
             "strobe_lag_ns": 1e9 * lag,

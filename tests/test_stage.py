@@ -225,3 +225,22 @@ def test_kick_at_the_sampling_edge_stays_out_of_the_input():
     figures, records, _ = stage.report(data, VDD, 2, "stage")
     assert [r["vin"] for r in records] == pytest.approx(LEVELS[2:], abs=1e-9)
     assert figures["residue_error_mv"] < 1e-6
+
+
+@pytest.mark.parametrize("order", [(4, 7), (7, 4)])
+def test_opamp_excursion_and_vx_pick_the_worst_conversion(order):
+    # at the residue instant one conversion leaves the plate 0.31 V low and
+    # another VX 4 mV negative; the others sit 20 mV and +1 mV off
+    data = waves(LEVELS)
+    cycle = (data["time"] // PERIOD).astype(int)
+    data["xn"] = np.where(cycle == order[0], 0.59, data["xn"])
+    data["vxp"] = data["vxp"] - np.where(cycle == order[1], 0.014, 0.009)
+    figures, *_ = stage.report(data, VDD, 2, "stage")
+    assert figures["opamp_excursion_mv"] == pytest.approx(310.0, abs=1e-6)
+    assert figures["vx_residue_mv"] == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_opamp_excursion_of_a_quiet_stage():
+    figures, *_ = stage.report(waves(LEVELS), VDD, 2, "stage")
+    assert figures["opamp_excursion_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["vx_residue_mv"] == pytest.approx(10.0, abs=1e-6)

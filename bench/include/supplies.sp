@@ -18,11 +18,6 @@ XNSNP NBN    PHI2EB VCM  AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as
 XNIN  PHI2EB PHI2E  0    0    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNIP  PHI2EB PHI2E  AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring between the drawn leaves on OUT, from the extracted lysca_mdac, while
-* the decks join the extracted leaves by the schematic's wires
-CWOP OUTP 0 96f
-CWON OUTN 0 72f
-
 * supplies through 2 ohm
 RAVDD AVDD_SRC AVDD 2
 VDVDD DVDD_SRC 0 {dvdd}
