@@ -24,12 +24,12 @@ module lysca_sequencer (
 
     logic [3:0] next_tick;
     logic       fine_early;
+    logic       phi1_late;
     logic       phi2_late;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             next_tick  <= 4'd0;
-            phi1       <= 1'b0;
             phi1e      <= 1'b0;
             latch      <= 1'b0;
             phi2e      <= 1'b0;
@@ -38,13 +38,12 @@ module lysca_sequencer (
             fine_early <= 1'b0;
         end else begin
             next_tick  <= next_tick + 4'd1;
-            phi1       <= next_tick < 4'd7;
             phi1e      <= next_tick < 4'd6;
             latch      <= next_tick >= 4'd6 && next_tick < 4'd15;
-            phi2e      <= next_tick >= 4'd8 && next_tick < 4'd15;
-            preset     <= next_tick == 4'd8;
-            ramp       <= next_tick >= 4'd9 && next_tick < 4'd11;
-            fine_early <= next_tick >= 4'd11 && next_tick < 4'd15;
+            phi2e      <= next_tick >= 4'd7 && next_tick < 4'd15;
+            preset     <= next_tick == 4'd7;
+            ramp       <= next_tick >= 4'd8 && next_tick < 4'd10;
+            fine_early <= next_tick >= 4'd10 && next_tick < 4'd15;
         end
     end
 
@@ -54,17 +53,21 @@ module lysca_sequencer (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            phi1_late  <= 1'b0;
             phi2_late  <= 1'b0;
             clsa       <= 1'b0;
         end else begin
+            phi1_late  <= phi1e;
             phi2_late  <= phi2e;
             clsa       <= fine_early;
         end
     end
 
-    // PHI2 and FINE are each the OR of a rising-edge flop and the same phase
-    // half a tick later. Every edge of the OR comes while its other input is
-    // held high, so the gate cannot glitch.
+    // PHI1, PHI2 and FINE are each the OR of a rising-edge flop and its copy
+    // half a tick later. The two inputs never move on the same edge, and the
+    // copy rises and the flop falls while the other input is high, so the
+    // gate cannot glitch.
+    assign phi1 = phi1e | phi1_late;
     assign phi2 = phi2e | phi2_late;
     assign fine = fine_early | clsa;
 

@@ -11,15 +11,15 @@ HALF_TICKS = 32
 
 # rise and fall of each output, in half ticks after tick 0
 SCHEDULE = {
-    "phi1":   (0, 14),
+    "phi1":   (0, 13),
     "phi1e":  (0, 12),
     "latch":  (12, 30),
-    "phi2":   (16, 31),
-    "phi2e":  (16, 30),
-    "preset": (16, 18),
-    "ramp":   (18, 22),
-    "fine":   (22, 31),
-    "clsa":   (23, 31),
+    "phi2":   (14, 31),
+    "phi2e":  (14, 30),
+    "preset": (14, 16),
+    "ramp":   (16, 20),
+    "fine":   (20, 31),
+    "clsa":   (21, 31),
 }
 
 
