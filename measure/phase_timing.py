@@ -1,5 +1,5 @@
 # ==============================================================================
-# phase_timing.py : edges and pair skew of the switch phases
+# phase_timing.py : edges, pair skew and intervals of the switch phases
 # ==============================================================================
 
 import argparse
@@ -19,6 +19,12 @@ PAIRS = [("PHI1", "PHI1B"), ("PHI1E", "PHI1EB"), ("PHI2", "PHI2B"),
 
 # complements idle high
 INVERTED = {low for _, low in PAIRS}
+
+# intervals at the switch gates, from the first edge to the second
+INTERVALS = {
+    "fine_window":          (("CLSA", "rise"), ("PHI2E", "fall")),
+    "phi1_phi2_nonoverlap": (("PHI1", "fall"), ("PHI2", "rise")),
+}
 
 
 # ------------------------------------------------------------------------------
@@ -65,14 +71,22 @@ class Pulse:
 # Figures
 # ------------------------------------------------------------------------------
 
-def measure(data, vdd, start, stop):
-    """Return the slowest 10-90 % edge and the largest skew of a complement pair,
-    each as (seconds, description), over the pulses between start and stop."""
+def phase_pulses(data, vdd, start, stop):
+    """One Pulse of every phase between start and stop."""
+    missing = [name for name in ["time", *SIGNALS] if name not in data]
+    if missing:
+        raise SpiceDataError(f"no waveform of {', '.join(missing)}")
     time = data["time"]
     if time[0] > start or time[-1] < stop:
         raise SpiceDataError(f"the waveforms run from {time[0]:g} to {time[-1]:g} s, not over {start:g} to {stop:g} s")
     inside = (time >= start) & (time <= stop)
-    pulses = {name: Pulse(name, time[inside], data[name][inside], vdd) for name in SIGNALS}
+    return {name: Pulse(name, time[inside], data[name][inside], vdd) for name in SIGNALS}
+
+
+def measure(data, vdd, start, stop):
+    """Return the slowest 10-90 % edge and the largest skew of a complement pair,
+    each as (seconds, description), over the pulses between start and stop."""
+    pulses = phase_pulses(data, vdd, start, stop)
 
     edges = [(pulse.edge[kind], f"{name} {kind}") for name, pulse in pulses.items() for kind in ("rise", "fall")]
     skews = []
@@ -83,8 +97,16 @@ def measure(data, vdd, start, stop):
     return max(edges), max(skews)
 
 
+def intervals(data, vdd, start, stop):
+    """Time from the first edge to the second of each of INTERVALS, in seconds.
+    The sign is kept, so phases in the wrong order read negative."""
+    pulses = phase_pulses(data, vdd, start, stop)
+    return {name: pulses[last].at[last_kind] - pulses[first].at[first_kind]
+            for name, ((first, first_kind), (last, last_kind)) in INTERVALS.items()}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Edges and pair skew of the switch phases.")
+    parser = argparse.ArgumentParser(description="Edges, pair skew and intervals of the switch phases.")
     parser.add_argument("table", help="wrdata file of the phases, in the order of SIGNALS")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--start", type=float, required=True, help="window start, s")
@@ -94,6 +116,7 @@ def main(argv=None):
     try:
         data = read_wrdata(arguments.table, SIGNALS)
         (edge, edge_name), (skew, skew_name) = measure(data, arguments.vdd, arguments.start, arguments.stop)
+        spans = intervals(data, arguments.vdd, arguments.start, arguments.stop)
     except SpiceDataError as error:
         print(f"phase_timing: {error}", file=sys.stderr)
         return 1
@@ -102,6 +125,8 @@ def main(argv=None):
     print(f"edge_max_ps = {edge * 1e12:.1f}")
     print(f"largest pair skew: {skew_name}")
     print(f"pair_skew_max_ps = {skew * 1e12:.1f}")
+    for name, span in spans.items():
+        print(f"{name}_ns = {span * 1e9:.3f}")
     return 0
 
 

@@ -1,12 +1,12 @@
 # ==============================================================================
-# test_phase_timing.py : edges and pair skew of the switch phases
+# test_phase_timing.py : edges, pair skew and intervals of the switch phases
 # ==============================================================================
 
 import numpy as np
 import pytest
 
 from measure import phase_timing
-from measure.phase_timing import INVERTED, SIGNALS, measure
+from measure.phase_timing import INVERTED, SIGNALS, intervals, measure
 from measure.spice_data import SpiceDataError
 
 VDD = 1.8
@@ -28,6 +28,23 @@ def phases(**changes):
         data[name] = trapezoid(start, start + 20e-9, inverted=name in INVERTED)
     for name, wave in changes.items():
         data[name] = wave
+    return data
+
+
+# rise and fall in ticks of 3.125 ns after tick 0 at 1 ns; each complement
+# mirrors its phase
+TICK = 3.125e-9
+SCHEDULE = {"PHI1": (0, 6.5), "PHI1E": (0, 6), "PHI2": (7, 15.5), "PHI2E": (7, 15),
+            "PRESET": (7, 8), "RAMP": (8, 10), "COARSE": (7, 10), "FINE": (10, 15.5),
+            "CLSA": (10.5, 15.5), "STROBE": (6.1, 15)}
+
+
+def conversion(**ticks):
+    """One conversion of the schedule, with edges moved by ticks={name: (rise, fall)}."""
+    data = {"time": TIME}
+    for name in SIGNALS:
+        rise, fall = ticks.get(name.removesuffix("B"), SCHEDULE[name.removesuffix("B")])
+        data[name] = trapezoid(1e-9 + rise * TICK, 1e-9 + fall * TICK, inverted=name in INVERTED)
     return data
 
 
@@ -83,6 +100,37 @@ def test_short_run_fails():
         measure(phases(), VDD, 0, 60e-9)
 
 
+def test_intervals_of_the_schedule():
+    spans = intervals(conversion(), VDD, 0, 49.9e-9)
+    assert spans["fine_window"] == pytest.approx(4.5 * TICK, abs=2e-12)
+    assert spans["phi1_phi2_nonoverlap"] == pytest.approx(0.5 * TICK, abs=2e-12)
+
+
+def test_intervals_keep_their_sign():
+    # PHI2 rising before PHI1 falls overlaps, and CLSA rising after PHI2E falls
+    # leaves no fine phase; neither may read as a positive gap
+    spans = intervals(conversion(PHI1=(0, 7.2), CLSA=(15.25, 15.5)), VDD, 0, 49.9e-9)
+    assert spans["phi1_phi2_nonoverlap"] == pytest.approx(-0.2 * TICK, abs=2e-12)
+    assert spans["fine_window"] == pytest.approx(-0.25 * TICK, abs=2e-12)
+
+
+def test_intervals_take_the_named_edges():
+    # the other edge of each phase moves, the intervals do not
+    spans = intervals(conversion(PHI1=(1, 6.5), PHI2=(7, 14), CLSA=(10.5, 12), PHI2E=(3, 15)),
+                      VDD, 0, 49.9e-9)
+    assert spans["fine_window"] == pytest.approx(4.5 * TICK, abs=2e-12)
+    assert spans["phi1_phi2_nonoverlap"] == pytest.approx(0.5 * TICK, abs=2e-12)
+
+
+def test_intervals_missing_phase_fails():
+    data = conversion()
+    del data["PHI2E"]
+    with pytest.raises(SpiceDataError, match="no waveform of PHI2E"):
+        intervals(data, VDD, 0, 49.9e-9)
+    with pytest.raises(SpiceDataError, match="CLSA: 0 rises"):
+        intervals(dict(conversion(), CLSA=np.zeros_like(TIME)), VDD, 0, 49.9e-9)
+
+
 def test_cli(tmp_path, capsys):
     data = phases()
     table = np.column_stack([data["time"]] + [data[name] for name in SIGNALS])[::10]
@@ -93,6 +141,18 @@ def test_cli(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "edge_max_ps = 80.0" in output
     assert "pair_skew_max_ps = 1000.0" in output
+
+
+def test_cli_intervals(tmp_path, capsys):
+    data = conversion()
+    table = np.column_stack([data["time"]] + [data[name] for name in SIGNALS])[::10]
+    path = tmp_path / "phases.txt"
+    header = " time " + " ".join(f"v({name})" for name in SIGNALS)
+    np.savetxt(path, table, header=header, comments="")
+    assert phase_timing.main([str(path), "--vdd", "1.8", "--start", "0", "--stop", "49.9e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["fine_window_ns"]) == pytest.approx(14.0625, abs=0.002)
+    assert float(printed["phi1_phi2_nonoverlap_ns"]) == pytest.approx(1.5625, abs=0.002)
 
 
 @pytest.mark.parametrize("text", ["", " time v(PHI1)\n 0 1.8\n", " time " + "x " * 18 + "\n 0 abc\n"])
