@@ -17,14 +17,14 @@ RDDT     vddt   AVDDT  2
 IBT      AVDDB  IBIAST 50u
 XBT      AVDDB  0      IBIAST VBPT   lysca_bias
 
-* FINE from tick 11 to 15.5, CLSA from 11.5 to 15.5, 100 ps edges
-VFT      ft     0      pulse(0 {vdd} 5n 100p 100p 13.9625n 50n)
+* FINE from tick 10 to 15.5, CLSA from 10.5 to 15.5, 100 ps edges
+VFT      ft     0      pulse(0 {vdd} 5n 100p 100p 17.0875n 50n)
 RFT      ft     FINET  50
-VFBT     fbt    0      pulse({vdd} 0 5n 100p 100p 13.9625n 50n)
+VFBT     fbt    0      pulse({vdd} 0 5n 100p 100p 17.0875n 50n)
 RFBT     fbt    FINEBT 50
-VCT      ct     0      pulse(0 {vdd} 6.5625n 100p 100p 12.4n 50n)
+VCT      ct     0      pulse(0 {vdd} 6.5625n 100p 100p 15.525n 50n)
 RCT      ct     CLSAT  50
-VCBT     cbt    0      pulse({vdd} 0 6.5625n 100p 100p 12.4n 50n)
+VCBT     cbt    0      pulse({vdd} 0 6.5625n 100p 100p 15.525n 50n)
 RCBT     cbt    CLSABT 50
 
 XOT      AVDDT  0      INPT   INNT   OUTPT  OUTNT  VCM    IBIAST VBPT
@@ -76,10 +76,11 @@ let gi = imag(v(OUTPA) - v(OUTNA))
 wrdata opamp_ac.txt gr gi
 
 * two fine phases, with copy A's 1 F couplers shrunk so they do not hold
-* the time step down
+* the time step down. The run stops before FINE falls a second time, which
+* no figure needs: ngspice stops at that edge with the timestep too small.
 alter CACP = 1f
 alter CACN = 1f
-tran 10p 75n
+tran 10p 72n
 let iop = -i(VDDT)
 let vsup = v(AVDDT)
 let fine = v(FINET)
