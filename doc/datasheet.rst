@@ -142,7 +142,7 @@ table.
      - Action
    * - PHI1
      - 0
-     - 7
+     - 6.5
      - input plates track VIN
    * - PHI1E
      - 0
@@ -153,34 +153,34 @@ table.
      - 15
      - comparator window; the strobe also waits for PHI1E low at the switch gates
    * - PHI2
-     - 8
+     - 7
      - 15.5
      - DAC plates to VREFP or VREFN by decision, C2 plates to OUT
    * - PHI2E
-     - 8
+     - 7
      - 15
      - next stage samples; its fall is the residue instant
    * - PRESET
+     - 7
      - 8
-     - 9
      - OUTP to AVSS, OUTN to AVDD
    * - RAMP
-     - 9
-     - 11
+     - 8
+     - 10
      - ramps run until STOP, a 6.25 ns window
    * - FINE
-     - 11
+     - 10
      - 15.5
      - op-amp on, its outputs held at VCM until CLSA
    * - CLSA
-     - 11.5
+     - 10.5
      - 15.5
-     - CLS plates on the op-amp outputs, 10.9 ns of settling before PHI2E falls
+     - CLS plates on the op-amp outputs, 14.06 ns of settling before PHI2E falls
 
 The ideal transfer is OUT = 4 VIN - D Vref, with Vref = VREFP - VREFN = 0.5 V
 and D from -3 to +3. The thresholds lie at +-Vref/8, +-3 Vref/8 and
 +-5 Vref/8. The CLS plates sit at VCM while PRESET or RAMP is high and float
-between tick 11 and 11.5, so the op-amp takes over from the ramps without a
+between tick 10 and 10.5, so the op-amp takes over from the ramps without a
 step. Everything that disturbs OUT at the end of a conversion (PHI2, FINE and
 CLSA falling) comes after PHI2E has fallen.
 

@@ -303,6 +303,25 @@ commit 92a46b6. Later notes name their own runs.
    reset to 15 through slow set flops. Fix: the register holds the next tick,
    resets to 0 and is decoded directly.
 
+5.5 Op-amp bench stopped at the second fall of FINE
+   Symptom: with the schedule of review F5 (FINE from tick 10, CLSA from
+   10.5), the op-amp bench stopped with "timestep too small" at 72.19 ns, the
+   second fall of FINE and CLSA in its clocked copy, at every corner. Cause,
+   as far as read: ngspice's step control at that edge, not the circuit. No
+   node of the clocked copy jumps there, and moving the edge by 1 ns or
+   writing the sources as PWL failed the same way, while a 50 ps maximum step
+   moved the turn-on time from 1.63 to 2.04 ns. Fix: the run ends at 72 ns,
+   after the residue instant at 70.68 ns, which is the last time any figure
+   reads.
+
+5.6 Flow's setup slack halved by the new schedule
+   Symptom: setup slack 0.059 ns against 0.109 ns with the old schedule (flow
+   runs of commits 1fb84af and c4a053b). Cause: PHI2E now equals bit 3 of the
+   tick register, synthesis merges the two flops, and the merged flop drives
+   the counter, the falling-edge copy of PHI2E, the OR gate and the pin, so
+   its half-tick path to the copy is the worst. Fix: none needed, the slack is
+   met at the slow corner with the 5% derate.
+
 6. Coarse phase
 ===============
 
