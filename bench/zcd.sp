@@ -25,6 +25,11 @@ XZ AVDD 0 VXP VXN IBIAS COARSE COARSEB STOP STOPB lysca_zcd
 XRP AVDD 0 RAMPP IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_p
 XRN AVDD 0 RAMPN IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_n
 
+* wiring of the drawn core between the ZCD and the ramp sources: the net's
+* capacitance in the extracted lysca_mdac less that of the three leaves
+CWSTOP  STOP  0 34.3f
+CWSTOPB STOPB 0 35.6f
+
 * ammeters on the ramp outputs
 VMP RAMPP OUTP 0
 VMN OUTN RAMPN 0
@@ -105,7 +110,11 @@ VRAMPB RAMPB 0 PWL(0n {vdd} 6.25n {vdd} 6.35n 0 12.5n 0 12.6n {vdd} 31.25n {vdd}
 * Run
 * ==============================================================================
 * Three residues at the nominal units, then the fastest ramp, whose units of
-* 8.76 um on the cap-high corner hold the 180 fF of a cap-low unit.
+* 8.76 um on the cap-high corner hold the 180 fF of a cap-low unit. The
+* current counts as steered once both sides have fallen to half their value
+* at the crossing. The spread is that of the three nominal cases, and the
+* latest steered current, counted from the rise of RAMP, must fall within its
+* 6.25 ns.
 
 .tran 10p 40n
 
@@ -116,6 +125,10 @@ set residues = ( -0.5 0 0.5 -0.5 0 0.5 )
 set sides = ( 10 10 10 8.76 8.76 8.76 )
 let worst = 0
 let worst_steer = 0
+let worst_overshoot = 0
+let nominal_max = -1e3
+let nominal_min = 1e3
+let latest = 0
 foreach k 1 2 3 4 5 6
   set case = $cases[$k]
   alterparam residue = $residues[$k]
@@ -128,15 +141,18 @@ foreach k 1 2 3 4 5 6
   meas tran t_cross_$case when vx=0 rise=1 from=31.35n
   meas tran t_stop_$case when v(stop)=$&half rise=1 from=31.35n
   let crossing = t_cross_$case
-  meas tran i_ramp_$case find i(vmp) at=$&crossing
-  let steered = i_ramp_$case / 2
-  meas tran t_steer_$case when i(vmp)=$&steered fall=1 from=$&crossing
+  meas tran i_ramp_p_$case find i(vmp) at=$&crossing
+  meas tran i_ramp_n_$case find i(vmn) at=$&crossing
+  let steered_p = i_ramp_p_$case / 2
+  let steered_n = i_ramp_n_$case / 2
+  meas tran t_steer_p_$case when i(vmp)=$&steered_p fall=1 from=$&crossing
+  meas tran t_steer_n_$case when i(vmn)=$&steered_n fall=1 from=$&crossing
   let speed = deriv(out)
   meas tran slope_$case find speed at=$&crossing
   meas tran out_cross_$case find out at=$&crossing
   meas tran out_end_$case find out at=38.5n
   let delay = 1e9 * (t_stop_$case - t_cross_$case)
-  let steer = 1e9 * (t_steer_$case - t_cross_$case)
+  let steer = 1e9 * (max(t_steer_p_$case, t_steer_n_$case) - t_cross_$case)
   let slope = 1e-9 * slope_$case / 2
   let overshoot = 1e3 * (out_end_$case - out_cross_$case)
   echo "zcd_delay_ns_$case = $&delay"
@@ -145,9 +161,19 @@ foreach k 1 2 3 4 5 6
   echo "zcd_overshoot_mv_$case = $&overshoot"
   let worst = max(worst, delay)
   let worst_steer = max(worst_steer, steer)
+  let worst_overshoot = max(worst_overshoot, overshoot)
+  let latest = max(latest, 1e9 * (max(t_steer_p_$case, t_steer_n_$case) - 31.25n))
+  if $k le 3
+    let nominal_max = max(nominal_max, overshoot)
+    let nominal_min = min(nominal_min, overshoot)
+  end
 end
+let spread = nominal_max - nominal_min
 echo "zcd_delay_ns = $&worst"
 echo "zcd_steer_delay_ns = $&worst_steer"
+echo "zcd_overshoot_mv = $&worst_overshoot"
+echo "zcd_overshoot_spread_mv = $&spread"
+echo "zcd_steered_after_ramp_ns = $&latest"
 .endc
 
 .end
