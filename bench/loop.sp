@@ -72,9 +72,9 @@ XC       AVDD   0      OUTP   OUTN   AMPP   AMPN   VCM    COARSE COARSEB CLSA   
 +        PRESET PRESETB lysca_cls
 XO       AVDD   0      VXN    VXP    OAP    OAN    VCM    IBIAS  VBP    FINE   FINEB
 +        CLSA   CLSAB  lysca_opamp
-XZ       AVDD   0      VXP    VXN    IBIAS  COARSE COARSEB STOP   STOPB  lysca_zcd
-XRP      AVDD   0      OUTP   IBIAS  VBP    RAMP   RAMPB  STOP   STOPB  lysca_ramp_p
-XRN      AVDD   0      OUTN   IBIAS  VBP    RAMP   RAMPB  STOP   STOPB  lysca_ramp_n
+XZ       AVDD   0      VXP    VXN    IBIAS  COARSE COARSEB STOP   lysca_zcd
+XRP      AVDD   0      OUTP   IBIAS  VBP    RAMP   RAMPB  STOP   lysca_ramp_p
+XRN      AVDD   0      OUTN   IBIAS  VBP    RAMP   RAMPB  STOP   lysca_ramp_n
 
 * estimated wiring on OUT
 CWP      OUTP   0      0.2p

@@ -52,7 +52,7 @@ XSS      AVDD   0      VINPS  VINNS  VCMS   VREFPS VREFNS VXPS   VXNS   OUTPS  O
 * op-amp and detector off, as gate loads on VX
 XOS      AVDD   0      VXNS   VXPS   AMPPS  AMPNS  VCMS   IBIAS  VBP    lo     hi
 +        lo     hi     lysca_opamp
-XZS      AVDD   0      VXPS   VXNS   IBIAS  lo     hi     STOPS  STOPBS lysca_zcd
+XZS      AVDD   0      VXPS   VXNS   IBIAS  lo     hi     STOPS  lysca_zcd
 RDOPS    OUTPS  VCMS   1G noisy=0
 RDONS    OUTNS  VCMS   1G noisy=0
 
@@ -95,9 +95,9 @@ XCF      AVDD   0      OUTPF  OUTNF  AMPPF  AMPNF  VCMF   lo     hi     CLSAF  C
 +        lo     hi     lysca_cls
 XOF      AVDD   0      VXNF   VXPF   AMPPF  AMPNF  VCMF   IBIAS  VBP    FINEF  FINEBF
 +        CLSAF  CLSABF lysca_opamp
-XZF      AVDD   0      VXPF   VXNF   IBIAS  lo     hi     STOPF  STOPBF lysca_zcd
-XRPF     AVDD   0      OUTPF  IBIAS  VBP    lo     hi     STOPF  STOPBF lysca_ramp_p
-XRNF     AVDD   0      OUTNF  IBIAS  VBP    lo     hi     STOPF  STOPBF lysca_ramp_n
+XZF      AVDD   0      VXPF   VXNF   IBIAS  lo     hi     STOPF  lysca_zcd
+XRPF     AVDD   0      OUTPF  IBIAS  VBP    lo     hi     STOPF  lysca_ramp_p
+XRNF     AVDD   0      OUTNF  IBIAS  VBP    lo     hi     STOPF  lysca_ramp_n
 
 * estimated wiring on OUT
 CWPF     OUTPF  0      0.2p

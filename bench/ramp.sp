@@ -23,14 +23,13 @@ IBIAS AVDD IBIAS 50u
 XB AVDD 0 IBIAS VBP lysca_bias
 
 VSTOP STOP 0 0
-VSTOPB STOPB 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Sources on a swept output
 * ------------------------------------------------------------------------------
 
-XRPD AVDD 0 OUTPD IBIAS VBP ON OFF STOP STOPB lysca_ramp_p
-XRND AVDD 0 OUTND IBIAS VBP ON OFF STOP STOPB lysca_ramp_n
+XRPD AVDD 0 OUTPD IBIAS VBP ON OFF STOP lysca_ramp_p
+XRND AVDD 0 OUTND IBIAS VBP ON OFF STOP lysca_ramp_n
 VON ON 0 {vdd}
 VOFF OFF 0 0
 VOUTP OUTPD 0 0
@@ -40,8 +39,8 @@ VOUTN OUTND 0 {vdd}
 * Sources charging 1.83 pF
 * ------------------------------------------------------------------------------
 
-XRP AVDD 0 RAMPP IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_p
-XRN AVDD 0 RAMPN IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_n
+XRP AVDD 0 RAMPP IBIAS VBP RAMP RAMPB STOP lysca_ramp_p
+XRN AVDD 0 RAMPN IBIAS VBP RAMP RAMPB STOP lysca_ramp_n
 VMP RAMPP OUTP 0
 VMN OUTN RAMPN 0
 CLP OUTP 0 1.83p

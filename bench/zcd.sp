@@ -21,14 +21,13 @@ IBIAS AVDD IBIAS 50u
 * configurations that do not list it
 .include spice/lysca_bias.spice
 XB AVDD 0 IBIAS VBP lysca_bias
-XZ AVDD 0 VXP VXN IBIAS COARSE COARSEB STOP STOPB lysca_zcd
-XRP AVDD 0 RAMPP IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_p
-XRN AVDD 0 RAMPN IBIAS VBP RAMP RAMPB STOP STOPB lysca_ramp_n
+XZ AVDD 0 VXP VXN IBIAS COARSE COARSEB STOP lysca_zcd
+XRP AVDD 0 RAMPP IBIAS VBP RAMP RAMPB STOP lysca_ramp_p
+XRN AVDD 0 RAMPN IBIAS VBP RAMP RAMPB STOP lysca_ramp_n
 
 * wiring of the drawn core between the ZCD and the ramp sources: the net's
 * capacitance in the extracted lysca_mdac less that of the three leaves
-CWSTOP  STOP  0 34.3f
-CWSTOPB STOPB 0 35.6f
+CWSTOP STOP 0 26.9f
 
 * ammeters on the ramp outputs
 VMP RAMPP OUTP 0

@@ -6,7 +6,7 @@
 # the op-amp are mirrored left to right, so that the op-amp's outputs meet the
 # CLS across channel A, and the ZCD is drawn upside down, so that its inputs
 # lie in the order of the op-amp's. The ramp sources sit by the sampler's OUT
-# ports, and STOP and STOPB run between them and the ZCD in channel S.
+# ports, and STOP runs from the ZCD to both of them in channel S.
 #
 # Every strap is straight. A port leaves its leaf level to a metal3 track of
 # its channel (on metal4 where it crosses the leaf), and the tracks of a net
@@ -86,8 +86,8 @@ proc subckt_used {cell} {
 set core_ports [subckt_ports lysca_mdac]
 set instances  [subckt_instances lysca_mdac]
 
-# A port that no device of its leaf uses (a ramp source's STOP or STOPB of
-# the other side) gets no strap, which would only load its net.
+# A port that no device of its leaf uses (the RAMPB or IBIAS of a ramp
+# source) gets no strap, which would only load its net.
 set port_net [dict create]
 dict for {inst entry} $instances {
     lassign $entry cell nets
@@ -133,7 +133,7 @@ set bias_nets {IBIAS VBP}
 proc wire_gap {net} {
     if {$net in {OUTP OUTN}} { return 3.0 }
     if {$net in $::bias_nets} { return 12.0 }
-    return [expr {$net in {STOP STOPB} ? 2.0 : 0.0}]
+    return [expr {$net eq "STOP" ? 2.0 : 0.0}]
 }
 
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -251,6 +251,8 @@ proc leaf_channel {inst} {
     return ""
 }
 
+# STOP takes the track nearest the leaves, because all of its ports face it
+# and its wiring sets the delay to the dumps
 proc channel_nets {channel} {
     set nets {}
     dict for {inst ports} $::port_net {
@@ -259,6 +261,9 @@ proc channel_nets {channel} {
             if {$net in $::vx_nets || $net in $::amp_nets || $net in $nets} { continue }
             lappend nets $net
         }
+    }
+    if {"STOP" in $nets} {
+        set nets [concat STOP [lsearch -all -inline -not -exact $nets STOP]]
     }
     return $nets
 }

@@ -2,16 +2,17 @@
 # lysca_ramp.tcl : cascoded ramp sources of both sides
 # ==============================================================================
 # One proc draws both sources as one row between the supply rails and a bus
-# stack. Side N puts the complementary device in each place and is mirrored
-# about y = 0, so its buses lie below its row and its rails above.
+# stack. Side N is mirrored about y = 0, so its buses lie below its row and
+# its rails above. The enable drive sits by the enable and the dump drive by
+# the dump, with STOP's gates at the right edge, nearest the core's track.
 
 # ------------------------------------------------------------------------------
 # Devices (model, name, w per finger, l, fingers, gate, terminal A, terminal B, body)
 # ------------------------------------------------------------------------------
 
 set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
-set hvt  sky130_fd_pr__pfet_01v8_hvt
 set res  sky130_fd_pr__res_high_po
 
 set ramp_devices(P) [list \
@@ -24,14 +25,20 @@ set ramp_devices(P) [list \
     [list $pfet XKC  30   20   1  GC    AVDD AVDD AVDD] \
     [list $pfet XMS  22   0.35 20 GS    AVDD S1   AVDD] \
     [list $pfet XSO  10   0.15 6  GO    S1   S2   AVDD] \
-    [list $pfet XSD  10   0.15 6  GD    S2   AVSS AVDD] \
+    [list $nfet XOA  2    0.15 3  RAMP  GOM  GO   AVSS] \
+    [list $nfet XOB  2    0.15 3  GDL   AVSS GOM  AVSS] \
+    [list $pfet XOC  2    0.15 2  RAMP  AVDD GO   AVDD] \
+    [list $pfet XOD  2    0.15 1  GDL   AVDD GO   AVDD] \
+    [list $pfet XLBP 0.84 0.15 1  GDI   AVDD GDL  AVDD] \
+    [list $nfet XLBN 0.42 0.15 1  GDI   AVSS GDL  AVSS] \
     [list $pfet XMC  22   0.35 20 GC    S2   OUT  AVDD] \
-    [list $nfet XGON 2.6  0.15 1  RAMP  AVSS GO   AVSS] \
-    [list $hvt  XGOP 2    0.15 2  RAMP  AVDD GO   AVDD] \
-    [list $nfet XGDA 2.6  0.15 1  RAMP  GDM  GD   AVSS] \
-    [list $nfet XGDB 2.6  0.15 1  STOP  AVSS GDM  AVSS] \
-    [list $hvt  XGDC 2    0.15 2  RAMP  AVDD GD   AVDD] \
-    [list $hvt  XGDD 2    0.15 2  STOP  AVDD GD   AVDD]]
+    [list $pfet XSD  10   0.15 6  GD    S2   AVSS AVDD] \
+    [list $pfet XGC  2    0.15 2  RAMP  AVDD GD   AVDD] \
+    [list $nfet XGB  2    0.15 6  RAMP  AVSS GDM  AVSS] \
+    [list $nlvt XGA  2    0.15 6  STOP  GDM  GD   AVSS] \
+    [list $pfet XGD  1    0.15 1  STOP  AVDD GD   AVDD] \
+    [list $pfet XLAP 0.84 0.15 1  GD    AVDD GDI  AVDD] \
+    [list $nfet XLAN 0.42 0.15 1  GD    AVSS GDI  AVSS]]
 
 set ramp_devices(N) [list \
     [list $pfet XPBS 6    1    2  VBP    AVDD GS   AVDD] \
@@ -43,19 +50,25 @@ set ramp_devices(N) [list \
     [list $nfet XKC  30   20   1  GC     AVSS AVSS AVSS] \
     [list $nfet XMS  15.4 0.5  10 GS     AVSS S1   AVSS] \
     [list $nfet XSO  6.25 0.15 4  GO     S1   S2   AVSS] \
-    [list ${nfet}_lvt XSD 6.25 0.15 4 GD S2   AVDD AVSS] \
+    [list $pfet XOA  2    0.15 3  GDL    AVDD GOM  AVDD] \
+    [list $pfet XOB  2    0.15 3  RAMPB  GOM  GO   AVDD] \
+    [list $nfet XOC  2    0.15 1  RAMPB  AVSS GO   AVSS] \
+    [list $nfet XOD  1    0.15 1  GDL    AVSS GO   AVSS] \
     [list $nfet XMC  15.4 0.5  10 GC     S2   OUT  AVSS] \
-    [list $nfet XGON 2.6  0.15 1  RAMPB  AVSS GO   AVSS] \
-    [list $hvt  XGOP 2    0.15 2  RAMPB  AVDD GO   AVDD] \
-    [list $nfet XGDA 2.6  0.15 1  RAMPB  AVSS GD   AVSS] \
-    [list $nfet XGDB 2.6  0.15 1  STOPB  AVSS GD   AVSS] \
-    [list $hvt  XGDC 2    0.15 2  RAMPB  AVDD GDM  AVDD] \
-    [list $hvt  XGDD 2    0.15 2  STOPB  GDM  GD   AVDD]]
+    [list $nlvt XSD  6.25 0.15 4  GD     S2   AVDD AVSS] \
+    [list $nfet XGN  2    0.15 2  X      AVSS GD   AVSS] \
+    [list $pfet XGP  2    0.15 8  X      AVDD GD   AVDD] \
+    [list $pfet XLP  0.84 0.15 1  X      AVDD GDL  AVDD] \
+    [list $nfet XLN  0.42 0.15 1  X      AVSS GDL  AVSS] \
+    [list $pfet XXC  2    0.15 2  RAMP   AVDD X    AVDD] \
+    [list $nfet XXB  2    0.15 4  RAMP   AVSS XM   AVSS] \
+    [list $nlvt XXA  2    0.15 4  STOP   XM   X    AVSS] \
+    [list $pfet XXD  1    0.15 1  STOP   AVDD X    AVDD]]
 
 # ports that a side does not use end the stack as pads
-set ramp_buses(P) {STOP GD GO GDM RAMP S1 S2 GS GCX GC IBIAS {OUT 1.2} STOPB RAMPB VBP}
-set ramp_buses(N) {STOPB GD GO GDM RAMPB S1 S2 GS GCX GC VBP {OUT 1.2} STOP RAMP IBIAS}
-set ramp_ports {AVSS AVDD IBIAS VBP RAMP RAMPB STOP STOPB OUT}
+set ramp_buses(P) {STOP GD GDM GDI GDL GO GOM RAMP S1 S2 GS GCX GC IBIAS {OUT 1.2} RAMPB VBP}
+set ramp_buses(N) {STOP X XM GD GDL GO GOM RAMP RAMPB S1 S2 GS GCX GC VBP {OUT 1.2} IBIAS}
+set ramp_ports {AVSS AVDD IBIAS VBP RAMP RAMPB STOP OUT}
 
 # ------------------------------------------------------------------------------
 # One source

@@ -17,7 +17,6 @@ set mirror 1
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
-set hvt  sky130_fd_pr__pfet_01v8_hvt
 
 set zcd_devices [list \
     [list $nfet XT    16  1    20 IBIAS   AVSS T     AVSS] \
@@ -32,16 +31,14 @@ set zcd_devices [list \
     [list $pfet XLD   4   0.15 4  D1      AVDD D1    AVDD] \
     [list $nfet XR    0.5 0.15 1  COARSEB AVSS A     AVSS] \
     [list $pfet XG    4   0.15 4  A       AVDD B     AVDD] \
-    [list $nfet XGE   10  0.15 4  COARSE  BS   B     AVSS] \
+    [list $nfet XGE   5   0.15 2  COARSE  BS   B     AVSS] \
     [list $nfet XGS   16  1    8  IBIAS   AVSS BS    AVSS] \
-    [list $pfet XDP   4   0.15 4  B       AVDD STOP  AVDD] \
-    [list $nfet XDN   2   0.15 1  B       AVSS STOP  AVSS] \
-    [list $nfet XI2N  2.6 0.15 1  STOP    AVSS STOPB AVSS] \
-    [list $hvt  XI2P  2   0.15 2  STOP    AVDD STOPB AVDD]]
+    [list $pfet XDP   4   0.15 5  B       AVDD STOP  AVDD] \
+    [list $nfet XDN   2.5 0.15 1  B       AVSS STOP  AVSS]]
 
 # the fast nodes take the tracks nearest the row
-set zcd_buses {STOP B A D1 S BS T INP INN COARSE COARSEB STOPB IBIAS}
-set zcd_ports {AVSS AVDD INP INN IBIAS COARSE COARSEB STOP STOPB}
+set zcd_buses {STOP B A D1 S BS T INP INN COARSE COARSEB IBIAS}
+set zcd_ports {AVSS AVDD INP INN IBIAS COARSE COARSEB STOP}
 
 # ------------------------------------------------------------------------------
 # Row and buses

@@ -2,9 +2,10 @@
 * lysca_ramp_n.spice : cascoded NMOS ramp source, discharges OUTN
 * ==============================================================================
 * Mirror of lysca_ramp_p: the current leaves OUT while RAMP is high and STOP
-* low, comes from AVDD after STOP, and stops outside RAMP.
+* low, comes from AVDD at STOP until the enable opens, and stops outside
+* RAMP.
 
-.subckt lysca_ramp_n AVDD AVSS OUT IBIAS VBP RAMP RAMPB STOP STOPB
+.subckt lysca_ramp_n AVDD AVSS OUT IBIAS VBP RAMP RAMPB STOP
 
 * ------------------------------------------------------------------------------
 * Local bias
@@ -41,16 +42,29 @@ XSD      AVDD   GD     S2     AVSS  sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7
 * ------------------------------------------------------------------------------
 * Steering gates
 * ------------------------------------------------------------------------------
-* Transistors of an inv_4 and a nor2_4 of the standard cells, one instance for
-* each parallel group.
+* The NMOS dump needs a rising gate, so STOP passes a small NAND and an
+* inverter sized for the dump. The enable opens from a late copy of GD.
 
-* enable drive, GO = not RAMPB
-XGON     GO     RAMPB  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XGOP     GO     RAMPB  AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dump drive, GD = not (RAMPB or STOPB)
-XGDA     GD     RAMPB  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XGDB     GD     STOPB  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XGDC     GDM    RAMPB  AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGDD     GD     STOPB  GDM    AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X = not (RAMP and STOP), with STOP's low-Vt transistor at X; RAMP's PMOS
+* lets the dump go within 0.2 ns of the end of RAMP
+XXA      X      STOP   XM     AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXB      XM     RAMP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXC      X      RAMP   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXD      X      STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dump drive, GD = not X; GD falls at the end of RAMP
+XGP      GD     X      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGN      GD     X      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* late copy of GD, a minimum inverter beside the dump drive
+XLP      GDL    X      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLN      GDL    X      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* enable drive, GO = not (RAMPB or GDL): it closes on RAMP and opens after
+* STOP or at the end of RAMP
+XOA      GOM    GDL    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOB      GO     RAMPB  GOM    AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOC      GO     RAMPB  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOD      GO     GDL    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lysca_ramp_n

@@ -2,10 +2,11 @@
 * lysca_ramp_p.spice : cascoded PMOS ramp source, charges OUTP
 * ==============================================================================
 * The source and its cascode stay biased. The enable passes the current while
-* RAMP is high, the dump takes it to AVSS after STOP, and nothing conducts
-* outside RAMP, so the 0.66 mA flows for at most the 6.25 ns window.
+* RAMP is high, the dump takes it to AVSS at STOP, and the enable then opens,
+* so the 0.66 mA flows only until the ramp stops. Nothing conducts outside
+* RAMP.
 
-.subckt lysca_ramp_p AVDD AVSS OUT IBIAS VBP RAMP RAMPB STOP STOPB
+.subckt lysca_ramp_p AVDD AVSS OUT IBIAS VBP RAMP RAMPB STOP
 
 * ------------------------------------------------------------------------------
 * Local bias
@@ -47,16 +48,30 @@ XSD      AVSS   GD     S2     AVDD  sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 
 * ------------------------------------------------------------------------------
 * Steering gates
 * ------------------------------------------------------------------------------
-* Transistors of an inv_4 and a nand2_4 of the standard cells, one instance
-* for each parallel group, so a simulation evaluates six devices, not 24.
+* STOP arrives from the ZCD on the core's line and drives the dump gate
+* through one NAND sized for it. The enable opens from a late copy of GD, so
+* its gate edge reaches S2 only once the dump holds it.
 
-* enable drive, GO = not RAMP
-XGON     GO     RAMP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XGOP     GO     RAMP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dump drive, GD = not (RAMP and STOP)
-XGDA     GD     RAMP   GDM    AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XGDB     GDM    STOP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XGDC     GD     RAMP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGDD     GD     STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dump drive, GD = not (RAMP and STOP); STOP's transistor sits at GD and is
+* low-Vt, so the dump turns on early in the edge of STOP
+XGA      GD     STOP   GDM    AVSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGB      GDM    RAMP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* GD rises at the end of RAMP, within 0.2 ns; STOP's PMOS only holds GD
+* before the crossing
+XGC      GD     RAMP   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD      GD     STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* late copy of GD, two minimum inverters
+XLAP     GDI    GD     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLAN     GDI    GD     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLBP     GDL    GDI    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLBN     GDL    GDI    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* enable drive, GO = not (RAMP and GDL): the enable closes on RAMP, as fast
+* as an inv_4 would close it, and opens after STOP or at the end of RAMP
+XOA      GO     RAMP   GOM    AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOB      GOM    GDL    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOC      GO     RAMP   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOD      GO     GDL    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lysca_ramp_p

@@ -1,11 +1,11 @@
 * ==============================================================================
 * lysca_zcd.spice : zero-crossing detector driving STOP
 * ==============================================================================
-* An NMOS pair with a mirror load, a PMOS gain stage and two inverters. STOP
+* An NMOS pair with a mirror load, a PMOS gain stage and an inverter. STOP
 * rises when INP crosses above INN. Both stages draw current only while
 * COARSE is high.
 
-.subckt lysca_zcd AVDD AVSS INP INN IBIAS COARSE COARSEB STOP STOPB
+.subckt lysca_zcd AVDD AVSS INP INN IBIAS COARSE COARSEB STOP
 
 * ------------------------------------------------------------------------------
 * Preamplifier
@@ -34,17 +34,19 @@ XR       A      COARSEB AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 XG       B      A      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * sink of 64 bias units, 320 uA, below the 400 uA of the PMOS at balance
 XGS      BS     IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XGE      B      COARSE BS     AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* enable, narrow because it works as a cascode while B falls and its drain
+* loads B
+XGE      B      COARSE BS     AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
-* Drivers
+* Driver
 * ------------------------------------------------------------------------------
 
-* inverter with a strong PMOS, so STOP rises as soon as B leaves the rail
-XDP      STOP   B      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDN      STOP   B      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* transistors of an inv_4 of the standard cells
-XI2N     STOPB  STOP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XI2P     STOPB  STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverter with a strong PMOS, so STOP rises as soon as B leaves the rail.
+* It drives the core's STOP line and the dump gates of both ramp sources.
+* The 8:1 ratio sets the trip point, and with it the ZCD's offset; it is
+* kept when the inverter is resized.
+XDP      STOP   B      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN      STOP   B      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .ends lysca_zcd
