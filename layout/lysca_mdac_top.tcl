@@ -86,8 +86,8 @@ proc subckt_used {cell} {
 set core_ports [subckt_ports lysca_mdac]
 set instances  [subckt_instances lysca_mdac]
 
-# A port that no device of its leaf uses (the RAMPB or IBIAS of a ramp
-# source) gets no strap, which would only load its net.
+# A port that no device of its leaf uses (RAMPB and VBP of lysca_ramp_p,
+# IBIAS of lysca_ramp_n) gets no strap, which would only load its net.
 set port_net [dict create]
 dict for {inst entry} $instances {
     lassign $entry cell nets

@@ -4,7 +4,7 @@
 # One proc draws both sources as one row between the supply rails and a bus
 # stack. Side N is mirrored about y = 0, so its buses lie below its row and
 # its rails above. The enable drive sits by the enable and the dump drive by
-# the dump, with STOP's gates at the right edge, nearest the core's track.
+# the dump, with STOP's gates near the right edge and the core's STOP track.
 
 # ------------------------------------------------------------------------------
 # Devices (model, name, w per finger, l, fingers, gate, terminal A, terminal B, body)
