@@ -421,6 +421,39 @@ commit 92a46b6. Later notes name their own runs.
    source with its replica cascode bias, not the layout. Fix: open,
    signoff/pending.
 
+6.12 Current steered 0.7 to 0.95 ns after the crossing on the core's wiring
+   Symptom: with the core's STOP and STOPB wiring (34.3 and 35.6 fF) as
+   fixture capacitors, the zcd bench steered both ramp currents 0.70 to
+   0.95 ns after the VX crossing and the differential overshoot of the
+   fastest ramp reached 487 to 551 mV (zcd bench on commit c4a053b with the
+   bench of de17078). The OUTN side steered 0.10 to 0.23 ns after the OUTP
+   side, which the old figure, read on OUTP alone, did not show. Cause: STOP
+   and STOPB crossed the core into standard-cell-strength gates (a nand2_4
+   into the 60 um PMOS dump, a nor2_4 with series hvt PMOS into the NMOS
+   dump). Fix: only STOP crosses the core (26.9 fF), each source buffers it
+   and drives its dump from a gate sized for it, and the ZCD's STOP inverter
+   grows to 20/2.5 um with the same 8:1 ratio. The steer came to 0.43 to
+   0.53 ns, the worst overshoot to 311 to 328 mV and the nominal one to 238
+   to 269 mV (signoff/mdac.toml zcd bench on commit 8e0de78). The slow
+   corners still miss the plan's 0.43 ns: about 0.27 ns of it passes in the
+   preamplifier and gain stage before STOP starts to rise, and a ZCD 1.25
+   times larger read 0.484 ns at ss_hot in a trial deck. A low-Vt STOP PMOS
+   and a stronger gain-stage sink were each faster but moved the trip point
+   by up to 6 mV, an input offset, so neither was kept.
+
+6.13 Source turned off from the dump gate kicked S2
+   Symptom: with each enable opened straight from its dump gate, the
+   overshoot rose by 5 to 7 mV at ss_hot. Cause: the enable's gate edge
+   kicked S2 up before the dump held it. Fix: the enable opens from a
+   delayed copy of the dump gate through minimum-size inverters, which
+   lowers the overshoot by 3 to 4 mV against a source left on and saves
+   about 0.09 mW at tt (power bench on commit 8e0de78, 2.22 mW against
+   2.31 mW in the clean-CI run of b9e01eb).
+
+6.14 Dumps held 0.4 to 1 ns past the end of RAMP at ss_cold
+   Cause: weak RAMP pull-ups in the new steering gates. Fix: pull-ups of
+   twice the width; the dumps release within 0.2 ns of RAMP falling.
+
 7. Layout
 =========
 
