@@ -47,7 +47,7 @@ cphi2     PHI2    0 0.15p
 cphi2b    PHI2B   0 0.15p
 cpreset   PRESET  0 0.05p
 cpresetb  PRESETB 0 0.05p
-cramp     RAMP    0 0.05p
+cramp     RAMP    0 0.25p
 crampb    RAMPB   0 0.05p
 ccoarse   COARSE  0 0.1p
 ccoarseb  COARSEB 0 0.1p

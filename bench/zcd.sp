@@ -21,7 +21,7 @@ IBIAS AVDD IBIAS 50u
 * configurations that do not list it
 .include spice/lysca_bias.spice
 XB AVDD 0 IBIAS VBP lysca_bias
-XZ AVDD 0 VXP VXN IBIAS COARSE COARSEB STOP lysca_zcd
+XZ AVDD 0 VXP VXN IBIAS RAMP RAMPB STOP lysca_zcd
 XRP AVDD 0 RAMPP IBIAS VBP RAMP RAMPB STOP lysca_ramp_p
 XRN AVDD 0 RAMPN IBIAS VBP RAMP RAMPB STOP lysca_ramp_n
 
@@ -100,8 +100,6 @@ VHOLD HOLD 0 PWL(0n {vdd} 5n {vdd} 5.1n 0 13.9n 0 14n {vdd} 30n {vdd} 30.1n 0 38
 VHOLDB HOLDB 0 PWL(0n 0 5n 0 5.1n {vdd} 13.9n {vdd} 14n 0 30n 0 30.1n {vdd} 38.9n {vdd} 39n 0)
 VPRESET PRESET 0 PWL(0 {vdd} 2n {vdd} 2.1n 0 21n 0 21.1n {vdd} 24n {vdd} 24.1n 0)
 VPRESETB PRESETB 0 PWL(0 0 2n 0 2.1n {vdd} 21n {vdd} 21.1n 0 24n 0 24.1n {vdd})
-VCOARSE COARSE 0 PWL(0n 0 3.125n 0 3.225n {vdd} 12.5n {vdd} 12.6n 0 28.125n 0 28.225n {vdd} 37.5n {vdd} 37.6n 0)
-VCOARSEB COARSEB 0 PWL(0n {vdd} 3.125n {vdd} 3.225n 0 12.5n 0 12.6n {vdd} 28.125n {vdd} 28.225n 0 37.5n 0 37.6n {vdd})
 VRAMP RAMP 0 PWL(0n 0 6.25n 0 6.35n {vdd} 12.5n {vdd} 12.6n 0 31.25n 0 31.35n {vdd} 37.5n {vdd} 37.6n 0)
 VRAMPB RAMPB 0 PWL(0n {vdd} 6.25n {vdd} 6.35n 0 12.5n 0 12.6n {vdd} 31.25n {vdd} 31.35n 0 37.5n 0 37.6n {vdd})
 

@@ -454,6 +454,20 @@ commit 92a46b6. Later notes name their own runs.
    Cause: weak RAMP pull-ups in the new steering gates. Fix: pull-ups of
    twice the width; the dumps release within 0.2 ns of RAMP falling.
 
+6.15 ZCD on for a whole tick before RAMP
+   Symptom: the ZCD's 1.12 mA flowed through PRESET, about 0.13 mW at tt,
+   while the earliest crossing comes about 1.7 ns after RAMP rises. Fix: the
+   ZCD is enabled by RAMP alone (lysca_mdac ties its EN and ENB to RAMP and
+   RAMPB, and COARSE holds only the CLS plates), and the RAMP driver takes
+   the output stage of the COARSE driver for the ZCD's gates. On the zcd
+   bench with the core's STOP wiring the crossing-to-STOP delay fell from
+   0.352 to 0.383 ns to 0.327 to 0.359 ns, the steer from 0.431 to 0.528 ns
+   to 0.406 to 0.500 ns, the worst overshoot from 311 to 328 mV to 279 to
+   299 mV and the spread from 9 to 31 mV to 4.5 to 24.8 mV over the four
+   corners (signoff/mdac.toml zcd bench, uncommitted tree after c0d852d).
+   Why the detector is faster when it has been on for a shorter time was
+   not read out node by node.
+
 7. Layout
 =========
 
@@ -589,6 +603,17 @@ commit 92a46b6. Later notes name their own runs.
    the op-amp's outputs reach the end of their swing (note 1.9). With eight
    CLS units it read 1.15 mV at ff_hot but 6.2 mV at ss_hot. The core is
    therefore not yet in the stage benches (signoff/pending).
+
+7.15 Core's phase and decision headers cost 0.18 mW
+   Symptom: the power bench read 2.49 mW at tt on the whole extracted core
+   against 2.31 mW on the extracted leaves joined by the schematic's wires
+   (power runs of the same tree, commit c0d852d with the leaves' and the
+   core's configuration). Cause: every metal4 header ran on to the core's
+   left edge, where the ports were labelled, so the phase and decision lines
+   carried 2.7 pF more than inside the leaves, all of it charged at 20 MS/s.
+   Fix: each header spans only its own taps and the port sits at its left
+   end. The extra capacitance fell to 1.2 pF and the power to 2.40 mW at tt
+   (power bench, uncommitted tree after c0d852d).
 
 8. Model
 ========

@@ -316,12 +316,10 @@ set column_right [tcl::mathfunc::max {*}[lmap inst {XZ XRP XRN} {lindex [inst_bo
 set sampler_left [lay_tracks S $column_right]
 place_leaf XS 1 1 $sampler_left 0.0
 
-set core_left 1e9
 set core_bottom 1e9
 set core_top -1e9
 foreach inst [dict keys $placed] {
     lassign [inst_box $inst] x1 y1 x2 y2
-    set core_left [expr {min($core_left, $x1)}]
     set core_bottom [expr {min($core_bottom, $y1)}]
     set core_top [expr {max($core_top, $y2)}]
 }
@@ -559,12 +557,12 @@ dict for {key span} $track_span {
     }
 }
 
-# headers run on to the left edge, except the outermost
+# A header spans only its own taps, and the port sits at its left end. Every
+# femtofarad on a phase or decision line is charged at 20 MS/s, and headers
+# run on to the left edge cost 0.18 mW at tt.
 foreach net $header_nets {
     if {![dict exists $header_reach $net]} { error "net $net reaches no header" }
     lassign [dict get $header_reach $net] x1 x2
-    if {$net ni {OUTP OUTN}} { set x1 $core_left }
-    dict set header_reach $net [list $x1 $x2]
     set y [dict get $header_y $net]
     set half [expr {[wire_width $net] / 2.0}]
     rect metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -576,8 +574,8 @@ foreach net [concat $core_ports $header_nets] {
     set labelled($net) 1
     set y [dict get $header_y $net]
     set half [expr {[wire_width $net] / 2.0}]
-    set x1 [lindex [dict get $header_reach $net] 0]
-    set box [list $x1 [expr {$y - $half}] [expr {$x1 + 1.0}] [expr {$y + $half}]]
+    lassign [dict get $header_reach $net] x1 x2
+    set box [list $x1 [expr {$y - $half}] [expr {min($x1 + 1.0, $x2)}] [expr {$y + $half}]]
     if {$net in $core_ports} {
         port_label $net metal4 {*}$box
     } else {

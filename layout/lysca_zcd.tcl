@@ -20,7 +20,7 @@ set pfet sky130_fd_pr__pfet_01v8
 
 set zcd_devices [list \
     [list $nfet XT    16  1    20 IBIAS   AVSS T     AVSS] \
-    [list $nfet XE    10  0.15 8  COARSE  T    S     AVSS] \
+    [list $nfet XE    10  0.15 8  EN      T    S     AVSS] \
     [list $nlvt XDUM0 4   0.15 4  AVSS    AVSS AVSS  AVSS] \
     [list $nlvt XIP0  4   0.15 4  INP     S    D1    AVSS] \
     [list $nlvt XIN0  4   0.15 4  INN     S    A     AVSS] \
@@ -29,16 +29,16 @@ set zcd_devices [list \
     [list $nlvt XDUM1 4   0.15 4  AVSS    AVSS AVSS  AVSS] \
     [list $pfet XLM   4   0.15 4  D1      AVDD A     AVDD] \
     [list $pfet XLD   4   0.15 4  D1      AVDD D1    AVDD] \
-    [list $nfet XR    0.5 0.15 1  COARSEB AVSS A     AVSS] \
+    [list $nfet XR    0.5 0.15 1  ENB     AVSS A     AVSS] \
     [list $pfet XG    4   0.15 4  A       AVDD B     AVDD] \
-    [list $nfet XGE   5   0.15 2  COARSE  BS   B     AVSS] \
+    [list $nfet XGE   5   0.15 2  EN      BS   B     AVSS] \
     [list $nfet XGS   16  1    8  IBIAS   AVSS BS    AVSS] \
     [list $pfet XDP   4   0.15 5  B       AVDD STOP  AVDD] \
     [list $nfet XDN   2.5 0.15 1  B       AVSS STOP  AVSS]]
 
 # the fast nodes take the tracks nearest the row
-set zcd_buses {STOP B A D1 S BS T INP INN COARSE COARSEB IBIAS}
-set zcd_ports {AVSS AVDD INP INN IBIAS COARSE COARSEB STOP}
+set zcd_buses {STOP B A D1 S BS T INP INN EN ENB IBIAS}
+set zcd_ports {AVSS AVDD INP INN IBIAS EN ENB STOP}
 
 # ------------------------------------------------------------------------------
 # Row and buses

@@ -103,7 +103,7 @@ Xphi2e_out_n  PHI2E    phi2e_b  AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 
 Xphi2e_out_p  PHI2E    phi2e_b  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------------------
-* Coarse phase, 0.05 pF
+* Coarse phase, 0.05 pF (PRESET) and 0.3 pF (RAMP)
 * ------------------------------------------------------------------------------
 
 * PRESET and PRESETB
@@ -123,20 +123,20 @@ Xpreset_outb_n  PRESETB  preset_p AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.1
 Xpreset_outb_p  PRESETB  preset_p AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * RAMP and RAMPB
-Xramp_inv_n     ramp_n     SRAMP      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xramp_inv_p     ramp_n     SRAMP      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xramp_buf_in    ramp_mid   SRAMP      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xramp_buf_ip    ramp_mid   SRAMP      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xramp_buf_on    ramp_p     ramp_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xramp_buf_op    ramp_p     ramp_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xramp_kn_n      ramp_p     ramp_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xramp_kn_p      ramp_p     ramp_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xramp_kp_n      ramp_n     ramp_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xramp_kp_p      ramp_n     ramp_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xramp_out_n  RAMP     ramp_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xramp_out_p  RAMP     ramp_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xramp_outb_n  RAMPB    ramp_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xramp_outb_p  RAMPB    ramp_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xramp_inv_n     ramp_n     SRAMP      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_inv_p     ramp_n     SRAMP      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_buf_in    ramp_mid   SRAMP      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_buf_ip    ramp_mid   SRAMP      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_buf_on    ramp_p     ramp_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_buf_op    ramp_p     ramp_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_kn_n      ramp_p     ramp_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_kn_p      ramp_p     ramp_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_kp_n      ramp_n     ramp_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xramp_kp_p      ramp_n     ramp_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xramp_out_n  RAMP     ramp_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+Xramp_out_p  RAMP     ramp_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xramp_outb_n  RAMPB    ramp_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+Xramp_outb_p  RAMPB    ramp_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ------------------------------------------------------------------------------
 * COARSE = PRESET or RAMP, 0.1 pF

@@ -14,7 +14,7 @@ XS AVDD AVSS VINP VINN VCM VREFP VREFN VXP VXN OUTP OUTN
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B D0 D1 D2 D3 D4 D5 lysca_sampler
 
 * coarse phase
-XZ  AVDD AVSS VXP VXN IBIAS COARSE COARSEB STOP lysca_zcd
+XZ  AVDD AVSS VXP VXN IBIAS RAMP RAMPB STOP lysca_zcd
 XRP AVDD AVSS OUTP IBIAS VBP RAMP RAMPB STOP lysca_ramp_p
 XRN AVDD AVSS OUTN IBIAS VBP RAMP RAMPB STOP lysca_ramp_n
 

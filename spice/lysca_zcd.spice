@@ -2,10 +2,10 @@
 * lysca_zcd.spice : zero-crossing detector driving STOP
 * ==============================================================================
 * An NMOS pair with a mirror load, a PMOS gain stage and an inverter. STOP
-* rises when INP crosses above INN. Both stages draw current only while
-* COARSE is high.
+* rises when INP crosses above INN. Both stages draw current only while EN
+* is high.
 
-.subckt lysca_zcd AVDD AVSS INP INN IBIAS COARSE COARSEB STOP
+.subckt lysca_zcd AVDD AVSS INP INN IBIAS EN ENB STOP
 
 * ------------------------------------------------------------------------------
 * Preamplifier
@@ -15,7 +15,7 @@
 * leaf and the ramp sources on STOP, stops within 0.43 ns at the slow corners
 XT       T      IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * enable in series with the tail
-XE       S      COARSE T      AVSS  sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XE       S      EN     T      AVSS  sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * input pair, low-Vt so the tail keeps its headroom with VX at 0.9 V
 XIP      D1     INP    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XIN      A      INN    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -23,7 +23,7 @@ XIN      A      INN    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9
 XLD      D1     D1     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XLM      A      D1     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * hold A low while disabled, so STOP starts low
-XR       A      COARSEB AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR       A      ENB    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Gain stage
@@ -36,7 +36,7 @@ XG       B      A      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 
 XGS      BS     IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 * enable, narrow because it works as a cascode while B falls and its drain
 * loads B
-XGE      B      COARSE BS     AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XGE      B      EN     BS     AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
 * Driver
