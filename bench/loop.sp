@@ -174,10 +174,12 @@ let zr = real((v(OAP) + v(OAN)) / 2)
 let zi = imag((v(OAP) + v(OAN)) / 2)
 wrdata loop_cmo.txt zr zi
 
-* loop gain at both ends of the output excursion, 0.56 V to 1.24 V a side
+* loop gain at both ends of the output excursion, 0.54 V to 1.26 V a side;
+* VSW is set 10 mV past it, so the end runs clear the post-processor's 0.72 V
+* check with as little as 37 dB of op-amp gain
 alter CFRZ = 1e-18
 alter @IBRN[acphase] = 180
-alter VSW dc = -0.68
+alter VSW dc = -0.73
 op
 let vod = v(OAP) - v(OAN)
 wrdata loop_op_m.txt vod
@@ -210,7 +212,7 @@ let vir = real(v(VXN) - v(VXP))
 let vii = imag(v(VXN) - v(VXP))
 wrdata loop_di_m.txt vxr vxi vyr vyi ifr ifi vir vii
 
-alter VSW dc = 0.68
+alter VSW dc = 0.73
 op
 let vod = v(OAP) - v(OAN)
 wrdata loop_op_p.txt vod

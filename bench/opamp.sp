@@ -63,7 +63,7 @@ set wr_vecnames
 save OUTPA OUTNA INPA INNA OUTPT OUTNT FINET AVDDT VCM vddt#branch
 
 * gain against output, unity feedback offset by VSW
-dc VSW -0.9 0.9 0.05
+dc VSW -0.9 0.9 0.02
 let vod = v(OUTPA) - v(OUTNA)
 let verr = v(INPA) - v(INNA)
 let vcmo = (v(OUTPA) + v(OUTNA)) / 2

@@ -4,8 +4,9 @@
 * opamp_open.sp : open-loop gain and bandwidth of one op-amp
 * ==============================================================================
 * The op-amp bench without its clocked copy, for a drawn op-amp whose
-* extracted netlist makes the transient run costly. It prints A, f_u and the
-* open-loop tau at every corner.
+* extracted netlist makes the transient run costly. It prints A, its chord
+* over the fine phase's excursion, the output range, f_u and the open-loop tau
+* at every corner.
 
 .include bench/include/opamp_fixture.sp
 
@@ -19,7 +20,7 @@ set wr_vecnames
 save OUTPA OUTNA INPA INNA
 
 * gain against output, unity feedback offset by VSW
-dc VSW -0.9 0.9 0.05
+dc VSW -0.9 0.9 0.02
 let vod = v(OUTPA) - v(OUTNA)
 let verr = v(INPA) - v(INNA)
 let vcmo = (v(OUTPA) + v(OUTNA)) / 2

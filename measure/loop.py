@@ -14,7 +14,7 @@ from measure.spice_data import SpiceDataError, read_wrdata
 
 BAND = (1e7, 1e8)     # where the feedback factor is read, Hz
 LOW = 1e3             # top of the op-amp's DC plateau, Hz
-EXCURSION = 0.67      # least |OAP - OAN| the end runs must reach, V
+EXCURSION = 0.72      # least |OAP - OAN| the end runs must reach, V
 MARGIN_FROM = 1e4     # margins and tau above the bias paths' corners, Hz
 NAMES = ["vxr", "vxi", "vyr", "vyi", "ifr", "ifi", "vir", "vii"]
 

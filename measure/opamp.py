@@ -13,7 +13,7 @@ import numpy as np
 from measure.signal import SignalError, crossings, mean_between, settle_time, slope, value_at
 from measure.spice_data import SpiceDataError, read_wrdata
 
-SWING = 0.68          # differential op-amp output of the fine phase, V
+SWING = 0.72          # differential op-amp output at the end of the fine phase, V
 TOLERANCE = 0.01      # turn-on band, share of the final current
 SETTLED = 9e-9        # start of the final-current window after FINE rises, s
 WINDOW = 3e-9         # its length, s
@@ -33,6 +33,39 @@ def incremental_gain(sweep, vod, verr):
     return dvod / dverr
 
 
+def chord_gain(vod, verr, swing=SWING):
+    """Worse of the two chords from zero output to +-swing, each the change
+    of differential output over the change of input error."""
+    vod = np.asarray(vod, dtype=float)
+    verr = np.asarray(verr, dtype=float)
+    chords = []
+    for end in (-swing, swing):
+        error = value_at(vod, verr, end) - value_at(vod, verr, 0.0)
+        if end * error <= 0:
+            raise SignalError(f"input error does not follow the output to {end:+g} V")
+        chords.append(end / error)
+    return min(chords)
+
+
+def gain_range(gain, single):
+    """Single-ended output at both ends of the stretch around the peak where
+    the incremental gain stays within 6 dB of it, interpolated between sweep
+    points. A stretch that reaches the end of the sweep stops there."""
+    peak = int(np.argmax(gain))
+    level = gain[peak] / 2
+    ends = []
+    for step in (-1, 1):
+        k = peak
+        while 0 <= k + step < len(gain) and gain[k + step] >= level:
+            k += step
+        if 0 <= k + step < len(gain):
+            share = (gain[k] - level) / (gain[k] - gain[k + step])
+            ends.append(float(single[k] + share * (single[k + step] - single[k])))
+        else:
+            ends.append(float(single[k]))
+    return min(ends), max(ends)
+
+
 def dc_figures(sweep, vod, verr, vcmo, swing=SWING):
     gain = incremental_gain(sweep, vod, verr)
     vod = np.asarray(vod, dtype=float)
@@ -40,22 +73,14 @@ def dc_figures(sweep, vod, verr, vcmo, swing=SWING):
         raise SignalError("output does not rise with the sweep")
     if not (vod[0] < -swing and swing < vod[-1]):
         raise SignalError(f"sweep covers {vod[0]:g} .. {vod[-1]:g} V, not +-{swing:g} V")
-
-    peak = int(np.argmax(gain))
-    half = gain >= gain[peak] / 2
-    low = peak
-    while low > 0 and half[low - 1]:
-        low -= 1
-    high = peak
-    while high < len(gain) - 1 and half[high + 1]:
-        high += 1
-    single = np.asarray(vcmo) + vod / 2
+    low, high = gain_range(gain, np.asarray(vcmo) + vod / 2)
 
     return {
         "dc_gain_db": 20 * math.log10(value_at(vod, gain, 0.0)),
         "gain_swing_db": 20 * math.log10(min(value_at(vod, gain, -swing), value_at(vod, gain, swing))),
-        "out_low_v": float(single[low]),
-        "out_high_v": float(single[high]),
+        "chord_gain_db": 20 * math.log10(chord_gain(vod, verr, swing)),
+        "out_low_v": low,
+        "out_high_v": high,
     }
 
 

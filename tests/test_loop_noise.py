@@ -158,8 +158,8 @@ def write_common(folder, frequency):
 def test_loop_main_takes_the_worst_end(tmp_path, capsys, low, high):
     frequency = np.logspace(0, 11, 221)
     write_runs(tmp_path, "", frequency, 0.1)
-    write_runs(tmp_path, "_m", frequency, low, vod=-0.68)
-    write_runs(tmp_path, "_p", frequency, high, vod=0.68)
+    write_runs(tmp_path, "_m", frequency, low, vod=-0.725)
+    write_runs(tmp_path, "_p", frequency, high, vod=0.725)
     write_common(tmp_path, frequency)
     loop.main(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -167,7 +167,7 @@ def test_loop_main_takes_the_worst_end(tmp_path, capsys, low, high):
     assert float(printed["loop_gain_min_db"]) == pytest.approx(20 * math.log10(1e4 * 0.02), abs=0.1)
 
 
-@pytest.mark.parametrize("vod_m, vod_p", [(-0.5, 0.68), (0.68, -0.68), (-0.68, 0.3)])
+@pytest.mark.parametrize("vod_m, vod_p", [(-0.5, 0.725), (0.725, -0.725), (-0.725, 0.3), (-0.71, 0.725)])
 def test_loop_main_checks_the_excursion(tmp_path, vod_m, vod_p):
     frequency = np.logspace(0, 11, 221)
     write_runs(tmp_path, "", frequency, 0.1)
@@ -183,8 +183,8 @@ def test_loop_main_refuses_runs_on_other_grids(tmp_path, shifted):
     frequency = np.logspace(0, 11, 221)
     other = np.logspace(0, 11, 201)
     write_runs(tmp_path, "", frequency, 0.1)
-    write_runs(tmp_path, "_m", frequency, 0.1, vod=-0.68)
-    write_runs(tmp_path, "_p", other if shifted == "_p" else frequency, 0.1, vod=0.68)
+    write_runs(tmp_path, "_m", frequency, 0.1, vod=-0.725)
+    write_runs(tmp_path, "_p", other if shifted == "_p" else frequency, 0.1, vod=0.725)
     write_common(tmp_path, other if shifted == "common" else frequency)
     with pytest.raises(SignalError):
         loop.main(tmp_path)

@@ -26,11 +26,51 @@ def test_dc_gain_and_swing():
     sweep, vod, verr, vcmo = dc_sweep()
     figures = opamp.dc_figures(sweep, vod, verr, vcmo)
     assert figures["dc_gain_db"] == pytest.approx(60.0, abs=0.05)
-    expected = 20 * math.log10(1000 / (1 + (0.68 / 0.5) ** 2))
+    expected = 20 * math.log10(1000 / (1 + (0.72 / 0.5) ** 2))
     assert figures["gain_swing_db"] == pytest.approx(expected, abs=0.05)
     # half gain where vod = +-knee, each side at 0.9 -+ knee / 2
-    assert figures["out_low_v"] == pytest.approx(0.65, abs=0.006)
-    assert figures["out_high_v"] == pytest.approx(1.15, abs=0.006)
+    assert figures["out_low_v"] == pytest.approx(0.65, abs=0.002)
+    assert figures["out_high_v"] == pytest.approx(1.15, abs=0.002)
+
+
+def test_chord_gain():
+    sweep, vod, verr, vcmo = dc_sweep()
+    # verr = (vod + vod^3 / (3 knee^2)) / gain0 from zero to either end
+    chord = 1000 / (1 + 0.72 ** 2 / (3 * 0.5 ** 2))
+    figures = opamp.dc_figures(sweep, vod, verr, vcmo)
+    assert figures["chord_gain_db"] == pytest.approx(20 * math.log10(chord), abs=0.02)
+    assert figures["chord_gain_db"] > figures["gain_swing_db"] + 3
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_chord_takes_the_worse_side(worse):
+    sweep, vod, verr, vcmo = dc_sweep()
+    tilt = 1 + 0.5 * ((vod < 0) if worse == "low" else (vod > 0))
+    chord = 1000 / (1 + 0.72 ** 2 / (3 * 0.5 ** 2)) / 1.5
+    figures = opamp.dc_figures(sweep, vod, verr * tilt, vcmo)
+    assert figures["chord_gain_db"] == pytest.approx(20 * math.log10(chord), abs=0.02)
+
+
+def test_chord_refuses_a_swapped_sign():
+    sweep, vod, verr, vcmo = dc_sweep()
+    with pytest.raises(SignalError):
+        opamp.chord_gain(vod, -verr)
+    with pytest.raises(SignalError):
+        opamp.dc_figures(sweep, vod, -verr, vcmo)
+
+
+def test_chord_needs_the_whole_excursion():
+    sweep, vod, verr, vcmo = dc_sweep()
+    keep = vod < 0.7
+    with pytest.raises(SignalError):
+        opamp.chord_gain(vod[keep], verr[keep])
+
+
+def test_range_stops_at_the_sweep_end():
+    sweep, vod, verr, vcmo = dc_sweep(knee=5.0)
+    figures = opamp.dc_figures(sweep, vod, verr, vcmo)
+    assert figures["out_low_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["out_high_v"] == pytest.approx(1.35, abs=1e-6)
 
 
 def test_swing_takes_the_worse_side():
@@ -38,7 +78,7 @@ def test_swing_takes_the_worse_side():
     tilt = 1 + 0.5 * (vod > 0)
     low = opamp.dc_figures(sweep, vod, verr * tilt, vcmo)["gain_swing_db"]
     high = opamp.dc_figures(sweep, vod, verr * tilt[::-1], vcmo)["gain_swing_db"]
-    expected = 20 * math.log10(1000 / (1 + (0.68 / 0.5) ** 2) / 1.5)
+    expected = 20 * math.log10(1000 / (1 + (0.72 / 0.5) ** 2) / 1.5)
     assert low == pytest.approx(expected, abs=0.05)
     assert high == pytest.approx(expected, abs=0.05)
 
@@ -130,6 +170,7 @@ def test_main_open_loop(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dc_gain_db"]) == pytest.approx(60.0, abs=0.05)
     assert float(printed["fu_mhz"]) == pytest.approx(1000.0, rel=0.01)
+    assert float(printed["chord_gain_db"]) < float(printed["dc_gain_db"])
     assert "turn_on_ns" not in printed
 
 
