@@ -14,48 +14,53 @@
 * ------------------------------------------------------------------------------
 
 * forty units of 23 uA on a local gate, so that their turn-on kick stays
-* off IBIAS
-XT       TD     VBN    AVSS   AVSS   sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* off IBIAS; short and wide for 0.07 V of saturation voltage at ss_cold,
+* where the regular-Vt pair leaves the tail 0.11 V
+XT       TD     VBN    AVSS   AVSS   sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=40 mult=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* enable, 18 mV at 0.92 mA; in the drain so the current stays set by the gate
-XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* enable, 10 mV at tt; in the drain so the current stays set by the gate
+XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
 
-* low-Vt so the tail keeps 0.19 V under VX = 0.9 V at ss_cold; 2.8 uA/um
-* for gm/Id of 17; twenty units a side give 8 mS, for a closed-loop tau at
-* tt of 2.05 ns on the schematic and 2.5 ns extracted (ten gave 3.4 and 4.2)
-XIP      XP     INP    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN      XN     INN    TAIL   AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Regular Vt, so the tail sits 0.1 V lower than with low-Vt devices and the
+* NMOS stack holds its gain down to 0.53 V at ff_hot (0.62 V with low-Vt).
+* Short and wide for gm/Id of 17 at the hot corners, 8 mS a side, with a
+* tenth less gate area on VX than the low-Vt pair of 8/0.35 had.
+XIP      XP     INP    TAIL   AVSS   sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XIN      XN     INN    TAIL   AVSS   sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
 
-* NMOS, same type and density as the pair so that VCASN tracks it
-XCNP     OUTN   VCASN  XP     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCNN     OUTP   VCASN  XN     AVSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS, regular Vt for a higher gm ro than low-Vt at 0.15 to 0.3 V across
+* them; 12/0.4 keeps 0.1 V of saturation voltage at the low end of the swing
+XCNP     OUTN   VCASN  XP     AVSS   sky130_fd_pr__nfet_01v8 w=12 l=0.4 m=20 mult=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCNN     OUTP   VCASN  XN     AVSS   sky130_fd_pr__nfet_01v8 w=12 l=0.4 m=20 mult=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* PMOS at 1.4 uA/um, 0.13 V of saturation voltage, so OUT reaches 1.24 V at
-* ss_hot
-XCPP     OUTP   VCASP  YP     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.35 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* PMOS, 0.14 V of saturation voltage at ss_hot; wider ones cost more in
+* output capacitance (closed-loop tau) than they give in gain
+XCPP     OUTP   VCASP  YP     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 
 * All of the load current is under CMFB, so no shared bias line sees the
-* loads' gate charge change when they turn on. Short, to keep CMC light
-* against the sense capacitors.
-XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=20 mult=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=20 mult=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* loads' gate charge change when they turn on. Twice the width of the first
+* cut for 0.17 V of saturation voltage at ss_hot; wider loads weaken CMC
+* against the sense capacitors and move the output common mode in the fine
+* phase (16/0.35 left it 150 mV high at tt).
+XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=12 l=0.35 m=20 mult=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=12 l=0.35 m=20 mult=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* enables, 23 mV, in the drains for the same reason as the tail's
-XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* enables, 16 mV at tt, in the drains for the same reason as the tail's
+XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * ------------------------------------------------------------------------------
 * Output hold and CMFB
@@ -81,9 +86,14 @@ XRCP     CMC    CLSA   VBCM   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 * Bias
 * ------------------------------------------------------------------------------
 
-* tail gate, 2.5 PMOS bias units into half a tail unit
-XNP      VBN    VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XND      VBN    VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail gate: 2.33 PMOS bias units into half a tail unit, which sits under
+* half a pair unit at VCM and half a tail enable, so it works at the tail's
+* own drain voltage and the tail keeps its current where it leaves
+* saturation.
+XNP      VBN    VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XNDC     VBN    VCM    NDR    AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNDS     NDR    AVDD   NDD    AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND      NDD    VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKT      VBN    AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The tail's gate charge drops when it turns on and kicks VBN up; FINEB
 * falling takes about the same charge back.
@@ -91,18 +101,19 @@ XKTC     VBN    FINEB  sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * VCASN: SR copies the tail node (a pair unit at VCM over one tail unit, less
 * the diode current), and a weak diode on top adds the cascode Vgs plus about
-* 0.15 V for the pair. Three bias units charge XKN three times faster.
-XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSA      AVDD   VCM    SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 m=3 mult=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 0.17 V for the pair. Three bias units charge XKN three times faster.
+XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSA      AVDD   VCM    SR     AVSS  sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKN      VCASN  AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* VCASP: wide-swing pair, the upper device in triode leaves about 0.3 V across
-* the loads; two units each charge XKP twice as fast
+* VCASP: wide-swing pair, the upper device in triode leaves about 0.24 V
+* across the loads, so the PMOS cascodes keep 0.19 V at 1.26 V out at
+* ss_hot; two units each charge XKP twice as fast
 XQK      VCASP  IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=1.6 l=0.35 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=6.4 l=0.35 m=2 mult=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=3 l=1 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XKP      VCASP  AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * ------------------------------------------------------------------------------
@@ -112,17 +123,18 @@ XKP      VCASP  AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * half-circuit replica at 1/20, one unit of each row, enables always on and
 * scaled with it; the CMFB load is diode-connected through the cascodes, so
 * CMC = VBCM balances the op-amp's branches
-XRT      RD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRTS     RS     AVDD   RD     AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRI      RX     VCM    RS     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRC      VBCM   VCASN  RX     AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRPC     VBCM   VCASP  RY     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRLS     RY     AVSS   RL     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRM      RL     VBCM   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRT      RD     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRTS     RS     AVDD   RD     AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRI      RX     VCM    RS     AVSS  sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRC      VBCM   VCASN  RX     AVSS  sky130_fd_pr__nfet_01v8 w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRPC     VBCM   VCASP  RY     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRLS     RY     AVSS   RL     AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRM      RL     VBCM   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * holds CMC through the loads' turn-on kick until CLSA
 XKB      VBCM   AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The loads pull CMC down as they turn on; FINE rising puts about the same
-* charge back while the refresh still ties CMC to VBCM.
-XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+* charge back while the refresh still ties CMC to VBCM. Its area follows the
+* loads' gate area (4.24 um for loads of 12/0.35, 3.0 um for 6/0.35).
+XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24
 
 .ends lysca_opamp
