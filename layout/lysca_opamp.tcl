@@ -16,7 +16,7 @@ load lysca_opamp -silent
 # Floor plan (um)
 # ------------------------------------------------------------------------------
 
-set unit_pitch  6.37
+set branch_l    0.4
 set unit_x0     12.0
 set bus_gap     0.5
 set track_gap   0.8
@@ -29,6 +29,10 @@ set right_nets  {OUTP OUTN}
 # dummies, and the five units of each side take this order, whose centroids
 # lie 1.3 um apart, the least that five units a side allow in one row.
 set pattern {P N N P P N N P P N}
+
+# one pitch for every branch row, that of the longest channel, with room for
+# the stubs either side
+set unit_pitch [expr {4 * ($branch_l + 0.29) + 2 * (0.655 + 1.25)}]
 
 proc unit_x {position} { return [expr {$::unit_x0 + $position * $::unit_pitch}] }
 
@@ -47,8 +51,8 @@ proc track_width {net} { return [expr {$net in $::supplies ? 2.0 : 0.8}] }
 # ------------------------------------------------------------------------------
 
 set stacks [dict create \
-    bottom {VCASP RS VBCM SR IBIAS CLSAB VCASN VCM AVDD VBN AVSS} \
-    s0     {VBN AVSS SR RD RX TD} \
+    bottom {VCASP RS VBCM SR IBIAS CLSAB VCASN NDR VCM AVDD VBN AVSS} \
+    s0     {VBN AVSS SR NDD RD RX TD} \
     s1     {AVSS VBN FINE TAIL} \
     s2     {AVSS INP - INN XP XN VCM} \
     s3     {AVSS VCASN CLSAB - OUTP - - OUTN - CLSA VCASP AVDD} \
@@ -81,75 +85,75 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 # bias, CMFB reference and refresh, NMOS
 set rows [dict create]
 dict set rows R0 [list \
-    [list mos    $nfet XND  2   0.5  1 VBN    VBN  AVSS] \
-    [list mos    $nfet XSK  2   0.5  2 VBN    AVSS SR] \
-    [list mos    $nlvt XSA  8   0.35 1 VCM    SR   AVDD] \
-    [list narrow $nlvt XSD0 0.6 0.35 1 VCASN  SR   VCASN] \
-    [list narrow $nlvt XSD1 0.6 0.35 1 VCASN  SR   VCASN] \
-    [list narrow $nlvt XSD2 0.6 0.35 1 VCASN  SR   VCASN] \
+    [list mos    $nfet XNDC 5   0.25 1 VCM    VBN  NDR] \
+    [list narrow $nfet XNDS 1   0.15 1 AVDD   NDD  NDR] \
+    [list mos    $nfet XND  4   0.3  1 VBN    NDD  AVSS] \
+    [list mos    $nfet XSK  4   0.3  2 VBN    AVSS SR] \
+    [list mos    $nfet XSA  10  0.25 1 VCM    SR   AVDD] \
+    [list narrow $nfet XSD0 0.6 0.35 1 VCASN  SR   VCASN] \
+    [list narrow $nfet XSD1 0.6 0.35 1 VCASN  SR   VCASN] \
     [list mos    $nfet XQK  4   1    2 IBIAS  AVSS VCASP] \
-    [list mos    $nfet XRT  4   0.5  1 VBN    RD   AVSS] \
-    [list narrow $nfet XRTS 1   0.15 1 AVDD   RD   RS] \
-    [list mos    $nlvt XRI  8   0.35 1 VCM    RX   RS] \
-    [list mos    $nlvt XRC  8   0.35 1 VCASN  RX   VBCM]]
+    [list mos    $nfet XRT  8   0.3  1 VBN    RD   AVSS] \
+    [list mos    $nfet XRTS 2   0.15 1 AVDD   RD   RS] \
+    [list mos    $nfet XRI  10  0.25 1 VCM    RX   RS] \
+    [list mos    $nfet XRC  12  0.4  1 VCASN  RX   VBCM]]
 
 # tail and its enable under the pair, the enable's stub on a unit's own x
 set tail_x [expr {[unit_x 5.5] - 3.0}]
 dict set rows R1 [list \
-    [list mos $nfet XT  4 0.5  40 VBN  TD AVSS $tail_x] \
-    [list mos $nfet XTS 5 0.15 8  FINE TD TAIL [unit_x 9]]]
+    [list mos $nfet XT  8 0.3  40 VBN  TD AVSS $tail_x] \
+    [list mos $nfet XTS 5 0.15 16 FINE TD TAIL [unit_x 9]]]
 
 # branch rows: input pair, NMOS and PMOS cascodes, loads; a P position
 # carries the branch of INP, which drives OUTN
-proc branch_row {prefix model w nets_p nets_n rail} {
-    set devices [list [list dummy $model ${prefix}D0 $w 0.35 4 $rail $rail $rail [unit_x 0]]]
+proc branch_row {prefix model w l nets_p nets_n rail} {
+    set devices [list [list dummy $model ${prefix}D0 $w $l 4 $rail $rail $rail [unit_x 0]]]
     set count [dict create P 0 N 0]
     foreach side $::pattern position {1 2 3 4 5 6 7 8 9 10} {
         if {$side eq "P"} { lassign $nets_p name gate a b } else { lassign $nets_n name gate a b }
-        lappend devices [list mos $model $name[dict get $count $side] $w 0.35 4 $gate $a $b \
+        lappend devices [list mos $model $name[dict get $count $side] $w $l 4 $gate $a $b \
                              [unit_x $position]]
         dict incr count $side
     }
-    lappend devices [list dummy $model ${prefix}D1 $w 0.35 4 $rail $rail $rail [unit_x 11]]
+    lappend devices [list dummy $model ${prefix}D1 $w $l 4 $rail $rail $rail [unit_x 11]]
     return $devices
 }
 
-dict set rows R2 [branch_row XI $nlvt 8 {XIP INP TAIL XP} {XIN INN TAIL XN} AVSS]
+dict set rows R2 [branch_row XI $nfet 10 0.25 {XIP INP TAIL XP} {XIN INN TAIL XN} AVSS]
 # the output holds also share one OUT strip between two fingers
 dict set rows R3 [concat \
     [list [list mos $nlvt XHPN 4 0.15 2 CLSAB VCM OUTP [unit_x -2]] \
           [list mos $nlvt XHNN 4 0.15 2 CLSAB VCM OUTN [unit_x -1]]] \
-    [branch_row XCN $nlvt 8 {XCNP VCASN XP OUTN} {XCNN VCASN XN OUTP} AVSS]]
+    [branch_row XCN $nfet 12 0.4 {XCNP VCASN XP OUTN} {XCNN VCASN XN OUTP} AVSS]]
 dict set rows R4 [concat \
     [list [list mos $plvt XHPP 8 0.35 2 CLSA VCM OUTP [unit_x -2]] \
           [list mos $plvt XHNP 8 0.35 2 CLSA VCM OUTN [unit_x -1]]] \
-    [branch_row XCP $pfet 16 {XCPN VCASP YN OUTN} {XCPP VCASP YP OUTP} AVDD]]
+    [branch_row XCP $pfet 16 0.3 {XCPN VCASP YN OUTN} {XCPP VCASP YP OUTP} AVDD]]
 
-# load enables over a unit of their own branch; the CMFB capacitors and the
-# refresh switches of CMC beside the loads, so that CMC and the outputs stay
-# short
+# load enables over a unit of their own branch, three units apart so that
+# their 24 fingers clear each other; the CMFB capacitors and the refresh
+# switches of CMC beside the loads, so that CMC and the outputs stay short
 set cmfb_x [expr {[unit_x 11] + 4.0}]
 dict set rows R5 [list \
-    [list mos    $pfet XLSN 5   0.15 16 FINEB YN   LN  [unit_x 5]] \
-    [list mos    $pfet XLSP 5   0.15 16 FINEB YP   LP  [unit_x 7]] \
+    [list mos    $pfet XLSN 5   0.15 24 FINEB YN   LN  [unit_x 4]] \
+    [list mos    $pfet XLSP 5   0.15 24 FINEB YP   LP  [unit_x 7]] \
     [list narrow $nfet XRCN 1   0.15 1 CLSAB VBCM CMC $cmfb_x] \
     [list mos    $pfet XRCP 2   0.15 1 CLSA  VBCM CMC] \
-    [list mim    XKBC 3.0 CMC  FINE] \
+    [list mim    XKBC 4.24 CMC FINE] \
     [list mim    XCCP 7   OUTP CMC] \
     [list mim    XCCN 7   OUTN CMC]]
 
-dict set rows R6 [branch_row XM $pfet 6 {XMN CMC AVDD LN} {XMP CMC AVDD LP} AVDD]
+dict set rows R6 [branch_row XM $pfet 12 0.35 {XMN CMC AVDD LN} {XMP CMC AVDD LP} AVDD]
 
 # bias and CMFB reference, PMOS
 dict set rows R7 [list \
-    [list mos    $pfet XNP  15  1    1 VBP   AVDD VBN] \
+    [list mos    $pfet XNP  14  1    1 VBP   AVDD VBN] \
     [list mos    $pfet XSP  6   1    3 VBP   AVDD VCASN] \
-    [list mos    $pfet XQ1  2   1    2 VCASP AVDD QY] \
-    [list narrow $pfet XQ20 1.6 0.35 1 VCASP QY   VCASP] \
-    [list narrow $pfet XQ21 1.6 0.35 1 VCASP QY   VCASP] \
-    [list mos    $pfet XRPC 16  0.35 1 VCASP RY   VBCM] \
-    [list mos    $pfet XRLS 4   0.15 1 AVSS  RY   RL] \
-    [list mos    $pfet XRM  6   0.35 1 VBCM  AVDD RL]]
+    [list mos    $pfet XQ1  3   1    2 VCASP AVDD QY] \
+    [list mos    $pfet XQ2  6.4 0.35 2 VCASP QY   VCASP] \
+    [list mos    $pfet XRPC 16  0.3  1 VCASP RY   VBCM] \
+    [list mos    $pfet XRLS 6   0.15 1 AVSS  RY   RL] \
+    [list mos    $pfet XRM  12  0.35 1 VBCM  AVDD RL]]
 
 dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS} {XKTC 3.1 VBN FINEB}}
 dict set rows M2 {{XKP 31 VCASP AVDD} {XKB 31 VBCM AVDD}}

@@ -18,8 +18,9 @@
 * where the regular-Vt pair leaves the tail 0.11 V
 XT       TD     VBN    AVSS   AVSS   sky130_fd_pr__nfet_01v8 w=8 l=0.3 m=40 mult=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* enable, 10 mV at tt; in the drain so the current stays set by the gate
-XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* enable, 10 mV at tt; in the drain so the current stays set by the gate.
+* Written in the fingers that are drawn, because the kit bins by finger width.
+XTS      TAIL   FINE   TD     AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -59,19 +60,19 @@ XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=12 l=0.35 m=20 mu
 XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=12 l=0.35 m=20 mult=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * enables, 16 mV at tt, in the drains for the same reason as the tail's
-XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
 * Output hold and CMFB
 * ------------------------------------------------------------------------------
 
 * outputs to VCM while CLSA is low, low-Vt because regular devices barely
-* conduct at mid-rail
-XHPN     OUTP   CLSAB  VCM    AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XHPP     OUTP   CLSA   VCM    AVDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XHNN     OUTN   CLSAB  VCM    AVSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XHNP     OUTN   CLSA   VCM    AVDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* conduct at mid-rail; two fingers each, as drawn
+XHPN     OUTP   CLSAB  VCM    AVSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHPP     OUTP   CLSA   VCM    AVDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XHNN     OUTN   CLSAB  VCM    AVSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHNP     OUTN   CLSA   VCM    AVDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sense capacitors
 XCCP     OUTP   CMC    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
