@@ -130,30 +130,30 @@ dict set rows R4 [concat \
           [list mos $plvt XHNP 8 0.35 2 CLSA VCM OUTN [unit_x -1]]] \
     [branch_row XCP $pfet 16 0.3 {XCPN VCASP YN OUTN} {XCPP VCASP YP OUTP} AVDD]]
 
-# load enables over a unit of their own branch, three units apart so that
-# their 24 fingers clear each other; the CMFB capacitors and the refresh
-# switches of CMC beside the loads, so that CMC and the outputs stay short
+# load enables over a unit of their own branch; the CMFB capacitors and the
+# refresh switches of CMC beside the loads, so that CMC and the outputs stay
+# short
 set cmfb_x [expr {[unit_x 11] + 4.0}]
 dict set rows R5 [list \
-    [list mos    $pfet XLSN 5   0.15 24 FINEB YN   LN  [unit_x 4]] \
-    [list mos    $pfet XLSP 5   0.15 24 FINEB YP   LP  [unit_x 7]] \
+    [list mos    $pfet XLSN 5   0.15 16 FINEB YN   LN  [unit_x 5]] \
+    [list mos    $pfet XLSP 5   0.15 16 FINEB YP   LP  [unit_x 7]] \
     [list narrow $nfet XRCN 1   0.15 1 CLSAB VBCM CMC $cmfb_x] \
     [list mos    $pfet XRCP 2   0.15 1 CLSA  VBCM CMC] \
-    [list mim    XKBC 4.24 CMC FINE] \
+    [list mim    XKBC 3.0 CMC  FINE] \
     [list mim    XCCP 7   OUTP CMC] \
     [list mim    XCCN 7   OUTN CMC]]
 
-dict set rows R6 [branch_row XM $pfet 12 0.35 {XMN CMC AVDD LN} {XMP CMC AVDD LP} AVDD]
+dict set rows R6 [branch_row XM $pfet 8 0.3 {XMN CMC AVDD LN} {XMP CMC AVDD LP} AVDD]
 
 # bias and CMFB reference, PMOS
 dict set rows R7 [list \
-    [list mos    $pfet XNP  14  1    1 VBP   AVDD VBN] \
+    [list mos    $pfet XNP  13.8 1   1 VBP   AVDD VBN] \
     [list mos    $pfet XSP  6   1    3 VBP   AVDD VCASN] \
-    [list mos    $pfet XQ1  3   1    2 VCASP AVDD QY] \
-    [list mos    $pfet XQ2  6.4 0.35 2 VCASP QY   VCASP] \
+    [list mos    $pfet XQ1  2.5 1    2 VCASP AVDD QY] \
+    [list mos    $pfet XQ2  3.2 0.35 2 VCASP QY   VCASP] \
     [list mos    $pfet XRPC 16  0.3  1 VCASP RY   VBCM] \
-    [list mos    $pfet XRLS 6   0.15 1 AVSS  RY   RL] \
-    [list mos    $pfet XRM  12  0.35 1 VBCM  AVDD RL]]
+    [list mos    $pfet XRLS 4   0.15 1 AVSS  RY   RL] \
+    [list mos    $pfet XRM  8   0.3  1 VBCM  AVDD RL]]
 
 dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS} {XKTC 3.1 VBN FINEB}}
 dict set rows M2 {{XKP 31 VCASP AVDD} {XKB 31 VBCM AVDD}}

@@ -52,16 +52,18 @@ XCPN     OUTN   VCASP  YN     AVDD   sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=20 mul
 * ------------------------------------------------------------------------------
 
 * All of the load current is under CMFB, so no shared bias line sees the
-* loads' gate charge change when they turn on. Twice the width of the first
-* cut for 0.17 V of saturation voltage at ss_hot; wider loads weaken CMC
-* against the sense capacitors and move the output common mode in the fine
-* phase (16/0.35 left it 150 mV high at tt).
-XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=12 l=0.35 m=20 mult=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=12 l=0.35 m=20 mult=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* loads' gate charge change when they turn on. Short, to keep CMC light
+* against the sense capacitors; 8/0.3 gives 0.19 V of saturation voltage at
+* ss_hot on about the gate area of the first cut's 6/0.35. Wider loads
+* weaken the CMFB, which then holds the output common mode less well in the
+* fine phase.
+XMP      LP     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN      LN     CMC    AVDD   AVDD   sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* enables, 16 mV at tt, in the drains for the same reason as the tail's
-XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* enables, 25 mV at tt, in the drains for the same reason as the tail's,
+* written in their drawn fingers
+XLSP     YP     FINEB  LP     AVDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLSN     YN     FINEB  LN     AVDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------------------
 * Output hold and CMFB
@@ -87,11 +89,11 @@ XRCP     CMC    CLSA   VBCM   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 * Bias
 * ------------------------------------------------------------------------------
 
-* Tail gate: 2.33 PMOS bias units into half a tail unit, which sits under
+* Tail gate: 2.3 PMOS bias units into half a tail unit, which sits under
 * half a pair unit at VCM and half a tail enable, so it works at the tail's
 * own drain voltage and the tail keeps its current where it leaves
 * saturation.
-XNP      VBN    VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XNP      VBN    VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=13.8 l=1 ad=4.002 as=4.002 pd=28.18 ps=28.18
 XNDC     VBN    VCM    NDR    AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNDS     NDR    AVDD   NDD    AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND      NDD    VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,12 +111,12 @@ XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 m=2 mul
 XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKN      VCASN  AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* VCASP: wide-swing pair, the upper device in triode leaves about 0.24 V
-* across the loads, so the PMOS cascodes keep 0.19 V at 1.26 V out at
-* ss_hot; two units each charge XKP twice as fast
+* VCASP: wide-swing pair, the upper device in triode leaves about 0.27 V
+* across the loads at ss_hot, so the PMOS cascodes keep 0.15 V at 1.26 V
+* out; two units each charge XKP twice as fast
 XQK      VCASP  IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=6.4 l=0.35 m=2 mult=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=3 l=1 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XQ2      VCASP  VCASP  QY     AVDD  sky130_fd_pr__pfet_01v8 w=3.2 l=0.35 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XQ1      QY     VCASP  AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=2.5 l=1 m=2 mult=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XKP      VCASP  AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * ------------------------------------------------------------------------------
@@ -129,13 +131,12 @@ XRTS     RS     AVDD   RD     AVSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 XRI      RX     VCM    RS     AVSS  sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRC      VBCM   VCASN  RX     AVSS  sky130_fd_pr__nfet_01v8 w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRPC     VBCM   VCASP  RY     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRLS     RY     AVSS   RL     AVDD  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRM      RL     VBCM   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRLS     RY     AVSS   RL     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRM      RL     VBCM   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * holds CMC through the loads' turn-on kick until CLSA
 XKB      VBCM   AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The loads pull CMC down as they turn on; FINE rising puts about the same
-* charge back while the refresh still ties CMC to VBCM. Its area follows the
-* loads' gate area (4.24 um for loads of 12/0.35, 3.0 um for 6/0.35).
-XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24
+* charge back while the refresh still ties CMC to VBCM.
+XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
 .ends lysca_opamp
