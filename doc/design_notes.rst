@@ -94,7 +94,7 @@ commit 92a46b6. Later notes name their own runs.
    because the switch's on-resistance no longer hangs on PHI2E's high level
    (note 6.7).
 
-1.9 Op-amp outputs past their swing at ff_hot (open)
+1.9 Op-amp outputs past their swing at ff_hot
    Symptom: with the op-amp at twice its units (note 3.11), the ripple at
    ff_hot read 2.67 mV, and the loop bench's loop gain fell to 16 dB at the
    ends of the op-amp's excursion. Cause: the fine phase removes about 300 mV
@@ -253,6 +253,39 @@ commit 92a46b6. Later notes name their own runs.
    open. Sense capacitors of 10 um instead of 7 um gave 44 mV at tt and 111 mV
    at ss_hot on the drawn op-amp, but tau rose from 2.46 to 2.65 ns at tt, so
    they were not kept.
+
+3.13 Loop gain of 11 dB at the ends of the excursion at ff_hot
+   Symptom: the loop bench, its ends taken to 0.72 V differential (the
+   excursion of a 0.30 V overshoot at gamma = 0.45 plus 50 mV), read a loop
+   gain of 25.6, 33.6, 16.6 and 10.8 dB at the ends at tt, ss_cold, ss_hot
+   and ff_hot, extracted, and the open-loop chord gain over the excursion was
+   49.5 dB at ff_hot (loop and opamp benches on commit aa405c1). Cause: the
+   low-Vt pair left the NMOS cascode no room above it at the low end, where
+   the telescopic stack kept its gain only down to 0.615 V at ff_hot, and
+   the loads and PMOS cascodes ran short at the high end at ss_hot. Fix: a
+   regular-Vt pair of 10/0.25 um units, which buys about 0.1 V at the bottom,
+   tail units of 8/0.3 um with a tail-gate replica held at the tail's own
+   drain voltage, so the tail keeps its current where it leaves saturation,
+   regular-Vt NMOS cascodes of 12/0.4 um, PMOS cascodes of 16/0.3 um and loads
+   of 8/0.3 um with 0.27 V across them at ss_hot. The ends now read 36.0,
+   38.9, 27.8 and 30.4 dB, tau 2.23, 1.89, 2.94 and 2.97 ns, the chord gain
+   59.0 dB or more, and the gain holds from 0.53 V to 1.27 V at ff_hot
+   (loop and opamp benches on commit 7f34bd0, extracted). The 38 dB of the
+   plan is not reached at the hot corners. At ff_hot with OUTP at 0.54 V the
+   tail sits at 0.20 V and leaves 0.17 V each to the pair and the cascode,
+   about 40 kohm on the squeezed side, which bounds the gain near 56 dB,
+   while 63 dB would need about 0.3 V each. Loads of 16/0.35 um left the
+   output common mode 151 mV high, and PMOS cascodes of 32/0.5 um raised
+   tau at ff_hot from 2.71 to 2.98 ns on the schematic, so neither was kept.
+
+3.14 Output common mode 30 mV high with the regular-Vt pair (open)
+   Symptom: the op-amp bench reads an output common-mode error of +29 to
+   +38 mV at the residue instant, extracted, against -5 to +6 mV with the
+   low-Vt pair (op-amp bench on commit 7f34bd0). Cause, as read on the
+   schematic: the tail's drain sits near 0.12 to 0.2 V, so the tail's current
+   follows the common mode of VX, which sits about 40 mV low after the
+   op-amp turns on, while the CMFB's replica sees VCM. Fix: open, with the
+   start-up work.
 
 4. Sub-ADC
 ==========
@@ -467,6 +500,21 @@ commit 92a46b6. Later notes name their own runs.
    corners (signoff/mdac.toml zcd bench, uncommitted tree after c0d852d).
    Why the detector is faster when it has been on for a shorter time was
    not read out node by node.
+
+6.16 ZCD tail left on after STOP
+   Symptom: with the ZCD enabled by RAMP, the power bench read 2.29 mW at tt
+   against the 2.25 mW that leaves room for the sampling and start-up
+   repairs (uncommitted tree after 127821a with the op-amp of note 3.13).
+   Cause: the preamplifier's 0.8 mA flowed for the rest of RAMP after STOP,
+   about 2.9 ns of the 6.25 ns window on average. Fix: a second switch in
+   series with the tail, opened by a minimum-size inverter from STOP. With
+   the pair off, A stays high on the mirror's leakage and the gain stage's
+   sink holds B low, so STOP stays high until RAMP falls and the ramp
+   sources need no latch. Power 2.23 mW at tt (power bench, uncommitted tree
+   after 127821a). The switch node loads the tail: at 80 um it cost 5 ps of
+   STOP delay and took the worst overshoot at ss_hot to 300.7 mV, at 120 um
+   301.2 mV, at 40 um 299.8 mV, against 298.7 mV without it (signoff/mdac.toml
+   zcd bench), so it is drawn at 40 um.
 
 7. Layout
 =========

@@ -20,7 +20,8 @@ set pfet sky130_fd_pr__pfet_01v8
 
 set zcd_devices [list \
     [list $nfet XT    16  1    20 IBIAS   AVSS T     AVSS] \
-    [list $nfet XE    10  0.15 8  EN      T    S     AVSS] \
+    [list $nfet XEO   10  0.15 4  GO      T    TE    AVSS] \
+    [list $nfet XE    10  0.15 8  EN      TE   S     AVSS] \
     [list $nlvt XDUM0 4   0.15 4  AVSS    AVSS AVSS  AVSS] \
     [list $nlvt XIP0  4   0.15 4  INP     S    D1    AVSS] \
     [list $nlvt XIN0  4   0.15 4  INN     S    A     AVSS] \
@@ -34,10 +35,12 @@ set zcd_devices [list \
     [list $nfet XGE   5   0.15 2  EN      BS   B     AVSS] \
     [list $nfet XGS   16  1    8  IBIAS   AVSS BS    AVSS] \
     [list $pfet XDP   4   0.15 5  B       AVDD STOP  AVDD] \
-    [list $nfet XDN   2.5 0.15 1  B       AVSS STOP  AVSS]]
+    [list $nfet XDN   2.5 0.15 1  B       AVSS STOP  AVSS] \
+    [list $nfet XON   0.42 0.15 1 STOP    AVSS GO    AVSS] \
+    [list $pfet XOP   0.84 0.15 1 STOP    AVDD GO    AVDD]]
 
 # the fast nodes take the tracks nearest the row
-set zcd_buses {STOP B A D1 S BS T INP INN EN ENB IBIAS}
+set zcd_buses {STOP B A D1 S BS T TE GO INP INN EN ENB IBIAS}
 set zcd_ports {AVSS AVDD INP INN IBIAS EN ENB STOP}
 
 # ------------------------------------------------------------------------------

@@ -15,7 +15,13 @@
 * leaf and the ramp sources on STOP, stops within 0.43 ns at the slow corners
 XT       T      IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * enable in series with the tail
-XE       S      EN     T      AVSS  sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XE       S      EN     TE     AVSS  sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* The tail opens once STOP has risen, which saves its 0.8 mA for the rest of
+* RAMP. The pair then carries nothing, A stays high on the mirror's leakage,
+* and the gain stage's sink keeps B low, so STOP holds until RAMP falls.
+* Half the enable's width: the wider the switch, the more its node loads
+* the tail, and 80 um cost 5 ps of STOP delay against 40 um.
+XEO      TE     GO     T      AVSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * input pair, low-Vt so the tail keeps its headroom with VX at 0.9 V
 XIP      D1     INP    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XIN      A      INN    S      AVSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -48,5 +54,8 @@ XGE      B      EN     BS     AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=
 * kept when the inverter is resized.
 XDP      STOP   B      AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDN      STOP   B      AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* tail gate, minimum size so that it barely loads STOP
+XON      GO     STOP   AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOP      GO     STOP   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends lysca_zcd
