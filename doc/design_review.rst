@@ -295,3 +295,123 @@ are those that the runs showed.
      - major
      - Open (design note 3.12).
      - start-up bench at every corner
+
+6. Findings on the drawn stage
+==============================
+
+The drawn stage was run again whole, at levels off the staircase and with the
+whole extracted core, and its open rows were worked by arithmetic by a reader
+who had no part in the design. The table gives each finding and the run that
+covers it. Findings F2, F3, F4 and F6 are taken by later work and stay open
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 29 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The coarse output overshot by 253 to 332 mV at the hot corners and the
+       fine phase left 5.8 to 8.4% of it, with a loop gain of 16 dB at the
+       ends of the op-amp's excursion at ff_hot, so the supply reached the
+       residue (ripple 2.78 mV at ff_hot).
+     - critical
+     - STOP buffered at each ramp source with a gate sized for each dump, the
+       ZCD enabled by RAMP (design notes 6.12 and 6.15), an op-amp that holds
+       its gain over the excursion (design note 3.13) and the longer fine
+       phase of F5. On the whole extracted core the coarse error is 100 to
+       232 mV and the ripple 0.31 to 0.48 mV (stage and ripple benches,
+       commit of design note 6.16). The loop gain at the ends of the
+       excursion is 27.8 to 38.9 dB (loop bench), short of the 38 dB of the
+       plan at the hot corners.
+     - zcd, loop, stage and ripple benches at every corner, whole core
+   * - F2
+     - At ss_cold the sampler's tracking delay bows by -377 ps, which alone
+       caps the SNDR of a full-scale near-Nyquist tone near 44.7 dB.
+     - critical
+     - Taken by the sampling work, not yet done.
+     - sampler bench, sndr at every corner
+   * - F3
+     - The model reads td at STOP and A at zero output, so its overshoot is
+       about 100 mV low and its loop gain too high.
+     - major
+     - Taken by the model work, not yet done.
+     - model bench at every corner
+   * - F4
+     - The op-amp's bias generators were not scaled with it, so its common
+       mode is 898 mV off at ss_cold after power-up.
+     - major
+     - Taken by the start-up work, not yet done.
+     - startup bench at every corner
+   * - F5
+     - One tick of the schedule was idle while the fine phase had 10.9 ns.
+     - major
+     - PHI1 falls at 6.5, PHI2, PHI2E and PRESET rise at 7, RAMP runs 8 to
+       10, FINE rises at 10 and CLSA at 10.5. The window is 13.98 to 14.03 ns
+       and PHI1 to PHI2 leave 1.46 to 1.52 ns (sequencer bench at every
+       corner, commit of design note 6.16).
+     - sequencer, logic and flow benches; stage at every corner; power
+   * - F6
+     - The residue drifts after the warm-up and remembers the previous
+       decision by up to 1.8 mV at ss_cold, which the staircase hides.
+     - major
+     - Taken by the memory work, not yet done.
+     - memory deck and drift figure, not yet written
+
+7. Findings on the changed plan after the drawn stage
+=====================================================
+
+The plan's changes for F1 to F6 were read by one reader who had no part in
+them, by arithmetic alone. The table gives each finding and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 29 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - An overshoot of 220 mV could not be reached with 0.42 to 0.43 ns from
+       the crossing to STOP on the whole core.
+     - critical
+     - Overshoot at most 0.30 V, with STOP buffered at each ramp source. The
+       zcd bench with the core's STOP wiring reads a worst overshoot of 279.6
+       to 299.8 mV and a spread of 4.6 to 25.4 mV. The steer comes 0.41 to
+       0.50 ns after the crossing, so the 0.43 ns asked with slow transistors
+       is missed by 0.05 to 0.07 ns (design note 6.12).
+     - zcd bench at every corner, stage coarse error on the whole core
+   * - G2
+     - The op-amp's excursion and loop-gain budgets did not follow from the
+       overshoot.
+     - major
+     - The stage bench prints the op-amp excursion (178 to 267 mV a side);
+       the open-loop bench prints the chord gain over 0.72 V differential
+       (59.0 dB or more) and the loop bench the loop gain at its ends.
+     - opamp, loop and stage benches at every corner
+   * - G3
+     - The tau and spread limits that the residue budget needs had been
+       dropped.
+     - major
+     - tau 1.89 to 2.98 ns against 3.05 ns (loop bench, extracted), and the
+       coarse error spreads by 11 to 22 mV over the staircase at each corner.
+     - loop and stage benches at every corner
+   * - G4
+     - The fine-phase work could close above the power that the later
+       repairs need, and a short memory deck cannot show a drift.
+     - major
+     - The fine-phase work closes at 2.23 mW at tt (power bench). The drift
+       and memory figures are taken by the memory work.
+     - power bench at tt; CPU minutes printed by CI
+   * - G5
+     - A tracking delay of 0.65 ns with the 0.53 ns strobe lag broke the
+       comparators' redundancy at ss_cold.
+     - major
+     - Taken by the sampling work, not yet done.
+     - sampler and sequencer benches, sndr at ss_cold

@@ -193,13 +193,13 @@ def zcd_parameters(corner):
     """ZCD delay and the capacitance that OUT of one side presents to its ramp,
     from the current and slope at the crossing of the mid-scale case."""
     work, _ = corner.deck("zcd", "bench/zcd.sp")
-    found = figures(work, ["zcd_delay_ns_nominal_mid", "i_ramp_nominal_mid",
+    found = figures(work, ["zcd_delay_ns_nominal_mid", "i_ramp_p_nominal_mid",
                            "zcd_slope_v_ns_nominal_mid"])
     slope = 1e9 * found["zcd_slope_v_ns_nominal_mid"]
-    if slope <= 0 or found["i_ramp_nominal_mid"] <= 0:
+    if slope <= 0 or found["i_ramp_p_nominal_mid"] <= 0:
         raise ParameterError("the ramp does not charge OUT in the ZCD bench")
     return {"zcd_delay": 1e-9 * found["zcd_delay_ns_nominal_mid"],
-            "c_ramp": found["i_ramp_nominal_mid"] / slope}
+            "c_ramp": found["i_ramp_p_nominal_mid"] / slope}
 
 
 def opamp_parameters(corner):
