@@ -56,14 +56,17 @@ The blocks are listed in the following table.
      - 2 x 6 CLS units, plate switches to VCM and to the op-amp, output presets
      - C_CLS = 1.26 pF a side
    * - lysca_ramp_p, lysca_ramp_n
-     - cascoded sources with replica cascode bias, enable and dump switches
+     - cascoded sources with replica cascode bias, enable and dump switches,
+       STOP buffered at each source, enable opened once the current is
+       steered
      - 0.66 mA a side, 0.30 V/ns
    * - lysca_zcd
      - low-Vt NMOS pair, mirror load, PMOS gain stage, STOP driver
-     - 400 uA tail while COARSE is high
+     - 800 uA tail from RAMP rising to STOP
    * - lysca_opamp
-     - telescopic op-amp, switched-capacitor CMFB, output hold switches
-     - 0.92 mA tail while FINE is high
+     - telescopic op-amp with a regular-Vt pair, switched-capacitor CMFB,
+       output hold switches
+     - 0.94 mA while FINE is high
    * - lysca_bias
      - NMOS mirrors from IBIAS, no self-biased loop
      -
@@ -197,11 +200,11 @@ Each row of the specification is judged by ``signoff run`` at tt (1.8 V,
 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V,
 85 C), with resistors and capacitors high at ss and low at ff. The column
 Netlist says whether the row was simulated on a schematic, on a netlist with
-extracted leaves, or on the model. signoff calls a row "schematic" while any
-block in its bench is still a schematic. The six leaves of the MDAC core
-(lysca_sampler, lysca_cls, lysca_ramp_p, lysca_ramp_n, lysca_zcd and
-lysca_opamp) are simulated from their extracted layouts in every bench that
-uses them, and the sub-ADC, the drivers and the bias from their schematics. Noise is an estimate from .noise, since
+an extracted core, or on the model. signoff calls a row "schematic" while
+any block in its bench is still a schematic. The MDAC core (lysca_mdac with
+its six leaves) is simulated from its extracted layout in every bench that
+uses it, whole in the stage benches and leaf by leaf in the block benches,
+and the sub-ADC, the drivers and the bias from their schematics. Noise is an estimate from .noise, since
 ngspice has no periodic noise analysis.
 
 The stage's rows are given in the following table, generated from the run
@@ -337,9 +340,9 @@ OUT wire.
 
 All seven cells pass the PDK's KLayout DRC deck and Magic's full rules and
 match their schematics in Netgen (signoff/mdac.toml). The extracted core gives
-the figures in the following table, taken from the drawing branch's run of
-signoff/mdac.toml. A net's capacitance counts the wiring inside the leaves,
-and the part drawn between the leaves is given in parentheses.
+the figures in the following table, read from the extraction that make
+extract writes for commit bc9b5c9. A net's capacitance counts the wiring inside
+the leaves, and the part drawn between the leaves is given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -348,33 +351,31 @@ and the part drawn between the leaves is given in parentheses.
    * - Figure
      - Value
    * - Size
-     - 904 x 406 um
+     - 1001 x 463 um
    * - Devices, extracted
-     - 857 transistor fingers, 56 MIM units, 2 resistors
+     - 1045 transistor fingers, 56 MIM units, 2 resistors
    * - Wiring capacitance
-     - 9.79 pF
+     - 9.78 pF
    * - VX to OUT coupling, core and sampler alone
      - 0 fF, 0 fF
    * - VXP, VXN
-     - 258 fF, 258 fF (31 fF, 31 fF)
+     - 332 fF, 333 fF (38 fF, 38 fF)
    * - OUTP, OUTN
-     - 331 fF, 269 fF (96 fF, 72 fF)
+     - 341 fF, 285 fF (103 fF, 85 fF)
    * - AMPP, AMPN
-     - 140 fF, 137 fF (7 fF, 6 fF)
-   * - STOP, STOPB
-     - 47 fF, 42 fF (31 fF, 30 fF)
+     - 207 fF, 204 fF (7 fF, 6 fF)
+   * - STOP
+     - 50 fF (26 fF)
 
 The stage benches simulate Magic's extraction of each drawn leaf with its
 parallel fingers written as one instance (m and mult equal to the finger
 count) by scripts/merge_fingers.py. The nets, junction areas and wiring
 capacitors are Magic's, and the device model is evaluated once per device
-instead of once per finger. The leaves are joined by the schematic's wires,
-with the core's OUT wiring between the leaves (96 and 72 fF) as capacitors in
-the benches' fixture. The core itself is not yet simulated whole in the stage
-benches. On its extraction the stage bench reads 2.74 mV at ff_hot against
-the 2 mV of residue_error, because the core's STOP wiring slows the ZCD and
-the larger overshoot takes the op-amp's outputs to the end of their swing
-(design notes 1.9 and 7.14), so this stays an open item (signoff/pending).
+instead of once per finger. The stage, gain, ripple, start-up and power
+benches and the model bench's transistor stage simulate lysca_mdac extracted
+whole, wiring between the leaves included, and probe its inner nets by their
+flat names (xc_xp, xo_vbn). The block benches simulate each leaf's own
+extraction.
 
 The drawn core is shown below (pictures drawn by scripts/plot_layout.py from
 the GDS).
