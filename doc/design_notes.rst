@@ -109,9 +109,11 @@ commit 92a46b6. Later notes name their own runs.
    cls_pole met at tt (1.64 GHz). But the ramp of a +0.5 V input then stopped
    6.07 ns into the 6.25 ns window at ss_hot, and on the whole core that
    level read 6.2 mV against the 2 mV of residue_error, so the change was
-   reverted (commit 413c994). Fix: open. The ramps cannot be slower, so the
-   overshoot must fall through a faster ZCD, or the op-amp's swing must grow
-   at its low end.
+   reverted (commit 413c994). Fix: the overshoot fell through faster
+   steering (notes 6.12 and 6.15) and the op-amp's gain now holds from
+   0.53 V at ff_hot (note 3.13). On the whole core each op-amp output moves
+   at most 267 mV, and the ripple reads 0.48 mV at ff_hot (stage and ripple
+   benches on the tree of commit 1c2b8db).
 
 2. Drivers
 ==========
@@ -621,7 +623,7 @@ commit 92a46b6. Later notes name their own runs.
    fingers, so a strap on one side left every other finger's gate apart.
    Fix: gate straps above and below the fingers.
 
-7.14 Whole core misses function_tt at the first level of D = -2 (open)
+7.14 Whole core misses function_tt at the first level of D = -2
    Symptom: with the whole extracted lysca_mdac in the stage bench (a trial
    configuration, not kept), the level at -300 mV read 8.25 mV after the fit
    at tt and the other 32 levels stayed within 1.2 mV. That level is the only
@@ -649,8 +651,10 @@ commit 92a46b6. Later notes name their own runs.
    core reads 0.89 mV at ss_hot but 2.74 mV at ff_hot, where the ZCD delay in
    the stage is 0.42 to 0.43 ns against 0.37 to 0.39 ns on the leaves and
    the op-amp's outputs reach the end of their swing (note 1.9). With eight
-   CLS units it read 1.15 mV at ff_hot but 6.2 mV at ss_hot. The core is
-   therefore not yet in the stage benches (signoff/pending).
+   CLS units it read 1.15 mV at ff_hot but 6.2 mV at ss_hot. With the fine
+   phase of notes 3.13, 6.12, 6.15 and 6.16 and the schedule of review F5
+   the whole core reads 0.42 to 1.11 mV over the four corners, and it is now
+   in the stage benches (stage bench on the tree of commit 1c2b8db).
 
 7.15 Core's phase and decision headers cost 0.18 mW
    Symptom: the power bench read 2.49 mW at tt on the whole extracted core
