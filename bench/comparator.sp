@@ -13,7 +13,10 @@
 * input program
 * The comparator sits on taps T9 and T7, a threshold of 62.5 mV. Four test
 * strobes at -20, +1, -1 and +20 mV from it come first, then a sweep up and a
-* sweep down of points spaced by step, one point a strobe.
+* sweep down of points spaced by step, one point a strobe. The deck runs twice:
+* the second run centres the tests and sweeps on the threshold that the first
+* run's sweeps found, because at ss_cold the comparator's own offset is about
+* 1 mV and would leave a test step almost no overdrive.
 .param threshold=62.5m points=40 step=0.25m
 .param tests=4
 .param window={points*period}
@@ -64,7 +67,14 @@ xdut AVDD 0 VINP VINN T9 T7 STROBE OUT OUTB lysca_comparator
 * sampler's gates
 cout OUT 0 0.3p
 
-.save v(vinp_s) v(vinn_s) v(VINP) v(VINN) v(STROBE) v(OUT) i(vavdd) v(avdd_s)
+* for the first pass
+.csparam half_supply={vdd/2}
+.csparam first_strobe={strobe_at}
+.csparam strobe_period={period}
+.csparam up_sweep={t1 + strobe_at}
+.csparam down_sweep={t2 + strobe_at}
+
+.save v(vd) v(vinp_s) v(vinn_s) v(VINP) v(VINN) v(STROBE) v(OUT) i(vavdd) v(avdd_s)
 * Decisions within 1 mV of a threshold came out at random with the default
 * reltol, so the accuracy is raised.
 .option reltol=1e-4
@@ -72,6 +82,25 @@ cout OUT 0 0.3p
 
 .control
 set num_threads=1
+
+* first pass: the comparator's own threshold, midway between the sweep points
+* on either side of its flip up and of its flip down
+run
+let up_from = up_sweep + 10n
+let down_from = down_sweep + 10n
+meas tran up_at when v(OUT)=half_supply rise=1 from=$&up_from
+meas tran down_at when v(OUT)=half_supply fall=1 from=$&down_from
+let up_strobe = first_strobe + floor((up_at - first_strobe)/strobe_period)*strobe_period
+let down_strobe = first_strobe + floor((down_at - first_strobe)/strobe_period)*strobe_period
+meas tran up_level find v(vd) at=$&up_strobe
+meas tran down_level find v(vd) at=$&down_strobe
+let own = (up_level + down_level)/2
+let own_mv = 1e3*own
+echo "own_threshold_mv = $&own_mv"
+
+* second pass: the test strobes step from that threshold
+alterparam threshold = $&own
+reset
 run
 
 * power at 20 MS/s, whole cycles
