@@ -4,6 +4,10 @@
 .include $ROOT/build/synth/lysca_sequencer_cells.spice
 .param reset_release=10n
 
+* clock through 50 ohm for the kit cells
+VCLK CLK_SRC 0 PULSE(0 {dvdd} 0 100p 100p 1.4625n 3.125n)
+RCLK CLK_SRC CLK 50
+
 XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 + lysca_sequencer_cells
 

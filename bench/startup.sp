@@ -5,7 +5,7 @@
 * RST_N rises 0.2 us after AVDD is up, once the references have settled
 .param reset_release=400n
 
-XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
+XSEQ DVDD 0 RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 + lysca_sequencer_cosim
 
 * 200 ns ramp, far quicker than a board supply, to keep the run short
@@ -26,7 +26,8 @@ VD3 D3_SRC 0 PWL(0 0 200n {vdd})
 VD4 D4_SRC 0 0
 VD5 D5_SRC 0 0
 
-.tran 100p 580n
+* 200 ps largest step, 0.1 mV from a run at reltol 1e-4 (design note 2.6)
+.tran 100p 580n 0 200p
 
 .control
 set num_threads=1

@@ -159,6 +159,23 @@ commit 92a46b6. Later notes name their own runs.
    minutes at tt and read 1.0737 mV against 1.0734 mV, and a 300 ns profile
    of the same deck showed the same 7,231 time points in half the load time.
 
+2.6 Whole core over the CPU budget
+   Symptom: with the whole extracted core in the stage decks, the clean CI
+   of commit 8a13e22 printed 234.5 CPU minutes for signoff/lysca.toml and
+   31.4 for signoff/mdac.toml, over the 200 of the budget, while three other
+   simulations shared the machine. Cause: a 300 ns profile of the stage deck
+   at tt spent 72% of its time loading devices, at 23,927 iterations over
+   7,245 time points. The analog clock was a pulse whose four corners a tick
+   are breakpoints, although only the threshold bridge into the cosimulated
+   sequencer saw it, and XSPICE devices force trtol to 1, so the 100 ps step
+   bound and the breakpoints set most of the step count. Fix: the cosimulated
+   sequencer takes its clock from a digital oscillator with the same edges,
+   and the stage decks run with a 200 ps largest step: 17,421 iterations
+   (27% fewer) and residues within 0.08 mV of a run at reltol 1e-4 (the
+   previous deck read within 0.09 mV of it), coarse outputs within 1.6 mV.
+   Raising trtol through xtrtol was measured too and not taken: at 2, 3 and
+   7 the residues moved by 0.24, 0.43 and up to 0.60 mV.
+
 3. Op-amp
 =========
 

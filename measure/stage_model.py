@@ -113,13 +113,13 @@ def stage_levels(corner, vdd):
     body = [".include bench/include/stage_fixture.sp",
             ".include bench/include/sequencer_cosim.sp",
             ".param reset_release=10n",
-            "XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH",
+            "XSEQ DVDD 0 RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH",
             "+ lysca_sequencer_cosim",
             "VAVDD AVDD_SRC 0 {vdd}"]
     body += steps.input_lines(values)
     body += ["RVINP VINP_SRC VINP 50",
              "RVINN VINN_SRC VINN 50",
-             f".tran 100p {end:.1f}n",
+             f".tran 100p {end:.1f}n 0 200p",
              ".include bench/include/residue_run.sp",
              ".end"]
     work, _ = corner.deck("stage", "model_levels", body=body)

@@ -4,13 +4,23 @@
 * The library is built by `make cosim`. DVDD and DVSS are unconnected here, so
 * this fixture draws no sequencer power (the power bench uses kit cells).
 
-.subckt lysca_sequencer_cosim DVDD DVSS CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E
+.subckt lysca_sequencer_cosim DVDD DVSS RST_N SPHI1 SPHI1E SPHI2 SPHI2E
 + SPRESET SRAMP SFINE SCLSA SLATCH
 
-* inputs at half the supply
-aclkin [RST_N CLK] [drst_n dclk] sequencer_in
+* reset at half the supply
+aclkin [RST_N] [drst_n] sequencer_in
 .model sequencer_in adc_bridge (in_low={dvdd/2} in_high={dvdd/2}
 + rise_delay=100p fall_delay=100p)
+
+* The clock is a digital oscillator, not an analog pulse through the bridge:
+* each corner of an analog pulse is a breakpoint, and its four a tick cost a
+* fifth of a stage run while only the bridge saw them. Its edges fall where
+* the kit-cell deck's clock crosses DVDD/2 plus the bridge's 100 ps (rising
+* at 0.15 ns + k 3.125 ns), high from time zero.
+vclkctl clkctl 0 0
+aclk clkctl dclk clock_oscillator
+.model clock_oscillator d_osc (cntl_array=[-1 1] freq_array=[320meg 320meg]
++ duty_cycle=0.5 init_phase=162.72 rise_delay=1p fall_delay=1p)
 
 * d_cosim takes each vector from its MSB down, 100 ps from input to output
 asequencer [drst_n dclk] [dlatch dclsa dfine dramp dpreset dphi2e dphi2 dphi1e dphi1]

@@ -2,7 +2,7 @@
 * supplies.sp : sources, clock and next stage shared by the stage decks
 * ==============================================================================
 * A deck that includes this gives AVDD_SRC, the input on VINP and VINN, the
-* parameter reset_release and a sequencer on DVDD, CLK and RST_N.
+* parameter reset_release and a sequencer on DVDD and RST_N.
 
 * next stage, 0.5 pF a side with its bottom-plate switch
 * The switch is CMOS, as in the loop and noise decks, because OUT swings from
@@ -36,8 +36,6 @@ VVCM VCM_SRC 0 0.9
 RVCM VCM_SRC VCM 20
 IBIAS AVDD IBIAS 50u
 
-* clock and reset through 50 ohm
-VCLK CLK_SRC 0 PULSE(0 {dvdd} 0 100p 100p 1.4625n 3.125n)
-RCLK CLK_SRC CLK 50
+* reset through 50 ohm
 VRST RST_SRC 0 PWL(0 0 {reset_release} 0 {reset_release + 0.1n} {dvdd})
 RRST RST_SRC RST_N 50
