@@ -5,10 +5,9 @@
 
 .include include/sequencer_cosim.sp
 
-.param tclk=3.125n
 
 * ------------------------------------------------------------------------------
-* Supplies, clock and reset
+* Supplies and reset
 * ------------------------------------------------------------------------------
 
 vavdd  avdd_src 0 {vdd}
@@ -16,11 +15,10 @@ ravdd  avdd_src AVDD 2
 vdvdd  dvdd_src 0 {dvdd}
 rdvdd  dvdd_src DVDD 2
 
-* 320 MHz, rising 50 % points at 0.05 ns + k tclk
-vclk   clk_src 0 pulse(0 {dvdd} 0 100p 100p {tclk/2-100p} {tclk})
-rclk   clk_src CLK 50
-
-* released between edges 4 and 5, so tick 0 of the first conversion is edge 5
+* the clock is the cosimulation's own, at the instants an analog clock with
+* 50 % points at 0.05 ns + k 3.125 ns would give
+* released between the rising clock edges at 12.65 and 15.78 ns, so tick 0 of
+* the first conversion is the edge at 15.78 ns
 vrst   rst_src 0 pwl(0 0 14n 0 14.1n {dvdd})
 rrst   rst_src RST_N 50
 
@@ -28,7 +26,7 @@ rrst   rst_src RST_N 50
 * Sequencer and drivers
 * ------------------------------------------------------------------------------
 
-xsequencer DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA
+xsequencer DVDD 0 RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA
 + SLATCH lysca_sequencer_cosim
 
 xdrivers AVDD 0 SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH

@@ -189,24 +189,47 @@ def ramp_parameters(corner):
             "i0_n": found["ramp_n_first"], "r_out_n": 1e3 * found["ramp_n_rout_chord_kohm"]}
 
 
+def steer_delay(overshoot, c_ramp, current_p, current_n):
+    """Delay from the crossing to the steered current that gives the measured
+    differential overshoot with both ramp currents into c_ramp a side."""
+    if overshoot <= 0 or c_ramp <= 0 or current_p + current_n <= 0:
+        raise ParameterError("the ZCD bench gave no overshoot, load or ramp current")
+    return overshoot * c_ramp / (current_p + current_n)
+
+
 def zcd_parameters(corner):
-    """ZCD delay and the capacitance that OUT of one side presents to its ramp,
-    from the current and slope at the crossing of the mid-scale case."""
+    """Steering delay and the capacitance that OUT of one side presents to
+    its ramp, from the mid-scale case of the ZCD bench: C from the current
+    and slope at the crossing, td from the overshoot that the bench measures
+    to the end of the coarse phase (review F3)."""
     work, _ = corner.deck("zcd", "bench/zcd.sp")
-    found = figures(work, ["zcd_delay_ns_nominal_mid", "i_ramp_p_nominal_mid",
-                           "zcd_slope_v_ns_nominal_mid"])
+    found = figures(work, ["i_ramp_p_nominal_mid", "i_ramp_n_nominal_mid",
+                           "zcd_slope_v_ns_nominal_mid", "zcd_overshoot_mv_nominal_mid"])
     slope = 1e9 * found["zcd_slope_v_ns_nominal_mid"]
     if slope <= 0 or found["i_ramp_p_nominal_mid"] <= 0:
         raise ParameterError("the ramp does not charge OUT in the ZCD bench")
-    return {"zcd_delay": 1e-9 * found["zcd_delay_ns_nominal_mid"],
-            "c_ramp": found["i_ramp_p_nominal_mid"] / slope}
+    c_ramp = found["i_ramp_p_nominal_mid"] / slope
+    overshoot = 1e-3 * found["zcd_overshoot_mv_nominal_mid"]
+    return {"zcd_delay": steer_delay(overshoot, c_ramp, found["i_ramp_p_nominal_mid"],
+                                     found["i_ramp_n_nominal_mid"]),
+            "c_ramp": c_ramp, "overshoot": overshoot}
 
 
 def opamp_parameters(corner):
+    """The open-loop DC sweep; the gain is read from it once the excursion
+    is known."""
     work, _ = corner.deck("opamp", "bench/opamp_open.sp")
     dc = read_wrdata(work / "opamp_dc.txt", ["vod", "verr", "vcmo"])
-    found = opamp.dc_figures(dc[next(iter(dc))], dc["vod"], dc["verr"], dc["vcmo"])
-    return {"opamp_gain": 10 ** (found["dc_gain_db"] / 20)}
+    return {"opamp_dc": (dc["vod"], dc["verr"])}
+
+
+def excursion_gain(vod, verr, overshoot, gamma):
+    """Chord gain of the op-amp from zero output to where the fine phase
+    ends: its differential output moves by -overshoot / gamma, because a
+    rise of VXP pulls AMPP and, through the CLS plates, OUTP down."""
+    if gamma <= 0:
+        raise ParameterError(f"level-shifting ratio {gamma:g}")
+    return opamp.chord_to(vod, verr, -overshoot / gamma)
 
 
 def loop_parameters(corner):
@@ -296,8 +319,15 @@ def collect(corner, vdd, seed, log=print):
             raise ParameterError(f"{name} bench: {error}") from None
         log(f"# {name} bench done")
 
-    # the parasitic at VX that makes beta gamma the loop's measured feedback
+    # op-amp gain over the excursion of the fine phase
     gamma = params["c_cls"] / params["c_ramp"]
+    vod, verr = params.pop("opamp_dc")
+    try:
+        params["opamp_gain"] = excursion_gain(vod, verr, params.pop("overshoot"), gamma)
+    except ValueError as error:
+        raise ParameterError(f"opamp bench: {error}") from None
+
+    # the parasitic at VX that makes beta gamma the loop's measured feedback
     params["c_vx"] = params["c2"] * gamma / params.pop("feedback") - params["c1"] - params["c2"]
     if params["c_vx"] < 0:
         raise ParameterError(f"the loop's feedback factor asks for {params['c_vx']:g} F at VX")

@@ -33,18 +33,22 @@ def incremental_gain(sweep, vod, verr):
     return dvod / dverr
 
 
-def chord_gain(vod, verr, swing=SWING):
-    """Worse of the two chords from zero output to +-swing, each the change
-    of differential output over the change of input error."""
+def chord_to(vod, verr, end):
+    """Chord from zero output to a differential output of end: the change of
+    output over the change of input error."""
     vod = np.asarray(vod, dtype=float)
     verr = np.asarray(verr, dtype=float)
-    chords = []
-    for end in (-swing, swing):
-        error = value_at(vod, verr, end) - value_at(vod, verr, 0.0)
-        if end * error <= 0:
-            raise SignalError(f"input error does not follow the output to {end:+g} V")
-        chords.append(end / error)
-    return min(chords)
+    if end == 0:
+        raise SignalError("a chord needs an end away from zero output")
+    error = value_at(vod, verr, end) - value_at(vod, verr, 0.0)
+    if end * error <= 0:
+        raise SignalError(f"input error does not follow the output to {end:+g} V")
+    return end / error
+
+
+def chord_gain(vod, verr, swing=SWING):
+    """Worse of the two chords from zero output to +-swing."""
+    return min(chord_to(vod, verr, end) for end in (-swing, swing))
 
 
 def gain_range(gain, single):

@@ -188,3 +188,46 @@ def test_run_fails_on_a_failed_measure(tmp_path):
             "meas tran late when v(a)=2 rise=1\n.endc\n.end\n")
     with pytest.raises(DeckError):
         run("measure", text, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Steering delay and the op-amp's gain over the excursion
+# ------------------------------------------------------------------------------
+
+def test_steer_delay_from_overshoot():
+    # 0.3 V differential from 0.33 mA a side into 1 pF a side takes 0.4545 ns
+    delay = model_params.steer_delay(0.3, 1e-12, 0.33e-3, 0.33e-3)
+    assert delay == pytest.approx(0.4545e-9, rel=1e-3)
+    assert model_params.steer_delay(0.15, 1e-12, 0.33e-3, 0.33e-3) == pytest.approx(delay / 2)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1e-12, 1e-3, 1e-3), (0.3, 0.0, 1e-3, 1e-3),
+                                  (0.3, 1e-12, 0.0, 0.0), (-0.3, 1e-12, 1e-3, 1e-3)])
+def test_steer_delay_refuses_a_dead_bench(args):
+    with pytest.raises(ParameterError):
+        model_params.steer_delay(*args)
+
+
+def asymmetric_sweep(low_gain, high_gain):
+    """Output against input error, gain low_gain below zero output and
+    high_gain above it."""
+    import numpy as np
+    verr = np.linspace(-2e-3, 2e-3, 401)
+    vod = np.where(verr < 0, low_gain * verr, high_gain * verr)
+    return vod, verr
+
+
+def test_excursion_gain_reads_the_side_the_fine_phase_moves_to():
+    # the excursion is -0.3 / 0.5 = -0.6 V, on the low-gain side
+    vod, verr = asymmetric_sweep(500.0, 2000.0)
+    assert model_params.excursion_gain(vod, verr, 0.3, 0.5) == pytest.approx(500.0, rel=1e-3)
+    vod, verr = asymmetric_sweep(2000.0, 500.0)
+    assert model_params.excursion_gain(vod, verr, 0.3, 0.5) == pytest.approx(2000.0, rel=1e-3)
+
+
+def test_excursion_gain_refuses_a_bad_ratio_or_a_short_sweep():
+    vod, verr = asymmetric_sweep(500.0, 500.0)
+    with pytest.raises(ParameterError):
+        model_params.excursion_gain(vod, verr, 0.3, 0.0)
+    with pytest.raises(ValueError):
+        model_params.excursion_gain(vod, verr, 0.3, 0.1)
