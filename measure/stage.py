@@ -1,5 +1,5 @@
 # ==============================================================================
-# stage.py : residue fit of the stage and gain benches
+# stage.py : residue fit, ripple, drift and memory of the stage benches
 # ==============================================================================
 
 import argparse
@@ -13,6 +13,8 @@ from measure.spice_data import SpiceDataError, read_wrdata
 VREF = 0.5
 GAIN_FLOOR = 1e-6     # fitted gains at or below this are taken as no gain
 READ_AHEAD = 1e-9     # s, input read before the fall of PHI1E
+RIPPLE_HZ = 3.1e6     # supply tone of the ripple deck
+SAME_LEVEL = 1e-3     # V, inputs this close are one level
 
 # columns written by the stage and gain decks, in wrdata order
 COLUMNS = ["phi1e", "phi2e", "phi2", "clsa", "strobe", "ramp", "stop",
@@ -106,6 +108,7 @@ def conversions(data, vdd, warmup):
         # the CLS plates sit on the op-amp's outputs from CLSA to the residue
         amplifier = max(abs(at(time, data[side], instant) - at(time, data["vcm"], instant)) for side in ("xp", "xn"))
         records.append({
+            "instant": instant,
             "vin": at(time, data["vinp"], sampled - READ_AHEAD) - at(time, data["vinn"], sampled - READ_AHEAD),
             "decision": int(decision),
             "residue": at(time, data["outp"], instant) - at(time, data["outn"], instant),
@@ -119,6 +122,9 @@ def conversions(data, vdd, warmup):
         })
     if len(records) <= warmup:
         raise SpiceDataError(f"{len(records)} conversions found, more than {warmup} of warm-up are needed")
+    for before, record in zip(records, records[1:]):
+        record["previous_vin"] = before["vin"]
+        record["previous_decision"] = before["decision"]
     return records[warmup:]
 
 
@@ -147,11 +153,81 @@ def gate_delays(data, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Drift and memory
+# ------------------------------------------------------------------------------
+
+def slow_drift(instants, residue, tone_hz=RIPPLE_HZ):
+    """Fit residue = a + b exp(-(t - t0) / tau) + c cos(wt) + d sin(wt) and
+    return the change of the slow part a + b exp(...) from the first to the
+    last conversion, with tau. tau is searched on a grid from half a
+    conversion to a hundred records, so a straight drift is read as well."""
+    instants, residue = np.asarray(instants, dtype=float), np.asarray(residue, dtype=float)
+    if len(instants) < 6:
+        raise ValueError(f"{len(instants)} conversions, at least 6 are needed to fit a drift")
+    start = instants - instants[0]
+    span = start[-1]
+    omega = 2 * np.pi * tone_hz
+    tone = [np.cos(omega * instants), np.sin(omega * instants)]
+    best = None
+    for tau in np.geomspace(np.min(np.diff(instants)) / 2, 100 * span, 400):
+        shape = np.exp(-start / tau)
+        matrix = np.column_stack(tone + [np.ones_like(start), shape])
+        coefficients, *_ = np.linalg.lstsq(matrix, residue, rcond=None)
+        misfit = np.sum((residue - matrix @ coefficients) ** 2)
+        if best is None or misfit < best[0]:
+            best = (misfit, tau, coefficients[3] * (shape[-1] - shape[0]))
+    _, tau, change = best
+    return change, tau
+
+
+def memory(records, level=None):
+    """Change of one level's residue with the decision before it.
+
+    The level is the input met most often, unless given. Its conversions that
+    follow the level itself set a baseline, a line in time through them, so a
+    slow drift over the deck stays out. Returns {previous decision: mean
+    change from the baseline}, and the baseline's change over the deck."""
+    if level is None:
+        counts = [sum(abs(r["vin"] - x["vin"]) < SAME_LEVEL for r in records) for x in records]
+        level = records[int(np.argmax(counts))]["vin"]
+    readings = [r for r in records if abs(r["vin"] - level) < SAME_LEVEL and "previous_vin" in r]
+    repeats = [r for r in readings if abs(r["previous_vin"] - level) < SAME_LEVEL]
+    others = [r for r in readings if abs(r["previous_vin"] - level) >= SAME_LEVEL]
+    if not repeats or not others:
+        raise ValueError(f"level {1e3 * level:+.1f} mV needs conversions after itself and after "
+                         f"another level, found {len(repeats)} and {len(others)}")
+
+    instants = np.array([r["instant"] for r in repeats])
+    values = np.array([r["residue"] for r in repeats])
+    if len(repeats) > 1 and np.ptp(instants) > 0:
+        slope, intercept = np.polyfit(instants, values, 1)
+    else:
+        slope, intercept = 0.0, np.mean(values)
+    change = slope * (max(r["instant"] for r in readings) - min(r["instant"] for r in readings))
+
+    steps = {}
+    for r in others:
+        steps.setdefault(r["previous_decision"], []).append(r["residue"] - (slope * r["instant"] + intercept))
+    changes = {decision: float(np.mean(v)) for decision, v in steps.items()}
+    return level, changes, change
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
 def report(data, vdd, warmup, kind):
     records = conversions(data, vdd, warmup)
+    if kind == "memory":
+        level, changes, change = memory(records)
+        spread = [0.0] + list(changes.values())
+        figures = {
+            "memory_mv": 1e3 * (max(spread) - min(spread)),
+            "memory_level_mv": 1e3 * level,
+            "baseline_change_mv": 1e3 * change,
+            "conversions": len(records),
+        }
+        return figures, records, None
     vin = [r["vin"] for r in records]
     decision = [r["decision"] for r in records]
     residue = [r["residue"] for r in records]
@@ -185,10 +261,13 @@ def report(data, vdd, warmup, kind):
         settled = np.ptp(residue)
         if settled <= 0:
             raise ValueError("the settled residue does not move, rejection is undefined")
+        drift, tau = slow_drift([r["instant"] for r in records], residue)
         figures.update({
             "ripple_mv": 1e3 * settled,
             "coarse_ripple_mv": 1e3 * np.ptp(coarse),
             "rejection": np.ptp(coarse) / settled,
+            "drift_mv": 1e3 * abs(drift),
+            "drift_tau_ns": 1e9 * tau,
             "conversions": len(records),
         })
     else:
@@ -201,8 +280,8 @@ def report(data, vdd, warmup, kind):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Residue fit of a stage or gain run")
-    parser.add_argument("kind", choices=["stage", "gain", "ripple"])
+    parser = argparse.ArgumentParser(description="Residue fit, ripple, drift or memory of a stage run")
+    parser.add_argument("kind", choices=["stage", "gain", "ripple", "memory"])
     parser.add_argument("wave", help="wrdata table written by the deck")
     parser.add_argument("--warmup", type=int, default=2)
     parser.add_argument("--vdd", type=float, default=None)
@@ -217,9 +296,14 @@ def main(argv=None):
     except (SpiceDataError, ValueError) as problem:
         print(f"stage: {problem}", file=sys.stderr)
         return 1
-    for index, (record, miss) in enumerate(zip(records, error)):
-        print(f"# level {index:2d} vin {1e3 * record['vin']:+9.3f} mV  D {record['decision']:+d}"
-              f"  residue {1e3 * record['residue']:+9.3f} mV  error {1e3 * miss:+7.3f} mV")
+    for index, record in enumerate(records):
+        line = f"# level {index:2d} vin {1e3 * record['vin']:+9.3f} mV  D {record['decision']:+d}"
+        if error is None:
+            line += f"  after D {record['previous_decision']:+d}"
+        line += f"  residue {1e3 * record['residue']:+9.3f} mV"
+        if error is not None:
+            line += f"  error {1e3 * error[index]:+7.3f} mV"
+        print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# staircase.py : input and decision PWL lines for the stage and gain decks
+# staircase.py : input and decision PWL lines for the stage decks
 # ==============================================================================
 
 import argparse
@@ -13,6 +13,7 @@ EDGE = 0.1        # ns
 WARMUP = 2
 THRESHOLDS = [-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125]
 MARGIN = 0.002    # V, least distance of a level from a threshold
+MEMORY_LEVEL = 0.03
 
 
 def levels(kind):
@@ -25,6 +26,10 @@ def levels(kind):
         # residues alternate in sign, so an offset of a comparator cannot
         # change a decision
         steps = [-0.5, -0.42, -0.23, -0.145, 0.02, 0.105, 0.27, 0.42, 0.5]
+    elif kind == "memory":
+        # one level after itself, after the top of the full scale (D = +3) and
+        # after the bottom (D = -3), then after itself again
+        steps = [MEMORY_LEVEL, 0.5, MEMORY_LEVEL, -0.5, MEMORY_LEVEL, MEMORY_LEVEL]
     else:
         # each decision centre with the same two offsets, so the residue does
         # not correlate with D
@@ -70,11 +75,11 @@ def source(name, node, text):
 
 def main():
     parser = argparse.ArgumentParser(description="Input and decision PWL lines")
-    parser.add_argument("kind", choices=["stage", "gain", "model"])
+    parser.add_argument("kind", choices=["stage", "gain", "model", "memory"])
     args = parser.parse_args()
     values = levels(args.kind)
     print("\n".join(input_lines(values)))
-    if args.kind == "gain":
+    if args.kind in ("gain", "memory"):
         # decisions of conversion k follow its sample, with {vdd} as the high level
         for bit in range(6):
             text = pwl(values, lambda v, b=bit: float(decision(v)[b]), PERIOD + DECIDE)

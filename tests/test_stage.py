@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_stage.py : residue fit of the stage and gain benches
+# test_stage.py : residue fit, ripple, drift and memory of the stage benches
 # ==============================================================================
 
 import numpy as np
@@ -20,8 +20,9 @@ def pulse(time, rise, fall):
     return np.where((phase >= rise) & (phase < fall), VDD, 0.0)
 
 
-def waves(levels, gain=1.0, offset=0.0, bump=None, coarse_shift=0.05):
-    """Ideal stage waveforms on a 10 ps grid, one conversion per level."""
+def waves(levels, gain=1.0, offset=0.0, bump=None, coarse_shift=0.05, shifts=None):
+    """Ideal stage waveforms on a 10 ps grid, one conversion per level.
+    shifts adds its volts to the residue of each conversion."""
     time = np.arange(0, PERIOD * len(levels), 10e-12)
     cycle = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
     vin = np.array(levels)[cycle]
@@ -29,6 +30,8 @@ def waves(levels, gain=1.0, offset=0.0, bump=None, coarse_shift=0.05):
     residue = gain * (4 * vin - decision * 0.5) + offset
     if bump is not None:
         residue = residue + np.where(cycle == bump[0], bump[1], 0.0)
+    if shifts is not None:
+        residue = residue + np.asarray(shifts)[cycle]
     phase = np.mod(time, PERIOD) / TICK
     # OUT holds the residue from the hand-over to tick 15.25, then jumps away,
     # so a reading on the wrong edge of PHI2E is far off
@@ -244,3 +247,112 @@ def test_opamp_excursion_of_a_quiet_stage():
     figures, *_ = stage.report(waves(LEVELS), VDD, 2, "stage")
     assert figures["opamp_excursion_mv"] == pytest.approx(20.0, abs=1e-6)
     assert figures["vx_residue_mv"] == pytest.approx(10.0, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Drift of the ripple record
+# ------------------------------------------------------------------------------
+
+RIPPLE_LEVELS = [0.125] * 35
+RECORD = (len(RIPPLE_LEVELS) - 1) * PERIOD
+
+
+def ripple_waves(drift):
+    """Ripple record: 1 mV of the 3.1 MHz tone on the residue plus drift(t)."""
+    instants = np.arange(len(RIPPLE_LEVELS)) * PERIOD + 15 * TICK
+    shifts = 1e-3 * np.sin(2 * np.pi * 3.1e6 * instants) + drift(instants)
+    return waves(RIPPLE_LEVELS, shifts=shifts), instants
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_of_a_settling_residue(sign):
+    # 0.5 mV settling with 150 ns under a tone twice its size
+    data, instants = ripple_waves(lambda t: sign * 0.5e-3 * np.exp(-t / 150e-9))
+    figures, records, _ = stage.report(data, VDD, 3, "ripple")
+    start, stop = instants[3], instants[-1]
+    expected = 0.5 * (np.exp(-start / 150e-9) - np.exp(-stop / 150e-9))
+    assert figures["drift_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["drift_tau_ns"] == pytest.approx(150, rel=0.05)
+    change, _ = stage.slow_drift([r["instant"] for r in records], [r["residue"] for r in records])
+    assert np.sign(change) == -sign
+
+
+def test_straight_drift_is_read_whole():
+    # 0.4 mV over the whole record, of which the 31 conversions after the warm-up see 31/34
+    data, _ = ripple_waves(lambda t: 0.4e-3 * t / RECORD)
+    figures, *_ = stage.report(data, VDD, 3, "ripple")
+    assert figures["drift_mv"] == pytest.approx(0.4 * 31 / 34, rel=0.03)
+
+
+def test_tone_alone_has_no_drift():
+    data, _ = ripple_waves(lambda t: 0 * t)
+    figures, *_ = stage.report(data, VDD, 3, "ripple")
+    assert figures["drift_mv"] < 1e-3
+    assert figures["ripple_mv"] == pytest.approx(2.0, rel=0.05)
+
+
+def test_drift_needs_a_record():
+    with pytest.raises(ValueError):
+        stage.slow_drift(np.arange(5) * PERIOD, np.zeros(5))
+
+
+# ------------------------------------------------------------------------------
+# Memory of the previous decision
+# ------------------------------------------------------------------------------
+
+MEMORY_LEVELS = [0.03, 0.03, 0.03, 0.5, 0.03, -0.5, 0.03, 0.03]
+
+
+def memory_waves(after_top, after_bottom, slope=0.0):
+    """The memory deck's sequence, the level moved by after_top after D = +3
+    and after_bottom after D = -3, with a drift of slope volts per conversion."""
+    shifts = slope * np.arange(len(MEMORY_LEVELS))
+    shifts[4] += after_top
+    shifts[6] += after_bottom
+    return waves(MEMORY_LEVELS, shifts=shifts)
+
+
+def test_memory_known_answer():
+    # 0.25 mV per step of the previous decision: +0.75 mV after +3, -0.75 mV after -3
+    figures, records, _ = stage.report(memory_waves(0.75e-3, -0.75e-3), VDD, 2, "memory")
+    assert figures["memory_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["memory_level_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["conversions"] == 6
+    level, changes, _ = stage.memory(records)
+    assert changes[3] == pytest.approx(0.75e-3, abs=1e-9)
+    assert changes[-3] == pytest.approx(-0.75e-3, abs=1e-9)
+
+
+def test_memory_drift_stays_out():
+    figures, *_ = stage.report(memory_waves(0.75e-3, -0.75e-3, slope=0.1e-3), VDD, 2, "memory")
+    assert figures["memory_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["baseline_change_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("after_top, after_bottom", [(0.4e-3, 0.0), (0.0, 0.4e-3),
+                                                     (0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_memory_takes_the_largest_change(after_top, after_bottom):
+    figures, *_ = stage.report(memory_waves(after_top, after_bottom), VDD, 2, "memory")
+    assert figures["memory_mv"] == pytest.approx(1e3 * max(after_top, after_bottom), abs=1e-6)
+
+
+def test_memory_of_a_clean_stage():
+    figures, *_ = stage.report(memory_waves(0.0, 0.0), VDD, 2, "memory")
+    assert figures["memory_mv"] < 1e-6
+
+
+def test_memory_needs_both_neighbours():
+    with pytest.raises(ValueError):
+        stage.report(waves([0.03] * 8), VDD, 2, "memory")
+    with pytest.raises(ValueError):
+        stage.report(waves([0.03, 0.03, 0.5, 0.03, -0.5, 0.03]), VDD, 2, "memory")
+
+
+def test_memory_missing_file(tmp_path):
+    assert stage.main(["memory", str(tmp_path / "none.txt"), "--vdd", "1.8"]) == 1
+
+
+def test_memory_garbled_file(tmp_path):
+    path = tmp_path / "memory.txt"
+    path.write_text("time " + " ".join(stage.COLUMNS) + "\n0 1 2 x\n")
+    assert stage.main(["memory", str(path), "--vdd", "1.8"]) == 1
