@@ -17,10 +17,10 @@ set res  sky130_fd_pr__res_high_po
 
 set ramp_devices(P) [list \
     [list $nfet XNBS 2    1    2  IBIAS AVSS GS   AVSS] \
-    [list $nfet XNBC 2    1    2  IBIAS AVSS GC   AVSS] \
+    [list $nfet XNBC 2    1    4  IBIAS AVSS GC   AVSS] \
     [list $pfet XDS  4.7  0.35 1  GS    AVDD GS   AVDD] \
-    [list $pfet XDC  4.7  0.35 1  GCX   AVDD GCX  AVDD] \
-    [list $res  XRC  0.35 28   1  {}    GCX  GC   AVSS] \
+    [list $pfet XDC  4.7  0.35 2  GCX   AVDD GCX  AVDD] \
+    [list $res  XRC  0.35 14   1  {}    GCX  GC   AVSS] \
     [list $pfet XKS  30   20   1  GS    AVDD AVDD AVDD] \
     [list $pfet XKC  30   20   1  GC    AVDD AVDD AVDD] \
     [list $pfet XMS  22   0.35 20 GS    AVDD S1   AVDD] \
@@ -42,10 +42,10 @@ set ramp_devices(P) [list \
 
 set ramp_devices(N) [list \
     [list $pfet XPBS 6    1    2  VBP    AVDD GS   AVDD] \
-    [list $pfet XPBC 6    1    2  VBP    AVDD GC   AVDD] \
+    [list $pfet XPBC 6    1    4  VBP    AVDD GC   AVDD] \
     [list $nfet XDS  2.5  0.5  1  GS     AVSS GS   AVSS] \
-    [list $nfet XDC  2.5  0.5  1  GCX    AVSS GCX  AVSS] \
-    [list $res  XRC  0.35 26   1  {}     GC   GCX  AVSS] \
+    [list $nfet XDC  2.5  0.5  2  GCX    AVSS GCX  AVSS] \
+    [list $res  XRC  0.35 13   1  {}     GC   GCX  AVSS] \
     [list $nfet XKS  30   20   1  GS     AVSS AVSS AVSS] \
     [list $nfet XKC  30   20   1  GC     AVSS AVSS AVSS] \
     [list $nfet XMS  15.4 0.5  10 GS     AVSS S1   AVSS] \

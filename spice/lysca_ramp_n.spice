@@ -11,17 +11,18 @@
 * Local bias
 * ------------------------------------------------------------------------------
 
-* 10 uA from two PMOS bias units into each diode
+* 10 uA from two PMOS bias units into the source diode, 20 uA from four into
+* the cascode gate
 XPB0     GS     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPB1     GS     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPB2     GC     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPB3     GC     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPB2     GC     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * source diode, 1/62 of the source by width
 XDS      GS     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* cascode gate: a replica of the cascode plus 26 kohm
-XDC      GCX    GCX    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRC      GC     GCX    AVSS  sky130_fd_pr__res_high_po w=0.35 l=26
+* cascode gate: a replica of the cascode, two fingers at twice the current,
+* plus 13 kohm, as in lysca_ramp_p
+XDC      GCX    GCX    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=2 mult=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRC      GC     GCX    AVSS  sky130_fd_pr__res_high_po w=0.35 l=13
 
 * MOS decoupling, 5 pF each
 XKS      AVSS   GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
