@@ -42,10 +42,10 @@ set ramp_devices(P) [list \
 
 set ramp_devices(N) [list \
     [list $pfet XPBS 6    1    2  VBP    AVDD GS   AVDD] \
-    [list $pfet XPBC 6    1    4  VBP    AVDD GC   AVDD] \
+    [list $pfet XPBC 6    1    2  VBP    AVDD GC   AVDD] \
     [list $nfet XDS  2.5  0.5  1  GS     AVSS GS   AVSS] \
-    [list $nfet XDC  2.5  0.5  2  GCX    AVSS GCX  AVSS] \
-    [list $res  XRC  0.35 13   1  {}     GC   GCX  AVSS] \
+    [list $nfet XDC  2.5  0.5  1  GCX    AVSS GCX  AVSS] \
+    [list $res  XRC  0.35 26   1  {}     GC   GCX  AVSS] \
     [list $nfet XKS  30   20   1  GS     AVSS AVSS AVSS] \
     [list $nfet XKC  30   20   1  GC     AVSS AVSS AVSS] \
     [list $nfet XMS  15.4 0.5  10 GS     AVSS S1   AVSS] \
