@@ -19,7 +19,10 @@ XPB3     GC     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1
 
 * source diode, 1/62 of the source by width
 XDS      GS     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* cascode gate: a replica of the cascode plus 26 kohm
+* Cascode gate: a replica of the cascode plus 26 kohm. It settles as slowly
+* as the OUTP side's did at 10 uA, but its cascode is a third as wide, so
+* the first conversions after reset move it by a few mV and the residue by
+* under 0.01 mV; it keeps 10 uA for the power.
 XDC      GCX    GCX    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRC      GC     GCX    AVSS  sky130_fd_pr__res_high_po w=0.35 l=26
 
