@@ -4,7 +4,7 @@
 .include bench/include/sequencer_cosim.sp
 .param reset_release=10n
 
-XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
+XSEQ DVDD 0 RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 + lysca_sequencer_cosim
 
 VAVDD AVDD_SRC 0 {vdd}
@@ -57,7 +57,8 @@ RVINN VINN_SRC VINN 50
 * Run
 * ==============================================================================
 
-.tran 100p 412n
+* 200 ps largest step, 0.1 mV from a run at reltol 1e-4 (design note 2.6)
+.tran 100p 412n 0 200p
 .include bench/include/residue_run.sp
 
 .end
