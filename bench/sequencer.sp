@@ -39,10 +39,10 @@ xdrivers AVDD 0 SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
 * Gate loads of the stage (estimates, switch gates and their wiring)
 * ------------------------------------------------------------------------------
 
-cphi1     PHI1    0 0.3p
-cphi1b    PHI1B   0 0.3p
-cphi1e    PHI1E   0 0.06p
-cphi1eb   PHI1EB  0 0.06p
+cphi1     PHI1    0 1.1p
+cphi1b    PHI1B   0 0.7p
+cphi1e    PHI1E   0 0.16p
+cphi1eb   PHI1EB  0 0.22p
 cphi2     PHI2    0 0.15p
 cphi2b    PHI2B   0 0.15p
 cpreset   PRESET  0 0.05p

@@ -14,8 +14,8 @@
 * areas that the kit's cell netlists leave out.
 *
 * Output stage by load (edges are 10-90 % at tt into the stage's gate loads):
-*   0.3 pF          widths of two clkinv_16 on each side, about 130 ps
-*   0.1 to 0.15 pF  widths of one clkinv_16, about 115 ps
+*   0.7 to 1.1 pF   widths of four clkinv_16 on each side, about 130 to 220 ps
+*   0.1 to 0.22 pF  widths of one clkinv_16, about 110 to 155 ps
 *   0.05 pF         widths of one clkinv_8, about 95 ps
 
 .subckt lysca_drivers AVDD AVSS SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE
@@ -23,44 +23,47 @@
 + RAMPB COARSE COARSEB FINE FINEB CLSA CLSAB STROBE
 
 * ------------------------------------------------------------------------------
-* Input tracking, 0.3 pF
+* Input tracking, 1.1 pF (PHI1) and 0.7 pF (PHI1B)
 * ------------------------------------------------------------------------------
+* PHI1 rises long before the sample and falls after it, so its stages are
+* sized for power rather than speed, with 180 to 290 ps edges. Three times the
+* old stages cut about 55 ps off the tt edges for 27 uW more.
 
 * PHI1 and PHI1B
-Xphi1_inv_n     phi1_n     SPHI1      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1_inv_p     phi1_n     SPHI1      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1_buf_in    phi1_mid   SPHI1      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1_buf_ip    phi1_mid   SPHI1      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1_buf_on    phi1_p     phi1_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1_buf_op    phi1_p     phi1_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1_kn_n      phi1_p     phi1_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1_kn_p      phi1_p     phi1_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1_kp_n      phi1_n     phi1_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1_kp_p      phi1_n     phi1_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1_out_n  PHI1     phi1_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-Xphi1_out_p  PHI1     phi1_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-Xphi1_outb_n  PHI1B    phi1_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-Xphi1_outb_p  PHI1B    phi1_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+Xphi1_inv_n     phi1_n     SPHI1      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_inv_p     phi1_n     SPHI1      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_buf_in    phi1_mid   SPHI1      AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_buf_ip    phi1_mid   SPHI1      AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_buf_on    phi1_p     phi1_mid   AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 mult=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_buf_op    phi1_p     phi1_mid   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_kn_n      phi1_p     phi1_n     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_kn_p      phi1_p     phi1_n     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_kp_n      phi1_n     phi1_p     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1_kp_p      phi1_n     phi1_p     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1_out_n  PHI1     phi1_n   AVSS AVSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 m=2 mult=2 ad=3.898 as=3.898 pd=27.46 ps=27.46
+Xphi1_out_p  PHI1     phi1_n   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 m=2 mult=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+Xphi1_outb_n  PHI1B    phi1_p   AVSS AVSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 m=2 mult=2 ad=3.898 as=3.898 pd=27.46 ps=27.46
+Xphi1_outb_p  PHI1B    phi1_p   AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 m=2 mult=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * ------------------------------------------------------------------------------
-* Sampling instant, 0.06 pF
+* Sampling instant, 0.16 pF (PHI1E) and 0.22 pF (PHI1EB)
 * ------------------------------------------------------------------------------
 
 * PHI1E and PHI1EB
-Xphi1e_inv_n    phi1e_n    SPHI1E     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1e_inv_p    phi1e_n    SPHI1E     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1e_buf_in   phi1e_mid  SPHI1E     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1e_buf_ip   phi1e_mid  SPHI1E     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1e_buf_on   phi1e_p    phi1e_mid  AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1e_buf_op   phi1e_p    phi1e_mid  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xphi1e_kn_n     phi1e_p    phi1e_n    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1e_kn_p     phi1e_p    phi1e_n    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xphi1e_kp_n     phi1e_n    phi1e_p    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xphi1e_kp_p     phi1e_n    phi1e_p    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xphi1e_out_n  PHI1E    phi1e_n  AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xphi1e_out_p  PHI1E    phi1e_n  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xphi1e_outb_n  PHI1EB   phi1e_p  AVSS AVSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Xphi1e_outb_p  PHI1EB   phi1e_p  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xphi1e_inv_n    phi1e_n    SPHI1E     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_inv_p    phi1e_n    SPHI1E     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_buf_in   phi1e_mid  SPHI1E     AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_buf_ip   phi1e_mid  SPHI1E     AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_buf_on   phi1e_p    phi1e_mid  AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_buf_op   phi1e_p    phi1e_mid  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_kn_n     phi1e_p    phi1e_n    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_kn_p     phi1e_p    phi1e_n    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_kp_n     phi1e_n    phi1e_p    AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xphi1e_kp_p     phi1e_n    phi1e_p    AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xphi1e_out_n  PHI1E    phi1e_n  AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+Xphi1e_out_p  PHI1E    phi1e_n  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xphi1e_outb_n  PHI1EB   phi1e_p  AVSS AVSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+Xphi1e_outb_p  PHI1EB   phi1e_p  AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ------------------------------------------------------------------------------
 * Comparator strobe, 0.1 pF
