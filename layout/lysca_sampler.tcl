@@ -22,7 +22,7 @@ set plate_pitch  1.4
 set row_y        55.0
 set bus_y0       62.0
 set bus_pitch    1.6
-set device_x0    -57.0
+set device_x0    -64.0
 set plate_gap    6.0
 
 set channel {AVSS AVDD VCM VREFP VREFN PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B
@@ -36,8 +36,19 @@ proc row_y_of {row} { return [expr {($row - 2.5) * $::row_pitch}] }
 proc bus_y {net} {
     return [expr {$::bus_y0 + [lsearch $::common $net] * $::bus_pitch + 0.4}]
 }
-proc track_x {net} { return [expr {-62.0 - [lsearch $::channel $net] * 1.6}] }
+proc track_x {net} { return [expr {-69.0 - [lsearch $::channel $net] * 1.6}] }
 proc plate_bus_y {k} { return [expr {$::plate_bus_y0 + $k * $::plate_pitch + 0.35}] }
+
+# x span of the stubs that land on each bus of the side being drawn
+proc reach {net x} {
+    if {[dict exists $::bus_reach $net]} {
+        lassign [dict get $::bus_reach $net] low high
+        set x [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set x [list $x $x]
+    }
+    dict set ::bus_reach $net $x
+}
 
 # unit k of side P at {row column}; side N mirrors the column
 set c1_squares {{1 1} {1 3} {2 4} {3 1} {4 2} {4 4}}
@@ -104,7 +115,7 @@ foreach side {P N} {
 # or a unit in column 4 with no strip beyond its plate contact, coupled up to
 # 0.1 fF less to its own VX than an inner unit.
 
-set header_x0  -57.5
+set header_x0  -64.5
 set header_x1  [expr {[column_x 5] - 3.03 + 0.8}]
 set strip_end  [expr {$vx_join - 3.0}]
 foreach side {P N} {
@@ -183,6 +194,8 @@ proc gate_cell {type x y nets} {
     set power_y  [expr {$::mirror > 0 ? $y + 2.72 : $y}]
     stub metal1 [expr {$x - 1.86}] $ground_y [bus_y AVSS] 0.4 via1
     stub metal1 [expr {$x + $width + 0.6}] $power_y [bus_y AVDD] 0.4 via1
+    reach AVSS [expr {$x - 1.86}]
+    reach AVDD [expr {$x + $width + 0.6}]
 
     foreach pin [dict get $cell_pins $type] {
         lassign $pin name px py sx
@@ -200,6 +213,7 @@ proc gate_cell {type x y nets} {
         via via2 $sxa $ay 0.4
         set ::mirror $save
         stub metal3 $sxa [expr {$::mirror * $ay}] [bus_y $net] 0.4 via2
+        reach $net $sxa
     }
     return [expr {$x + $width + 3.4}]
 }
@@ -231,16 +245,17 @@ proc draw_side {side} {
 
     set forbidden {}
     for {set k 0} {$k < 8} {incr k} { lappend forbidden [riser_x $side $k] }
+    set ::bus_reach [dict create]
 
     # model, name, w, nf, l, gate, terminal A, terminal B
     set n_lvt sky130_fd_pr__nfet_01v8_lvt
     set p_lvt sky130_fd_pr__pfet_01v8_lvt
     set devices [list \
-        [list $n_lvt XV${side}N 4 4 0.15 PHI1E  VX VCM] \
-        [list $p_lvt XV${side}P 4 4 0.35 PHI1EB VX VCM]]
+        [list $n_lvt XV${side}N 4 10 0.15 PHI1E  VX VCM] \
+        [list $p_lvt XV${side}P 4 16 0.35 PHI1EB VX VCM]]
     for {set k 0} {$k < 8} {incr k} {
-        lappend devices [list $n_lvt XI${side}N$k 4 1 0.15 PHI1  BP$k VIN]
-        lappend devices [list $p_lvt XI${side}P$k 4 2 0.35 PHI1B BP$k VIN]
+        lappend devices [list $n_lvt XI${side}N$k 4 14 0.15 PHI1  BP$k VIN]
+        lappend devices [list $p_lvt XI${side}P$k 4 7 0.35 PHI1B BP$k VIN]
         if {$k < 6} {
             lappend devices [list sky130_fd_pr__pfet_01v8 XR${side}P$k 4 10 0.15 GU$k BP$k VREFP]
             lappend devices [list sky130_fd_pr__nfet_01v8 XR${side}N$k 4 2 0.15 GD$k BP$k VREFN]
@@ -268,6 +283,9 @@ proc draw_side {side} {
         if {$name eq "XV${side}P"} { set x [expr {$x + $::plate_gap}] }
 
         strap_to_buses $d $cx $gate $term_b $body
+        reach $gate [dict get $d gate_x]
+        reach $term_b $cx
+        reach $body [dict get $d body_x]
         via via2 $cx [dict get $d a_y]
         if {$term_a eq "VX"} {
             stub metal3 $cx [dict get $d a_y] $vx_join 0.5 via3
@@ -320,18 +338,23 @@ proc draw_side {side} {
         set gx [gate_cell nand2_2 $gx $cell_y [dict create A PHI2 B $d Y GU$k]]
         set gx [gate_cell nor2_1 $gx $cell_y [dict create A PHI2B B $d Y GD$k]]
     }
-    set row_end $gx
 
-    # buses; shared nets start at their channel track
+    # Buses; shared nets start at their channel track, ports at the left edge.
+    # Each bus stops at its last stub, because a phase bus run on to the end
+    # of the row loaded PHI1E with 0.1 pF of wire.
     foreach net $common {
         if {[string match DB* $net] && $p} { continue }
+        if {![dict exists $::bus_reach $net]} { error "no stub lands on bus $net of side $side" }
+        lassign [dict get $::bus_reach $net] low high
         set y [bus_y $net]
         if {[lsearch $channel $net] >= 0} {
             set x0 [expr {[track_x $net] - 0.4}]
-        } else {
+        } elseif {$net in {VIN OUT}} {
             set x0 [expr {$device_x0 - 1.0}]
+        } else {
+            set x0 [expr {$low - 0.5}]
         }
-        rect metal2 $x0 [expr {$y - 0.4}] $row_end [expr {$y + 0.4}]
+        rect metal2 $x0 [expr {$y - 0.4}] [expr {$high + 0.5}] [expr {$y + 0.4}]
         set name $net
         if {$net in {VIN OUT}} { set name $net$side }
         if {[string match G* $net] || [string match DB* $net]} {
