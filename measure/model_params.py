@@ -226,12 +226,21 @@ def sampler_parameters(corner):
     if not match:
         raise ParameterError(f"{deck}: no .param line with the low, mid and high levels")
     work, _ = corner.deck("sampler", deck)
-    found = figures(work, ["tracking_delay_low_ps", "tracking_delay_mid_ps", "tracking_delay_high_ps"])
+    found = figures(work, ["tracking_delay_low_ps", "tracking_delay_mid_ps", "tracking_delay_high_ps",
+                           "matched_delay_mid_ps"])
     levels = [float(value) for value in match.groups()]
     return {"track_level_low": levels[0], "track_level_mid": levels[1], "track_level_high": levels[2],
             "track_delay_low": 1e-12 * found["tracking_delay_low_ps"],
             "track_delay_mid": 1e-12 * found["tracking_delay_mid_ps"],
-            "track_delay_high": 1e-12 * found["tracking_delay_high_ps"]}
+            "track_delay_high": 1e-12 * found["tracking_delay_high_ps"],
+            "matched_delay": 1e-12 * found["matched_delay_mid_ps"]}
+
+
+def comparator_view(lag, matched_delay):
+    """Time after the sampling instant of the input that the comparators
+    decide on: the strobe comes lag later, and they see the input through
+    the sub-ADC's delay."""
+    return lag - matched_delay
 
 
 def subadc_parameters(corner, vdd):
@@ -295,6 +304,8 @@ def collect(corner, vdd, seed, log=print):
         except (DeckError, SpiceDataError, ValueError) as error:
             raise ParameterError(f"{name} bench: {error}") from None
         log(f"# {name} bench done")
+
+    params["strobe_skew"] = comparator_view(params["strobe_skew"], params.pop("matched_delay"))
 
     # the parasitic at VX that makes beta gamma the loop's measured feedback
     gamma = params["c_cls"] / params["c_ramp"]

@@ -188,3 +188,47 @@ def test_run_fails_on_a_failed_measure(tmp_path):
             "meas tran late when v(a)=2 rise=1\n.endc\n.end\n")
     with pytest.raises(DeckError):
         run("measure", text, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Sampler and comparators' view
+# ------------------------------------------------------------------------------
+
+class FakeCorner:
+    """Answers corner.deck with a folder whose run.log holds the given text."""
+
+    def __init__(self, root, log):
+        self.root = root
+        self.log = log
+
+    def deck(self, name, deck=None, body=None):
+        work = self.root / name
+        work.mkdir(exist_ok=True)
+        (work / "run.log").write_text(self.log)
+        return work, self.log
+
+
+def sampler_corner(tmp_path, log):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench/sampler.sp").write_text("* sampler\n.param low=0.65 mid=0.9 high=1.15\n")
+    return FakeCorner(tmp_path, log)
+
+
+def test_sampler_parameters_read_the_matched_delay(tmp_path):
+    log = ("tracking_delay_low_ps = 461\ntracking_delay_mid_ps = 551\ntracking_delay_high_ps = 580\n"
+           "matched_delay_mid_ps = 957\n")
+    found = model_params.sampler_parameters(sampler_corner(tmp_path, log))
+    assert found["track_delay_mid"] == pytest.approx(551e-12)
+    assert found["track_level_high"] == pytest.approx(1.15)
+    assert found["matched_delay"] == pytest.approx(957e-12)
+
+
+def test_sampler_parameters_need_the_matched_delay(tmp_path):
+    log = "tracking_delay_low_ps = 461\ntracking_delay_mid_ps = 551\ntracking_delay_high_ps = 580\n"
+    with pytest.raises(DeckError):
+        model_params.sampler_parameters(sampler_corner(tmp_path, log))
+
+
+def test_comparator_view_leads_the_strobe_by_the_delay():
+    assert model_params.comparator_view(0.6e-9, 0.96e-9) == pytest.approx(-0.36e-9)
+    assert model_params.comparator_view(0.96e-9, 0.6e-9) == pytest.approx(0.36e-9)
