@@ -115,6 +115,44 @@ commit 92a46b6. Later notes name their own runs.
    at most 267 mV, and the ripple reads 0.48 mV at ff_hot (stage and ripple
    benches on the tree of commit 1c2b8db).
 
+1.10 Sampler's bow and skew at ss_cold
+   Symptom: the tracking delay bowed by -377 ps at ss_cold, and the sub-ADC
+   saw the input 2.7 ns away from the MDAC's sample (review F2 and G5).
+   Cause: input and top-plate switches at four to five times their tt
+   resistance. Fix: input switches of 14 NMOS and 7 PMOS fingers of 4 um,
+   a top-plate switch of 10 NMOS and 16 PMOS fingers (the PMOS-heavy split
+   halves its kick on the input pins against an equal split), the PHI1
+   drivers sized for 1.1 and 0.7 pF, and the comparators behind a delay of
+   four input-switch units held on, 360 ohm of poly and 1.7 pF a side. A
+   first delay of a copied input switch and a copied top-plate switch in
+   series gave the wrong shape over the range (62 to 448 ps against 460 to
+   565 ps of tracking at ss_cold), because the copy of the top-plate switch
+   sees the input level and not VCM, so the poly carries the constant part.
+   Extracted, the bow is 31.9, -30.5, 21.3 and 8.0 ps and the skew 0.11,
+   0.28, 0.05 and 0.07 ns at tt, ss_cold, ss_hot and ff_hot; the kick on one
+   input pin is 2.2 to 4.0 mV. The schematic now writes every switch as its
+   drawn 4 um fingers, because single wide devices read 1.25 to 1.67 ns of
+   delay at ss_cold where the fingers read 1.48 to 1.92 ns. The power bench
+   read 2.34 mW at tt on this branch before the start-up and memory work
+   was merged.
+
+1.11 Residue remembers the previous decision at the slow corners (open)
+   Symptom: the memory deck (one level of +30 mV after itself and after the
+   full-scale levels of D = +3 and -3) read 2.83 mV at ss_cold and 0.85 mV at
+   ss_hot, against the project's 0.3 mV. Cause, from probed runs of the deck:
+   VX still tracked with a time constant of 2.25 ns at ss_cold (0.6 ns at
+   tt) and was 0.16 to 0.20 mV off at the sampling instant after a
+   full-scale level; and the op-amp's pair drains XP and XN float while FINE
+   is low, are kicked by about 33 mV when tracking starts and decay only
+   slowly, so the pair's gate-drain capacitance carries about 0.1 mV of
+   residue per mV of XP - XN (1.7 mV at ss_cold, 3.2 mV at ss_hot at the
+   sampling instant). Moving D before the sampling instant took it only from
+   0.33 to 0.27 mV, so the decision lines are a small part. Fix: the wider
+   sampler switches of note 1.10; trial copies with switches four times
+   wider read 0.33 and 0.29 mV, and with an NMOS of 1/0.15 um between XP and
+   XN, on while FINE is low, 0.02 to 0.09 mV at every corner. The equalizer
+   is not drawn yet.
+
 2. Drivers
 ==========
 
@@ -326,14 +364,27 @@ commit 92a46b6. Later notes name their own runs.
    from 22.9 to 24.6 mV (clean-CI runs of 2c88696 and b9e01eb), and a sample
    takes 33 CPU seconds instead of 54.
 
-4.4 Comparator undecided at ss_cold_rclow (open)
+4.4 Comparator undecided at ss_cold_rclow
    Symptom: in make crossed on commit ae02257 the comparator bench at
    ss_cold_rclow found no decision within 10 ns of the strobe, where it read
-   2.15 ns on commit d40b9a6. Cause, as far as read: the bench steps the
-   input to 1 mV below the ideal threshold, the comparator's own offset
-   without mismatch is about -1 mV there, so almost no overdrive is left, and
-   since d40b9a6 the comparator drives 0.3 pF through output inverters. Fix:
-   open. The bench should step from the comparator's own threshold.
+   2.15 ns on commit d40b9a6. Cause: the bench stepped the input to 1 mV
+   below the ideal threshold, and the comparator's own offset without
+   mismatch is about -0.8 mV, so almost no overdrive was left. Fix: the bench
+   runs twice and the second run steps 1 mV from the threshold that the
+   first run's sweeps found. It then reads 1.32 ns at tt and 1.87 ns at
+   ss_cold, and 1.59 ns at ss_cold_rclow in make crossed.
+
+4.5 Sub-ADC thresholds widened by the input delay
+   Symptom: with the comparators behind a delay network of 0.4 pF a side,
+   every sub-ADC run failed because D5 never rose. Cause: the six
+   comparators' kickback on the shared delay node takes a share of the
+   input difference proportional to 1/C, which widened the thresholds by
+   33% on 0.4 pF, 14% on 0.9 pF and 5.8% on 1.7 pF, alike at tt, ss_cold
+   and ff_hot. Fix: 1.7 pF a side and a 230 ohm resistor at each end of the
+   ladder, which narrows its span by 5.4%. The threshold row reads 22.6 mV
+   at tt and 20.3 mV at ss_cold over 30 samples. The correction rests on a
+   ratio of capacitances and was checked at three corners without mismatch
+   and at tt and ss_cold with it.
 
 5. Sequencer and flow
 =====================
@@ -535,6 +586,20 @@ commit 92a46b6. Later notes name their own runs.
    301.2 mV, at 40 um 299.8 mV, against 298.7 mV without it (signoff/mdac.toml
    zcd bench), so it is drawn at 40 um.
 
+6.17 Residue drifts over the first conversions after the warm-up
+   Symptom: a fixed input drifted by 0.16 to 0.31 mV over the ripple
+   bench's record once the supply tone was fitted out, with a time constant
+   of 147 to 187 ns. Cause: the OUTP ramp source's cascode gate sat on 28
+   kohm and a diode into 5 pF, about 170 ns, and the first PRESET after the
+   operating point, with OUTP floating at 1.58 V, kicked it by -51 mV
+   against the running -15 mV. Holding both cascode gates with 1 uF in a
+   trial left the repeated level flat. Fix: the OUTP cascode gate biased by
+   20 uA through 14 kohm, which reads 0.07 to 0.13 mV (time constant 73 to
+   99 ns). The OUTN side keeps its 10 uA. Hanging the level shift from the
+   source diode made it worse (0.34 and 0.54 mV at tt and ff_hot), because
+   the cascode gate's kicks then reached the source gate. ramp_p_rout rose
+   to 219, 278, 187 and 159 kohm with it.
+
 7. Layout
 =========
 
@@ -568,7 +633,8 @@ commit 92a46b6. Later notes name their own runs.
    the sampler's tracking delay bows by -369 ps at ss_cold against a 41 ps
    limit (mdac bench rows cls_pole and sampler_tracking_bow, extracted). The
    plate switch reaches 75 ohm only at tt. Cause: 1.71 V of gate drive on
-   slow low-Vt devices at -40 C. Fix: open; see also note 1.5.
+   slow low-Vt devices at -40 C. Fix for the sampler (note 1.10); the CLS
+   plate switch is open, see also note 1.5.
 
 7.7 Levels of D = -3 sit 1.3 mV above the rest
    Symptom: in the stage bench at tt the five levels below -312.5 mV read
