@@ -302,8 +302,8 @@ are those that the runs showed.
 The drawn stage was run again whole, at levels off the staircase and with the
 whole extracted core, and its open rows were worked by arithmetic by a reader
 who had no part in the design. The table gives each finding and the run that
-covers it. Findings F2, F3, F4 and F6 are taken by later work and stay open
-until then.
+covers it. Findings F3 and F4 are taken by later work and stay open until
+then.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +333,13 @@ until then.
      - At ss_cold the sampler's tracking delay bows by -377 ps, which alone
        caps the SNDR of a full-scale near-Nyquist tone near 44.7 dB.
      - critical
-     - Taken by the sampling work, not yet done.
+     - Input switches of 14 NMOS and 7 PMOS fingers, a top-plate switch of
+       10 and 16, and the comparators behind a delay matched to the
+       sampler's (design note 1.10). Extracted, the bow is -30.5 to 31.9 ps
+       and the skew 0.05 to 0.28 ns (sampler bench, rows
+       sampler_tracking_bow and sampler_skew), and the SNDR reads 59.1 to
+       60.1 dB at the four corners (sndr bench, signoff sim runs of commit
+       03865e1).
      - sampler bench, sndr at every corner
    * - F3
      - The model reads td at STOP and A at zero output, so its overshoot is
@@ -359,8 +365,15 @@ until then.
      - The residue drifts after the warm-up and remembers the previous
        decision by up to 1.8 mV at ss_cold, which the staircase hides.
      - major
-     - Taken by the memory work, not yet done.
-     - memory deck and drift figure, not yet written
+     - The OUTP ramp source's cascode gate biased at 20 uA through 14 kohm
+       (design note 6.17) and the wider sampler switches of F2 (design note
+       1.11). The memory deck reads 0.007, 0.294, 0.214 and 0.087 mV at tt,
+       ss_cold, ss_hot and ff_hot (signoff sim runs of commit a20b68c), and
+       the drift of the ripple record 0.07 to 0.13 mV on the ramp change
+       alone. The op-amp's floating pair drains still carry part of the
+       memory (design note 1.11).
+     - memory bench (row memory_mv) and ripple bench (row drift_mv) at every
+       corner
 
 7. Findings on the changed plan after the drawn stage
 =====================================================
