@@ -2,7 +2,7 @@
 
 .include bench/include/mdac_fixture.sp
 .include bench/include/sequencer_cosim.sp
-* RST_N rises 0.2 us after AVDD is up, once the references have settled
+* RST_N rises 0.2 us after AVDD is up; the references settle well before
 .param reset_release=400n
 
 XSEQ DVDD 0 CLK RST_N SPHI1 SPHI1E SPHI2 SPHI2E SPRESET SRAMP SFINE SCLSA SLATCH
@@ -32,6 +32,7 @@ VD5 D5_SRC 0 0
 set num_threads=1
 save v(phi2e) v(xdut.xm.ampp) v(xdut.xm.ampn) v(vcm) v(ibias) v(xdut.vbp)
 + v(xdut.xm.xo_vbn) v(xdut.xm.xo_vcasn) v(xdut.xm.xo_vcasp) v(xdut.xm.xo_vbcm)
++ v(xdut.xm.xo_cmc)
 run
 let cm = (v(xdut.xm.ampp) + v(xdut.xm.ampn)) / 2 - v(vcm)
 
@@ -49,36 +50,44 @@ end
 let worst = 1e3 * worst
 echo "cm_error_mv = $&worst"
 
-* last time before the reset release that a reference still moves faster
-* than 0.1 V/us, counted from AVDD reaching its final value; the window ends
-* 1 ns early so that the release edge itself is not counted
-let settled = 200n
-let away = (abs(deriv(v(ibias))) gt 1e5) * (time lt 399n) * time
-if vecmax(away) > settled
-  let settled = vecmax(away)
-end
-let away = (abs(deriv(v(xdut.vbp))) gt 1e5) * (time lt 399n) * time
-if vecmax(away) > settled
-  let settled = vecmax(away)
-end
-let away = (abs(deriv(v(xdut.xm.xo_vbn))) gt 1e5) * (time lt 399n) * time
-if vecmax(away) > settled
-  let settled = vecmax(away)
-end
-let away = (abs(deriv(v(xdut.xm.xo_vcasn))) gt 1e5) * (time lt 399n) * time
-if vecmax(away) > settled
-  let settled = vecmax(away)
-end
-let away = (abs(deriv(v(xdut.xm.xo_vcasp))) gt 1e5) * (time lt 399n) * time
-if vecmax(away) > settled
-  let settled = vecmax(away)
-end
-let away = (abs(deriv(v(xdut.xm.xo_vbcm))) gt 1e5) * (time lt 399n) * time
-if vecmax(away) > settled
-  let settled = vecmax(away)
-end
-let settle_ns = 1e9 * (settled - 200n)
-echo "ref_settle_ns = $&settle_ns"
+* Bias settling: the last time, counted from AVDD reaching its final value,
+* that a node lies more than 1 mV from its level at the reset release. The
+* window ends at the release (400 ns) because the op-amp's own switching
+* moves these nodes afterwards. CMC is a bias only while CLSA is low.
+meas tran ibias_final find v(ibias) at=400n
+let away = (abs(v(ibias) - ibias_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let ibias_settle_ns = 1e9 * vecmax(away)
+echo "ibias_settle_ns = $&ibias_settle_ns"
+
+meas tran vbp_final find v(xdut.vbp) at=400n
+let away = (abs(v(xdut.vbp) - vbp_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let vbp_settle_ns = 1e9 * vecmax(away)
+echo "vbp_settle_ns = $&vbp_settle_ns"
+
+meas tran vbn_final find v(xdut.xm.xo_vbn) at=400n
+let away = (abs(v(xdut.xm.xo_vbn) - vbn_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let vbn_settle_ns = 1e9 * vecmax(away)
+echo "vbn_settle_ns = $&vbn_settle_ns"
+
+meas tran vcasn_final find v(xdut.xm.xo_vcasn) at=400n
+let away = (abs(v(xdut.xm.xo_vcasn) - vcasn_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let vcasn_settle_ns = 1e9 * vecmax(away)
+echo "vcasn_settle_ns = $&vcasn_settle_ns"
+
+meas tran vcasp_final find v(xdut.xm.xo_vcasp) at=400n
+let away = (abs(v(xdut.xm.xo_vcasp) - vcasp_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let vcasp_settle_ns = 1e9 * vecmax(away)
+echo "vcasp_settle_ns = $&vcasp_settle_ns"
+
+meas tran vbcm_final find v(xdut.xm.xo_vbcm) at=400n
+let away = (abs(v(xdut.xm.xo_vbcm) - vbcm_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let vbcm_settle_ns = 1e9 * vecmax(away)
+echo "vbcm_settle_ns = $&vbcm_settle_ns"
+
+meas tran cmc_final find v(xdut.xm.xo_cmc) at=400n
+let away = (abs(v(xdut.xm.xo_cmc) - cmc_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let cmc_settle_ns = 1e9 * vecmax(away)
+echo "cmc_settle_ns = $&cmc_settle_ns"
 .endc
 
 .end

@@ -59,8 +59,8 @@ set stacks [dict create \
     s4     {VCM YP YN VBCM} \
     s5     {AVDD AVSS FINEB CLSA CLSAB FINE - OUTP - - OUTN - LP LN - - CMC AVDD} \
     s6     {AVDD QY RY VBCM} \
-    s7     {AVDD VBP VBN VCASN VCASP QY AVSS VBCM RL FINEB VCASN VBN AVSS} \
-    top    {VCASP AVDD VBCM}]
+    s7     {AVDD VBP VBN VCASN VCASP QY AVSS VBCM RL VCASN VBN AVSS} \
+    top    {VCASP AVDD VBCM AVSS}]
 
 # rows carry their mirror: +1 puts gates above and terminal A below
 set sequence {
@@ -85,18 +85,21 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 # bias, CMFB reference and refresh, NMOS
 set rows [dict create]
 dict set rows R0 [list \
-    [list mos    $nfet XNDC 5   0.25 1 VCM    VBN  NDR] \
-    [list narrow $nfet XNDS 1   0.15 1 AVDD   NDD  NDR] \
-    [list mos    $nfet XND  4   0.3  1 VBN    NDD  AVSS] \
-    [list mos    $nfet XSK  4   0.3  2 VBN    AVSS SR] \
-    [list mos    $nfet XSA  10  0.25 1 VCM    SR   AVDD] \
-    [list narrow $nfet XSD0 0.6 0.35 1 VCASN  SR   VCASN] \
-    [list narrow $nfet XSD1 0.6 0.35 1 VCASN  SR   VCASN] \
-    [list mos    $nfet XQK  4   1    2 IBIAS  AVSS VCASP] \
-    [list mos    $nfet XRT  8   0.3  1 VBN    RD   AVSS] \
-    [list mos    $nfet XRTS 2   0.15 1 AVDD   RD   RS] \
-    [list mos    $nfet XRI  10  0.25 1 VCM    RX   RS] \
-    [list mos    $nfet XRC  12  0.4  1 VCASN  RX   VBCM]]
+    [list mos    $nfet XNDC  5   0.25 2 VCM    VBN  NDR] \
+    [list narrow $nfet XNDS0 1   0.15 1 AVDD   NDD  NDR] \
+    [list narrow $nfet XNDS1 1   0.15 1 AVDD   NDD  NDR] \
+    [list mos    $nfet XND   4   0.3  2 VBN    NDD  AVSS] \
+    [list mos    $nfet XSK   4   0.3  4 VBN    AVSS SR] \
+    [list mos    $nfet XSA   10  0.25 2 VCM    SR   AVDD] \
+    [list narrow $nfet XSD0  0.6 0.35 1 VCASN  SR   VCASN] \
+    [list narrow $nfet XSD1  0.6 0.35 1 VCASN  SR   VCASN] \
+    [list narrow $nfet XSD2  0.6 0.35 1 VCASN  SR   VCASN] \
+    [list narrow $nfet XSD3  0.6 0.35 1 VCASN  SR   VCASN] \
+    [list mos    $nfet XQK   4   1    2 IBIAS  AVSS VCASP] \
+    [list mos    $nfet XRT   8   0.3  1 VBN    RD   AVSS] \
+    [list mos    $nfet XRTS  2   0.15 1 AVDD   RD   RS] \
+    [list mos    $nfet XRI   10  0.25 1 VCM    RX   RS] \
+    [list mos    $nfet XRC   12  0.4  1 VCASN  RX   VBCM]]
 
 # tail and its enable under the pair, the enable's stub on a unit's own x
 set tail_x [expr {[unit_x 5.5] - 3.0}]
@@ -147,16 +150,16 @@ dict set rows R6 [branch_row XM $pfet 8 0.3 {XMN CMC AVDD LN} {XMP CMC AVDD LP} 
 
 # bias and CMFB reference, PMOS
 dict set rows R7 [list \
-    [list mos    $pfet XNP  13.8 1   1 VBP   AVDD VBN] \
-    [list mos    $pfet XSP  6   1    3 VBP   AVDD VCASN] \
+    [list mos    $pfet XNP  13.8 1   2 VBP   AVDD VBN] \
+    [list mos    $pfet XSP  6   1    6 VBP   AVDD VCASN] \
     [list mos    $pfet XQ1  2.5 1    2 VCASP AVDD QY] \
     [list mos    $pfet XQ2  3.2 0.35 2 VCASP QY   VCASP] \
     [list mos    $pfet XRPC 16  0.3  1 VCASP RY   VBCM] \
     [list mos    $pfet XRLS 4   0.15 1 AVSS  RY   RL] \
     [list mos    $pfet XRM  8   0.3  1 VBCM  AVDD RL]]
 
-dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS} {XKTC 3.1 VBN FINEB}}
-dict set rows M2 {{XKP 31 VCASP AVDD} {XKB 31 VBCM AVDD}}
+dict set rows M1 {{XKT 31 VBN AVSS} {XKN 31 VCASN AVSS}}
+dict set rows M2 {{XKP 31 VCASP AVDD} {XKB 31 VBCM AVSS}}
 
 # ------------------------------------------------------------------------------
 # Device geometry

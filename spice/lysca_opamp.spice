@@ -89,26 +89,26 @@ XRCP     CMC    CLSA   VBCM   AVDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 * Bias
 * ------------------------------------------------------------------------------
 
-* Tail gate: 2.3 PMOS bias units into half a tail unit, which sits under
-* half a pair unit at VCM and half a tail enable, so it works at the tail's
-* own drain voltage and the tail keeps its current where it leaves
-* saturation.
-XNP      VBN    VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=13.8 l=1 ad=4.002 as=4.002 pd=28.18 ps=28.18
-XNDC     VBN    VCM    NDR    AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNDS     NDR    AVDD   NDD    AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND      NDD    VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail gate: twice 2.3 PMOS bias units into a tail unit, which sits under
+* a pair unit at VCM and a tail enable, so it works at the tail's own drain
+* voltage and the tail keeps its current where it leaves saturation. The
+* doubled current settles VBN within 0.1 us of AVDD at every corner, and the
+* doubled diode lets VBN recover from the tail's turn-on kick within the
+* fine phase, so no charge is cancelled from FINEB.
+XNP      VBN    VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=13.8 l=1 m=2 mult=2 ad=4.002 as=4.002 pd=28.18 ps=28.18
+XNDC     VBN    VCM    NDR    AVSS  sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNDS     NDR    AVDD   NDD    AVSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND      NDD    VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKT      VBN    AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-* The tail's gate charge drops when it turns on and kicks VBN up; FINEB
-* falling takes about the same charge back.
-XKTC     VBN    FINEB  sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
-* VCASN: SR copies the tail node (a pair unit at VCM over one tail unit, less
-* the diode current), and a weak diode on top adds the cascode Vgs plus about
-* 0.17 V for the pair. Three bias units charge XKN three times faster.
-XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSA      AVDD   VCM    SR     AVSS  sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* VCASN: SR copies the tail node (two pair units at VCM over two tail units,
+* less the diode current), and a weak diode on top adds the cascode Vgs plus
+* about 0.17 V for the pair. Six bias units charge XKN and the cascode gates
+* from VBP; every device is doubled, so the node voltages stay as before.
+XSK      SR     VBN    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSA      AVDD   VCM    SR     AVSS  sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSD      VCASN  VCASN  SR     AVSS  sky130_fd_pr__nfet_01v8 w=0.6 l=0.35 m=4 mult=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSP      VCASN  VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKN      VCASN  AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * VCASP: wide-swing pair, the upper device in triode leaves about 0.27 V
@@ -133,8 +133,10 @@ XRC      VBCM   VCASN  RX     AVSS  sky130_fd_pr__nfet_01v8 w=12 l=0.4 ad=3.48 a
 XRPC     VBCM   VCASP  RY     AVDD  sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRLS     RY     AVSS   RL     AVDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRM      RL     VBCM   AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* holds CMC through the loads' turn-on kick until CLSA
-XKB      VBCM   AVDD   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* Holds CMC through the loads' turn-on kick until CLSA. To AVSS, so that
+* VBCM starts low at power-up and XRM pulls it up at once; tied to AVDD it
+* started at AVDD and waited for the replica to pull it down.
+XKB      VBCM   AVSS   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The loads pull CMC down as they turn on; FINE rising puts about the same
 * charge back while the refresh still ties CMC to VBCM.
 XKBC     CMC    FINE   sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
