@@ -55,37 +55,37 @@ echo "cm_error_mv = $&worst"
 * window ends at the release (400 ns) because the op-amp's own switching
 * moves these nodes afterwards. CMC is a bias only while CLSA is low.
 meas tran ibias_final find v(ibias) at=400n
-let away = (abs(v(ibias) - ibias_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let away = (abs(v(ibias) - ibias_final) gt 1m) * (time gt 200n) * (time lt 400n) * abs(time - 200n)
 let ibias_settle_ns = 1e9 * vecmax(away)
 echo "ibias_settle_ns = $&ibias_settle_ns"
 
 meas tran vbp_final find v(xdut.vbp) at=400n
-let away = (abs(v(xdut.vbp) - vbp_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let away = (abs(v(xdut.vbp) - vbp_final) gt 1m) * (time gt 200n) * (time lt 400n) * abs(time - 200n)
 let vbp_settle_ns = 1e9 * vecmax(away)
 echo "vbp_settle_ns = $&vbp_settle_ns"
 
 meas tran vbn_final find v(xdut.xm.xo_vbn) at=400n
-let away = (abs(v(xdut.xm.xo_vbn) - vbn_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let away = (abs(v(xdut.xm.xo_vbn) - vbn_final) gt 1m) * (time gt 200n) * (time lt 400n) * abs(time - 200n)
 let vbn_settle_ns = 1e9 * vecmax(away)
 echo "vbn_settle_ns = $&vbn_settle_ns"
 
 meas tran vcasn_final find v(xdut.xm.xo_vcasn) at=400n
-let away = (abs(v(xdut.xm.xo_vcasn) - vcasn_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let away = (abs(v(xdut.xm.xo_vcasn) - vcasn_final) gt 1m) * (time gt 200n) * (time lt 400n) * abs(time - 200n)
 let vcasn_settle_ns = 1e9 * vecmax(away)
 echo "vcasn_settle_ns = $&vcasn_settle_ns"
 
 meas tran vcasp_final find v(xdut.xm.xo_vcasp) at=400n
-let away = (abs(v(xdut.xm.xo_vcasp) - vcasp_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let away = (abs(v(xdut.xm.xo_vcasp) - vcasp_final) gt 1m) * (time gt 200n) * (time lt 400n) * abs(time - 200n)
 let vcasp_settle_ns = 1e9 * vecmax(away)
 echo "vcasp_settle_ns = $&vcasp_settle_ns"
 
 meas tran vbcm_final find v(xdut.xm.xo_vbcm) at=400n
-let away = (abs(v(xdut.xm.xo_vbcm) - vbcm_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let away = (abs(v(xdut.xm.xo_vbcm) - vbcm_final) gt 1m) * (time gt 200n) * (time lt 400n) * abs(time - 200n)
 let vbcm_settle_ns = 1e9 * vecmax(away)
 echo "vbcm_settle_ns = $&vbcm_settle_ns"
 
 meas tran cmc_final find v(xdut.xm.xo_cmc) at=400n
-let away = (abs(v(xdut.xm.xo_cmc) - cmc_final) gt 1m) * (time gt 200n) * (time lt 400n) * (time - 200n)
+let away = (abs(v(xdut.xm.xo_cmc) - cmc_final) gt 1m) * (time gt 200n) * (time lt 400n) * abs(time - 200n)
 let cmc_settle_ns = 1e9 * vecmax(away)
 echo "cmc_settle_ns = $&cmc_settle_ns"
 .endc
