@@ -49,9 +49,10 @@ The blocks are listed in the following table.
      - Contents
      - Main numbers
    * - lysca_sampler
-     - 2 x 8 MIM units (C1 = 6 Cu, C2 = 2 Cu a side), CMOS input switches,
-       bottom-plate switches, reference and feedback switches gated by D
-     - Cu = 10 x 10 um, 0.21 pF
+     - 2 x 8 MIM units (C1 = 6 Cu, C2 = 2 Cu a side), CMOS input switches of
+       14 NMOS and 7 PMOS fingers, top-plate switch of 10 and 16, reference
+       and feedback switches gated by D
+     - Cu = 10 x 10 um, 0.21 pF; tracking delay 0.07 to 0.58 ns
    * - lysca_cls
      - 2 x 6 CLS units, plate switches to VCM and to the op-amp, output presets
      - C_CLS = 1.26 pF a side
@@ -65,7 +66,7 @@ The blocks are listed in the following table.
      - 800 uA tail from RAMP rising to STOP
    * - lysca_opamp
      - telescopic op-amp with a regular-Vt pair, switched-capacitor CMFB,
-       output hold switches
+       output hold switches, bias generators for VBN, VCASN, VCASP and VBCM
      - 0.94 mA while FINE is high
    * - lysca_bias
      - NMOS mirrors from IBIAS, no self-biased loop
@@ -73,9 +74,14 @@ The blocks are listed in the following table.
    * - lysca_ladder, lysca_comparator
      - 16 res_high_po segments; StrongARM with signal and reference pairs
      - thresholds at +-62.5, +-187.5, +-312.5 mV
+   * - lysca_subadc
+     - ladder between two 230 ohm resistors, six comparators behind an input
+       delay matched to the sampler's (four input-switch units held on, 360
+       ohm of poly, 1.7 pF a side)
+     - skew to the MDAC's sample 0.05 to 0.28 ns
    * - lysca_drivers
      - phase drivers on AVDD with complement pairs, comparator strobe
-     - output stages sized by load, 0.05 to 0.3 pF
+     - output stages sized by load, 0.05 to 1.1 pF
    * - lysca_sequencer
      - 16-tick state machine on DVDD, falling-edge retiming
      - 320 MHz clock
@@ -264,12 +270,14 @@ listed in the following table.
    * - I0 and R_O of each ramp source
      - bench/ramp.sp
      - figures of the deck
-   * - ZCD delay td and the load C of a ramp
+   * - steering delay td and the load C of a ramp
      - bench/zcd.sp
-     - current over slope at the crossing
+     - C as current over slope at the crossing, td as the measured
+       overshoot times C over both ramp currents (review F3)
    * - op-amp gain A
      - bench/opamp_open.sp
-     - measure/opamp.py
+     - chord of the DC sweep from zero output to the fine phase's end,
+       the overshoot over gamma (review F3)
    * - closed-loop tau and feedback factor
      - bench/loop.sp
      - measure/loop.py
@@ -279,9 +287,10 @@ listed in the following table.
    * - six thresholds
      - bench/subadc.sp
      - measure/thresholds.py
-   * - strobe lag and the CLSA to PHI2E window
-     - bench/sequencer.sp
-     - phase edges
+   * - strobe lag less the sub-ADC's input delay, and the CLSA to PHI2E
+       window
+     - bench/sequencer.sp, bench/sampler.sp
+     - phase edges, figures of the deck
    * - input-referred noise
      - bench/noise.sp
      - measure/noise.py
@@ -397,7 +406,11 @@ The leaves are shown below at a larger scale.
 7. Verification
 ===============
 
-Every bench is a plain ngspice deck in bench/. The residue is read at the fall
+Every bench is a plain ngspice deck in bench/. The cosimulated sequencer takes
+its clock from a digital oscillator with the edges of the 320 MHz clock, and
+the stage decks run with a 200 ps largest step (design note 2.6); the power
+deck, whose sequencer is kit cells, takes the analog clock through 50 ohm. The
+residue is read at the fall
 of PHI2E, and one gain and one offset are fitted against 4 VIN - D Vref with D
 from the comparators of the same conversion. Where the fitted gain is below
 one, each level's error is divided by it, so a flat or dead output reads as
@@ -421,10 +434,15 @@ the whole sawtooth. The benches are listed in the following table.
    * - ripple
      - stage less its sub-ADC, 125 mV input, 20 mV pp at 3.1 MHz on AVDD,
        32 conversions
-     - ripple_mv, rejection
+     - ripple_mv, rejection, drift_mv (the record's slow drift once the
+       tone is fitted out)
    * - startup
      - whole stage, AVDD ramped from zero with RST_N low
-     - cm_error_mv
+     - cm_error_mv, settle time of each bias node
+   * - memory
+     - stage less its sub-ADC, +30 mV after itself and after full-scale
+       levels of D = +3 and -3, 2 warm-up conversions
+     - memory_mv
    * - power
      - whole stage with the sequencer as kit cells
      - power_mw
@@ -446,8 +464,9 @@ the whole sawtooth. The benches are listed in the following table.
      - agreement_mv, sndr_db
    * - cls, sampler, opamp, ramp, zcd, coupling
      - drawn leaves and core, extracted (signoff/mdac.toml)
-     - plate pole, tracking delay, unity-gain frequency, ramp output
-       resistance, ZCD delay, VX to OUT coupling
+     - plate pole, tracking delay and its bow, skew to the sub-ADC,
+       unity-gain frequency, ramp output resistance, ZCD delay, VX to OUT
+       coupling
 
 Four faults are planted as patches applied to a copy: a STOP driver sized and
 drawn at a plain inverter's width (row zcd_delay, on the extracted ZCD), an

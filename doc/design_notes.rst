@@ -272,13 +272,13 @@ commit 92a46b6. Later notes name their own runs.
    outside the fine phase, so it was reverted. Fix: open. More CLS units (a
    larger gamma) would lower the gain needed at the ends.
 
-3.10 References not settled 0.4 us after AVDD (open)
+3.10 References not settled 0.4 us after AVDD
    Symptom: with the start-up bench shortened to 0.58 us and RST_N released
    at 0.4 us, the first fine phase ends 368 mV off VCM at ss_cold. Cause:
    VBCM still slews about 9 mV/ns at the release and VCASN and VBN still
    move, although the VCASN and VCASP generators now carry two and three
    times their current. The two charge-compensation capacitors tuned at tt
-   are still in. Fix: open.
+   are still in. Fix: note 3.15.
 
 3.11 Fine phase at twice its budgeted tau on the drawn core
    Symptom: with the six leaves extracted, the loop bench read f_u of 36 MHz
@@ -335,14 +335,51 @@ commit 92a46b6. Later notes name their own runs.
    output common mode 151 mV high, and PMOS cascodes of 32/0.5 um raised
    tau at ff_hot from 2.71 to 2.98 ns on the schematic, so neither was kept.
 
-3.14 Output common mode 30 mV high with the regular-Vt pair (open)
+3.14 Output common mode 30 mV high with the regular-Vt pair
    Symptom: the op-amp bench reads an output common-mode error of +29 to
    +38 mV at the residue instant, extracted, against -5 to +6 mV with the
    low-Vt pair (op-amp bench on commit 7f34bd0). Cause, as read on the
    schematic: the tail's drain sits near 0.12 to 0.2 V, so the tail's current
    follows the common mode of VX, which sits about 40 mV low after the
-   op-amp turns on, while the CMFB's replica sees VCM. Fix: open, with the
-   start-up work.
+   op-amp turns on, while the CMFB's replica sees VCM. Fix: with the bias
+   generators of note 3.15 the op-amp bench reads +1.8, -2.2, -3.4 and +12.2
+   mV at tt, ss_cold, ss_hot and ff_hot.
+
+3.15 Biases still charging when the sequencer leaves reset
+   Symptom: the start-up bench read 897 mV at ss_cold and 41.7 mV at tt on
+   the whole extracted core (review F4). Cause: VBN, VCASN, VCASP and VBCM
+   each carry about 2 pF of MIM and the doubled op-amp's gates, charged in
+   turn by 12 to 23 uA, and VBCM's capacitor to AVDD held it at the rail
+   until VBN and VCASN were up, after which it slewed about 1 V on the
+   replica's 23 uA, settling near 560 ns at ss_cold in a deck of the op-amp
+   and its biases alone. Fix: the VBN and VCASN generators at twice their
+   devices, VBCM's capacitor to AVSS, and the capacitor from FINEB onto VBN
+   that cancelled the tail's kick at tt removed. Every bias settles within
+   0.14 us of AVDD at every corner and the bench reads 28.8, 30.4, 40.3 and
+   19.9 mV at tt, ss_cold, ss_hot and ff_hot (start-up bench, commit
+   f37c2ad's tree), for 0.099 mW at tt. Capacitors of 15 um on VCASN and
+   VCASP instead of 31 um were tried and not kept: the cascode gates were
+   kicked by about 170 mV in each fine phase.
+
+3.16 Standing common-mode error after the biases settle (open)
+   Symptom: with note 3.15 every fine phase ends 20 to 40 mV below VCM, the
+   same in the first and the third. Cause, from copies of the start-up deck
+   with the extracted core edited: each mV by which VBN moves between CLSA
+   and PHI2E costs about 9 mV of output common mode (15 uA of tail per mV,
+   through the sense capacitors' share of about 0.16 of CMC and the loads'
+   9 mS), and each fC left on CMC costs 5.1 mV. The tail's turn-on kicks VBN
+   by 15 mV; the ZCD's tail sink, 448 um2 of gate on IBIAS, kicked IBIAS by
+   37 mV at the rise of RAMP and by -30 mV at STOP, which reached VBN through
+   VBP (note 6.18); VCASP ends the fine phase 24 to 44 mV high, slewing back
+   on 20 uA; the loads' turn-on drags VBCM 7 to 9 mV down through the refresh
+   before CLSA; and XKBC, the capacitor that puts FINE's charge on CMC, is
+   worth about 100 mV and differs by 40 mV over the corners. An ideal tail
+   bias read 4.5 to 8.1 mV at tt but +36 mV at ff_hot. Tried: the ZCD on a
+   local diode with the tail's capacitor on VBN removed, 26.4, 41.6, 30.8
+   and 8.5 mV at 0.15 mW more than note 3.15 (branch helper-startup, not
+   merged because the power row would pass 2.5 mW). Fix: open. The arithmetic
+   asks for VCASP's generator at twice its current (about 36 uW) and a CMFB
+   that refreshes CMC from a buffered reference.
 
 4. Sub-ADC
 ==========
@@ -599,6 +636,20 @@ commit 92a46b6. Later notes name their own runs.
    source diode made it worse (0.34 and 0.54 mV at tt and ff_hot), because
    the cascode gate's kicks then reached the source gate. ramp_p_rout rose
    to 219, 278, 187 and 159 kohm with it.
+
+6.18 ZCD's tail sink kicks IBIAS
+   Symptom: in the start-up deck at tt IBIAS rose 37 mV at the rise of RAMP
+   and fell 30 mV below its level at STOP, recovering in about 4 ns, and VBP
+   stayed 4 mV high through the fine phase. Cause: the ZCD's tail and sink,
+   448 um2 of gate at l = 1 um on IBIAS, take and return about 0.17 pC of
+   channel charge as they enter and leave saturation, on about 4 pF. Tried:
+   the tail and sink mirrored from a local diode fed by one IBIAS unit, as
+   the ramp sources are, which removed the kick and made the ZCD faster
+   (delay 0.297 to 0.331 ns, steering 0.377 to 0.472 ns, overshoot 251 to
+   282 mV in the zcd bench, commit ab46a40 on branch helper-startup). It
+   costs 52 uW at tt and is not merged yet, because with the sampler's and
+   the start-up work it would pass the 2.5 mW of the power row. Fix: open,
+   with the power saving of the ramp sources turned off once steered.
 
 7. Layout
 =========

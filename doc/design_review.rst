@@ -302,8 +302,7 @@ are those that the runs showed.
 The drawn stage was run again whole, at levels off the staircase and with the
 whole extracted core, and its open rows were worked by arithmetic by a reader
 who had no part in the design. The table gives each finding and the run that
-covers it. Findings F3 and F4 are taken by later work and stay open until
-then.
+covers it. Finding F3 is taken by the model work and F4 stays open in part.
 
 .. list-table::
    :header-rows: 1
@@ -351,8 +350,15 @@ then.
      - The op-amp's bias generators were not scaled with it, so its common
        mode is 898 mV off at ss_cold after power-up.
      - major
-     - Taken by the start-up work, not yet done.
-     - startup bench at every corner
+     - The VBN and VCASN generators at twice their devices, VBCM's capacitor
+       to AVSS and the capacitor tuned at tt removed (design note 3.15):
+       every bias settles within 0.14 us of AVDD and the error falls to 28.8,
+       30.4, 40.3 and 19.9 mV at tt, ss_cold, ss_hot and ff_hot (start-up
+       bench, commit f37c2ad's tree). A standing error of the common-mode
+       loop stays open against the 10 mV of opamp_startup (design note 3.16,
+       signoff/pending).
+     - startup bench at every corner (cm_error_mv and each bias node's
+       settle time)
    * - F5
      - One tick of the schedule was idle while the fine phase had 10.9 ns.
      - major
