@@ -32,43 +32,43 @@ is doc/datasheet.rst.
 ## 1. Results
 
 The table below gives the main figures. They come from `signoff run` on
-signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit b9e01eb
-(an empty HOME, 8 cores), and the datasheet gives every row. The six leaves of
-the MDAC core are simulated from their extracted layouts in every bench,
-joined by the schematic's wires with the core's OUT wiring as capacitors, and
-the sub-ADC, drivers and bias from their schematics. signoff calls such rows
-"schematic" because some block in each bench is not drawn. Noise is an
+signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit 4f0f9a4
+(an empty HOME, 8 cores), and the datasheet gives every row. The stage, gain,
+ripple, memory, start-up and power benches and the model bench's transistor
+stage simulate the MDAC core extracted whole (lysca_mdac, 1.08 x 0.46 mm),
+and the sub-ADC, drivers and bias from their schematics. signoff calls such
+rows "schematic" because some block in each bench is not drawn. Noise is an
 estimate from .noise.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function, residue error after the fit, 33 levels | 3.9 mV | 0.64 mV | 1.75 mV at ff_hot | met |
-| residue_error | 2 mV | 0.64 mV | 1.75 mV at ff_hot | met |
-| gain_corners, fitted gain | 3.98 to 4.02 | 3.990 | 3.989 at ss_cold | met |
-| gain_error, 10 mismatch samples | 0.5% | 0.13 to 0.28% | | met |
-| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 24.6 mV | | met |
-| noise, input-referred | 200 uV | | 79.3 uV at ff_hot | met |
-| ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | 0.69 mV | 2.78 mV at ff_hot | open |
-| power | 2.5 mW | 2.31 mW | | met |
-| loop_margin, cmfb_margin | 60 deg, 45 deg | | 89.2 deg, 86.3 deg | met |
-| opamp_startup | 10 mV | 74.4 mV | 898 mV at ss_cold | open |
-| model_agreement (model) | 0.5 mV | 8.5 mV | 13.4 mV at ff_hot | open |
-| sndr (model) | 56 dB | 58.8 dB | 43.0 dB at ss_cold | open (met at tt, row sndr_tt) |
-| zcd_delay, zcd_delay_slow (project rows) | 0.5 ns, 0.43 ns | | 0.400 ns at ss_cold | met |
-| logic, reset, flow slacks and routing | 0 | 0, 0, 0.109 ns, 0.241 ns, 0 | | met |
+| function, residue error after the fit, 33 levels | 3.9 mV | 0.74 mV | 0.84 mV at ss_hot | met |
+| residue_error | 2 mV | 0.74 mV | 0.84 mV at ss_hot | met |
+| gain_corners, fitted gain | 3.98 to 4.02 | 3.989 | 3.988 at ss_cold | met |
+| gain_error, 10 mismatch samples | 0.5% | 0.18 to 0.26% | | met |
+| comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 22.6 mV | | met |
+| noise, input-referred | 200 uV | 75.4 uV | 82.8 uV at ff_hot | met |
+| ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | 0.25 mV | 0.36 mV at ff_hot | met |
+| power | 2.5 mW | 2.46 mW | | met |
+| loop_margin, cmfb_margin | 60 deg, 45 deg | | 87.8 deg, 88.3 deg | met |
+| opamp_startup | 10 mV | 35.0 mV | 48.2 mV at ss_hot | open |
+| model_agreement (model) | 0.5 mV | 4.65 mV | 4.65 mV at tt | open |
+| sndr (model) | 56 dB | 59.7 dB | 59.1 dB at ff_hot | met |
+| memory_mv, drift_mv (project rows) | 0.3 mV, 0.3 mV | 0.011, 0.069 mV | 0.298 mV at ss_cold, 0.140 mV at ff_hot | met |
+| zcd_delay, zcd_delay_slow (project rows) | 0.5 ns, 0.43 ns | 0.334 ns | 0.358 ns at ss_hot | met |
+| logic, reset, flow slacks and routing | 0 | 0, 0, 0.059 ns, 0.225 ns, 0 | | met |
 | DRC and LVS of the seven drawn cells | 0 errors, match | 7 of 7 | | met |
-| VX to OUT coupling, whole core (review case C4) | 0.2 fF | 0 fF | | met |
-| opamp_unity (project row, extracted op-amp) | 650 MHz | 1132 MHz | 927 MHz at ss_hot | met |
-| cls_pole, sampler_tracking_bow, ramp_p_rout (project rows) | | | ss_cold, ss_cold, ff_hot | open |
+| VX to OUT coupling, sampler and whole core | 0.2 fF | 0 fF | | met |
+| sampler_tracking_bow, sampler_skew (project rows, extracted) | 41 ps, 0.7 ns | | 31.9 ps, 0.28 ns | met |
+| opamp_unity (project row, extracted op-amp) | 650 MHz | | 986 MHz | met |
+| cls_pole, ramp_p_rout (project rows) | 1.6 GHz, 200 kohm | | 0.36 GHz at ss_cold, 159 kohm at ff_hot | open |
 
-The open rows are listed with their figures and attempts in signoff/pending.
-With the op-amp at twice its units the fine phase settles with a closed-loop
-tau of 2.1 to 3.5 ns (2.5 ns at tt), and what it leaves is mostly the op-amp's
-finite gain over its excursion: at the hot corners each op-amp output moves
-about 0.28 V to remove the ramps' overshoot, close to the end of its swing, so
-the supply reaches the residue there (ripple) and the residue of a full-scale
-input passes the back end's range (sndr). The whole extracted core is drawn
-and checked but not yet in the stage benches (design notes 1.9 and 7.14).
+The open rows are listed with their figures and attempts in signoff/pending,
+with the plan's budgets that are not met yet (loop gain at the ends of the
+op-amp's excursion, steering delay with slow transistors, the crossed corners)
+and the CPU budget of CI. On the whole core the coarse output overshoots by
+104 to 234 mV, each op-amp output moves 145 to 292 mV to remove it, and the
+fine phase leaves the residue error above.
 
 ## 2. Use
 
@@ -102,32 +102,36 @@ The following tools are needed, each on the PATH:
 
 Each ngspice run is single-threaded, and the whole CI must stay under 200 CPU
 minutes so that it lands on a two-core machine within 120 minutes. In the
-clean-CI run of commit b9e01eb, .ci/run printed 176.3 CPU minutes for
-signoff/lysca.toml and 17.3 for signoff/mdac.toml, 193.6 in all, and took 30
-wall minutes on eight cores. The minutes of each run below are the wall times
-of its run folder in that run, in which signoff ran eight simulations at once
-on eight cores, so they stand for CPU minutes.
+clean-CI run of commit 4f0f9a4, .ci/run printed 177.9 CPU minutes for
+signoff/lysca.toml and 39.3 for signoff/mdac.toml, 217.2 in all, over the
+budget (signoff/pending, ci_cpu_budget), and took 33 wall minutes on eight
+cores. The minutes of each run below are the wall times of its run folder in
+that run, in which signoff ran eight simulations at once on eight cores, so
+they stand for CPU minutes.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| stage | 4 corners | 12.7 to 13.7 | 53.1 |
-| ripple | 4 corners | 8.1 to 8.5 | 33.6 |
-| model | 4 corners | 5.4 to 5.7 | 22.0 |
-| gain | 10 samples at tt | 1.9 to 2.4 | 21.9 |
-| subadc | 30 samples at tt | 0.3 to 0.6 | 13.3 |
-| startup | 4 corners | 2.8 to 3.1 | 11.6 |
-| sndr | 4 corners | 1.3 to 2.0 | 7.0 |
-| power | tt | 4.6 | 4.6 |
-| flow, logic | once | 2.0 | 2.0 |
-| zcd, loop, noise | 4 corners each | 0.2 to 0.4 | 3.1 |
-| planted faults of signoff/lysca.toml | 3 | | 2.4 (wall minutes of the check) |
-| drawn core (signoff/mdac.toml), extraction, DRC, LVS, its benches and fault | | | 17.3 |
+| stage | 4 corners | 10.6 to 12.0 | 44 |
+| ripple | 4 corners | 7.0 to 7.9 | 29 |
+| model | 4 corners | 5.6 to 6.6 | 24 |
+| gain | 10 samples at tt | 1.8 to 2.1 | 19 |
+| subadc | 30 samples at tt | 0.4 to 0.8 | 16 |
+| sndr | 4 corners | 3.1 to 3.6 | 13 |
+| memory | 4 corners | 1.4 to 1.7 | 6 |
+| startup | 4 corners | 1.3 to 1.5 | 5 |
+| power | tt | 5.6 | 5.6 |
+| flow, logic | once | 2.2 | 2.2 |
+| zcd, loop, noise | 4 corners each | 0.1 to 0.5 | 2 |
+| planted faults of signoff/lysca.toml | 3 | | 3.1 (wall minutes of the check) |
+| drawn core (signoff/mdac.toml), extraction, DRC, LVS, its benches and fault | | | 39.3 |
 
-The stage benches simulate Magic's extraction of each leaf with the parallel
-fingers of a device written as one instance (scripts/merge_fingers.py), which
-cut the ripple bench from 14.4 to 8.6 CPU minutes at tt with the same figures.
-The sub-ADC search runs at ngspice's default reltol, which takes about 40% off
-its time and stays within the search's 2.25 mV resolution.
+The stage decks simulate Magic's extraction with the parallel fingers of a
+device written as one instance (scripts/merge_fingers.py), the cosimulated
+sequencer takes its clock from a digital oscillator, and the decks run with a
+200 ps largest step (design note 2.6). The sampler bench, which now measures
+the sub-ADC's skew with three sub-ADCs and the drivers, takes 3.5 to 4.5
+minutes a run and runs twelve times (in signoff/mdac.toml and in the model and
+sndr benches), which is what puts CI over its budget.
 
 ## 4. Documents
 
