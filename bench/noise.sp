@@ -3,11 +3,15 @@
 * ==============================================================================
 * ngspice has no periodic noise analysis, so each phase is frozen and its
 * noise integrated as if it lasted; the total is an estimate. Copy S samples
-* (PHI1 and PHI1E high) and its output is the charge held by the eight units
-* of each side, as a voltage across them. Copy F is the fine phase at
-* mid-code and its output is OUTP - OUTN, which the next stage samples. The
-* input sources and the DC-only fixtures are noiseless: the signal source's
-* noise is not the stage's, and the fixtures only stand for stored charge.
+* (PHI1 and PHI1E high). Its output is the charge that PHI1E traps on the VX
+* islands, on the sampling units and on VX's own capacitance, over the
+* capacitance that samples the input. Copy H holds (PHI1E low) and gives the
+* divider r from the input to VX, the sampling capacitance over the island's,
+* so that the charge over the sampling capacitance is v(VX) / r less the
+* bottom plates' mean. Copy F is the fine phase at mid-code and its output is
+* OUTP - OUTN, which the next stage samples. The input sources and the DC-only
+* fixtures are noiseless: the signal source's noise is not the stage's, and the
+* fixtures only stand for stored charge.
 * ==============================================================================
 
 .option sparse
@@ -56,11 +60,48 @@ XZS      AVDD   0      VXPS   VXNS   IBIAS  lo     hi     STOPS  lysca_zcd
 RDOPS    OUTPS  VCMS   1G noisy=0
 RDONS    OUTNS  VCMS   1G noisy=0
 
-* charge of each side over its capacitance, differential
+* island charge over the sampling capacitance, differential and negated;
+* VRI holds 1/r from the AC run of copy H
+VRI      rinv   0      0
 BQS      qs     0      V = (v(xss.bp0) + v(xss.bp1) + v(xss.bp2) + v(xss.bp3)
-+                          + v(xss.bp4) + v(xss.bp5) + v(xss.bp6) + v(xss.bp7)) / 8 - v(VXPS)
++                          + v(xss.bp4) + v(xss.bp5) + v(xss.bp6) + v(xss.bp7)) / 8
 +                         - (v(xss.bn0) + v(xss.bn1) + v(xss.bn2) + v(xss.bn3)
-+                          + v(xss.bn4) + v(xss.bn5) + v(xss.bn6) + v(xss.bn7)) / 8 + v(VXNS)
++                          + v(xss.bn4) + v(xss.bn5) + v(xss.bn6) + v(xss.bn7)) / 8
++                         - (v(VXPS) - v(VXNS)) * v(rinv)
+
+* ------------------------------------------------------------------------------
+* Copy H: VX islands held, inputs tracking
+* ------------------------------------------------------------------------------
+
+VCMHS    vcmhs  0      0.9
+RCMH     vcmhs  VCMH   20
+VRPHS    vrphs  0      1.15
+RRPH     vrphs  VREFPH 20
+VRNHS    vrnhs  0      0.65
+RRNH     vrnhs  VREFNH 20
+VIPHS    viphs  0      dc 0.9 ac 0.5
+RIPH     viphs  VINPH  50 noisy=0
+VINHS    vinhs  0      dc 0.9 ac -0.5
+RINH     vinhs  VINNH  50 noisy=0
+
+RP1H     hi     PHI1H  50
+RP1BH    lo     PHI1BH 50
+RP1EH    lo     PHI1EH 50
+RP1EBH   hi     PHI1EBH 50
+RP2H     lo     PHI2H  50
+RP2BH    hi     PHI2BH 50
+
+XSH      AVDD   0      VINPH  VINNH  VCMH   VREFPH VREFNH VXPH   VXNH   OUTPH  OUTNH
++        PHI1H  PHI1BH PHI1EH PHI1EBH PHI2H PHI2BH lo     lo     lo     lo     lo     lo
++        lysca_sampler
+* loads on VX as in copy S
+XOH      AVDD   0      VXNH   VXPH   AMPPH  AMPNH  VCMH   IBIAS  VBP    lo     hi
++        lo     hi     lysca_opamp
+XZH      AVDD   0      VXPH   VXNH   IBIAS  lo     hi     STOPH  lysca_zcd
+RDOPH    OUTPH  VCMH   1G noisy=0
+RDONH    OUTNH  VCMH   1G noisy=0
+RDXPH    VXPH   VCMH   1G noisy=0
+RDXNH    VXNH   VCMH   1G noisy=0
 
 * ------------------------------------------------------------------------------
 * Copy F: fine phase at mid-code
@@ -126,6 +167,13 @@ RDCMF    cmdf   xof.cmc 1G noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* 1 MHz, where the input switches and the 1G fixtures are negligible
+ac lin 1 1meg 1meg
+let island_ratio = real(v(VXPH, VXNH) / v(VINPH, VINNH))
+wrdata noise_ratio.txt island_ratio
+let island_ratio_inverse = 1 / island_ratio
+alter vri dc = island_ratio_inverse
 
 noise v(qs) VIPSS dec 20 1k 100G
 setplot noise1

@@ -105,9 +105,16 @@ beside it on DVDD and drives the S-prefixed phase inputs.
    * - DVDD
      - supply
      - sequencer supply, equal to AVDD at each corner
-   * - CLK, RST_N
+   * - CLK
      - input
-     - 320 MHz clock and active-low asynchronous reset of the sequencer
+     - 320 MHz clock of the sequencer
+   * - RST_N
+     - input
+     - active-low asynchronous reset of the sequencer, characterized with AVDD
+       rising in 200 ns and RST_N released 0.2 us after AVDD is up (start-up
+       bench). The first conversion after RST_N rises does not meet the 2 mV
+       residue error. With the supplies rising in 10 ns and RST_N released
+       0.1 us later, the first conversions were seen to give wrong residues.
    * - VINP, VINN
      - input
      - 1.0 Vpp differential around 0.9 V
@@ -210,8 +217,10 @@ an extracted core, or on the model. signoff calls a row "schematic" while
 any block in its bench is still a schematic. The MDAC core (lysca_mdac with
 its six leaves) is simulated from its extracted layout in every bench that
 uses it, whole in the stage benches and leaf by leaf in the block benches,
-and the sub-ADC, the drivers and the bias from their schematics. Noise is an estimate from .noise, since
-ngspice has no periodic noise analysis.
+and the sub-ADC, the drivers and the bias from their schematics. Noise is an
+estimate from .noise, since ngspice has no periodic noise analysis. It adds in
+power the charge that sampling traps on the VX islands, referred to the input
+by the sampling capacitance, and the fine phase's output noise divided by 4.
 
 The stage's rows are given in the following table, generated from the run
 named in its first line.
@@ -437,8 +446,9 @@ the whole sawtooth. The benches are listed in the following table.
      - ripple_mv, rejection, drift_mv (the record's slow drift once the
        tone is fitted out)
    * - startup
-     - whole stage, AVDD ramped from zero with RST_N low
-     - cm_error_mv, settle time of each bias node
+     - stage less its sub-ADC, AVDD ramped from zero in 200 ns, RST_N
+       released 0.2 us after AVDD is up
+     - cm_error_mv, settle time of IBIAS, VBP and the op-amp's bias nodes
    * - memory
      - stage less its sub-ADC, +30 mV after itself and after full-scale
        levels of D = +3 and -3, 2 warm-up conversions

@@ -354,10 +354,11 @@ commit 92a46b6. Later notes name their own runs.
    replica's 23 uA, settling near 560 ns at ss_cold in a deck of the op-amp
    and its biases alone. Fix: the VBN and VCASN generators at twice their
    devices, VBCM's capacitor to AVSS, and the capacitor from FINEB onto VBN
-   that cancelled the tail's kick at tt removed. Every bias settles within
-   0.14 us of AVDD at every corner and the bench reads 28.8, 30.4, 40.3 and
-   19.9 mV at tt, ss_cold, ss_hot and ff_hot (start-up bench, commit
-   f37c2ad's tree), for 0.099 mW at tt. Capacitors of 15 um on VCASN and
+   that cancelled the tail's kick at tt removed. With AVDD ramped in 200 ns,
+   IBIAS, VBP and the op-amp's bias nodes settle within 0.14 us of AVDD at
+   every corner, and the bench reads 28.8, 30.4, 40.3 and 19.9 mV at tt,
+   ss_cold, ss_hot and ff_hot (start-up bench, commit f37c2ad's tree), for
+   0.099 mW at tt. The ramp sources' gate biases are not in this bench. Capacitors of 15 um on VCASN and
    VCASP instead of 31 um were tried and not kept: the cascode gates were
    kicked by about 170 mV in each fine phase.
 

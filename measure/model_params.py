@@ -294,11 +294,8 @@ def sequencer_parameters(corner, vdd):
 
 def noise_parameters(corner):
     work, _ = corner.deck("noise", "bench/noise.sp")
-    sampling = read_wrdata(work / "noise_sample.txt", ["density"])
-    fine = read_wrdata(work / "noise_fine.txt", ["density"])
-    total = noise.input_referred(noise.integrate(sampling["frequency"], sampling["density"]),
-                                 noise.integrate(fine["frequency"], fine["density"]))
-    return {"noise_rms": total}
+    sampling, fine, _ = noise.read_runs(work)
+    return {"noise_rms": noise.input_referred(sampling, fine)}
 
 
 # ------------------------------------------------------------------------------

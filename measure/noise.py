@@ -38,14 +38,30 @@ def input_referred(sampling, fine_output, gain=STAGE_GAIN):
     return math.hypot(sampling, fine_output / gain)
 
 
-def main(folder):
+def island_ratio(path):
+    """Divider from the input to the held VX islands, the sampling capacitance
+    over the island's; the deck refers the trapped charge by it."""
+    ratio = read_wrdata(path, ["island_ratio"])["island_ratio"]
+    if len(ratio) != 1 or not 0 < ratio[0] < 1:
+        raise SignalError(f"{path}: island ratio {list(ratio)} is not one value between 0 and 1")
+    return float(ratio[0])
+
+
+def read_runs(folder):
+    """Sampled noise at the input, fine-phase noise at the output, and the
+    island ratio of the noise deck's run in folder."""
     folder = Path(folder)
+    ratio = island_ratio(folder / "noise_ratio.txt")
     sampling = read_wrdata(folder / "noise_sample.txt", ["density"])
     fine = read_wrdata(folder / "noise_fine.txt", ["density"])
+    return (integrate(sampling["frequency"], sampling["density"]),
+            integrate(fine["frequency"], fine["density"]), ratio)
 
-    v_sampling = integrate(sampling["frequency"], sampling["density"])
-    v_fine = integrate(fine["frequency"], fine["density"])
+
+def main(folder):
+    v_sampling, v_fine, ratio = read_runs(folder)
     figures = {
+        "island_ratio": ratio,
         "sampling_noise_uv": v_sampling * 1e6,
         "fine_noise_out_uv": v_fine * 1e6,
         "fine_noise_in_uv": v_fine / STAGE_GAIN * 1e6,

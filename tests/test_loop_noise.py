@@ -221,8 +221,38 @@ def test_bad_noise(frequency, density):
         noise.integrate(frequency, density)
 
 
+def write_noise_runs(folder, ratio="7.5e-01", sample="1e-9"):
+    band = "\n".join(f" {f:.1f} {{density}}" for f in np.linspace(0, 1e6, 11))
+    (folder / "noise_ratio.txt").write_text(f" frequency island_ratio\n 1e6 {ratio}\n")
+    (folder / "noise_sample.txt").write_text(" frequency density\n" + band.format(density=sample) + "\n")
+    (folder / "noise_fine.txt").write_text(" frequency density\n" + band.format(density="4e-8") + "\n")
+
+
+def test_noise_main(tmp_path, capsys):
+    write_noise_runs(tmp_path)
+    noise.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["island_ratio"]) == pytest.approx(0.75)
+    assert float(printed["sampling_noise_uv"]) == pytest.approx(1.0)
+    assert float(printed["fine_noise_in_uv"]) == pytest.approx(10.0)
+    assert float(printed["input_noise_uv"]) == pytest.approx(math.hypot(1.0, 10.0), rel=1e-5)
+
+
 def test_noise_main_garbled(tmp_path):
-    (tmp_path / "noise_sample.txt").write_text(" frequency density\n 1 1e-9\n 10 abc\n")
-    (tmp_path / "noise_fine.txt").write_text(" frequency density\n 1 1e-9\n 10 1e-9\n")
+    write_noise_runs(tmp_path, sample="abc")
     with pytest.raises(SpiceDataError):
+        noise.main(tmp_path)
+
+
+def test_noise_main_needs_the_island_ratio(tmp_path):
+    write_noise_runs(tmp_path)
+    (tmp_path / "noise_ratio.txt").unlink()
+    with pytest.raises(SpiceDataError):
+        noise.main(tmp_path)
+
+
+@pytest.mark.parametrize("ratio", ["0", "1.3", "-7.5e-01", "7.5e-01\n 2e6 7.5e-01"])
+def test_noise_main_refuses_a_bad_island_ratio(tmp_path, ratio):
+    write_noise_runs(tmp_path, ratio=ratio)
+    with pytest.raises(SignalError):
         noise.main(tmp_path)

@@ -38,7 +38,8 @@ ripple, memory, start-up and power benches and the model bench's transistor
 stage simulate the MDAC core extracted whole (lysca_mdac, 1.08 x 0.46 mm),
 and the sub-ADC, drivers and bias from their schematics. signoff calls such
 rows "schematic" because some block in each bench is not drawn. Noise is an
-estimate from .noise.
+estimate from .noise, in which the sampled part is the charge trapped on the
+VX islands over the sampling capacitance.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
