@@ -363,24 +363,26 @@ commit 92a46b6. Later notes name their own runs.
    kicked by about 170 mV in each fine phase.
 
 3.16 Standing common-mode error after the biases settle (open)
-   Symptom: with note 3.15 every fine phase ends 20 to 40 mV below VCM, the
-   same in the first and the third. Cause, from copies of the start-up deck
-   with the extracted core edited: each mV by which VBN moves between CLSA
-   and PHI2E costs about 9 mV of output common mode (15 uA of tail per mV,
-   through the sense capacitors' share of about 0.16 of CMC and the loads'
-   9 mS), and each fC left on CMC costs 5.1 mV. The tail's turn-on kicks VBN
-   by 15 mV; the ZCD's tail sink, 448 um2 of gate on IBIAS, kicked IBIAS by
-   37 mV at the rise of RAMP and by -30 mV at STOP, which reached VBN through
-   VBP (note 6.18); VCASP ends the fine phase 24 to 44 mV high, slewing back
-   on 20 uA; the loads' turn-on drags VBCM 7 to 9 mV down through the refresh
-   before CLSA; and XKBC, the capacitor that puts FINE's charge on CMC, is
-   worth about 100 mV and differs by 40 mV over the corners. An ideal tail
-   bias read 4.5 to 8.1 mV at tt but +36 mV at ff_hot. Tried: the ZCD on a
-   local diode with the tail's capacitor on VBN removed, 26.4, 41.6, 30.8
-   and 8.5 mV at 0.15 mW more than note 3.15 (branch helper-startup, not
-   merged because the power row would pass 2.5 mW). Fix: open. The arithmetic
-   asks for VCASP's generator at twice its current (about 36 uW) and a CMFB
-   that refreshes CMC from a buffered reference.
+   Symptom: with note 3.15 the first three fine phases after reset end 7 to
+   48 mV below VCM (start-up bench, clean-CI run of commit b567519). They end
+   alike at tt and ss_hot, and still move at ss_cold (38, 27 and 13 mV) and
+   at ff_hot (7, 26 and 24 mV). Cause of the standing part, from copies of
+   the start-up deck with the extracted core edited: each mV by which VBN
+   moves between CLSA and PHI2E costs about 9 mV of output common mode (15 uA
+   of tail per mV, through the sense capacitors' share of about 0.16 of CMC
+   and the loads' 9 mS), and each fC left on CMC costs 5.1 mV. The tail's
+   turn-on kicks VBN by 15 mV; the ZCD's tail sink, 448 um2 of gate on IBIAS,
+   kicked IBIAS by 37 mV at the rise of RAMP and by -30 mV at STOP, which
+   reached VBN through VBP (note 6.18); VCASP ends the fine phase 24 to 44 mV
+   high, slewing back on 20 uA; the loads' turn-on drags VBCM 7 to 9 mV down
+   through the refresh before CLSA; and XKBC, the capacitor that puts FINE's
+   charge on CMC, is worth about 100 mV and differs by 40 mV over the
+   corners. An ideal tail bias read 4.5 to 8.1 mV at tt but +36 mV at ff_hot.
+   Tried: the ZCD on a local diode with the tail's capacitor on VBN removed,
+   26.4, 41.6, 30.8 and 8.5 mV at 0.15 mW more than note 3.15 (branch
+   helper-startup, not merged because the power row would pass 2.5 mW). Fix:
+   open. The arithmetic asks for VCASP's generator at twice its current
+   (about 36 uW) and a CMFB that refreshes CMC from a buffered reference.
 
 4. Sub-ADC
 ==========

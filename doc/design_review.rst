@@ -434,3 +434,27 @@ them, by arithmetic alone. The table gives each finding and where it stands.
      - major
      - Taken by the sampling work, not yet done.
      - sampler and sequencer benches, sndr at ss_cold
+
+8. Findings on the documents
+============================
+
+The README, the datasheet and the open items were read against runs of the
+benches, some of them in edited copies. The table gives the finding and where
+it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 29 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The noise deck read the capacitors' voltage, not VX's trapped charge;
+       the datasheet gave a stale run and no power-up condition.
+     - minor
+     - The deck reads the island charge; tables from the final run; RST_N
+       condition given.
+     - noise bench

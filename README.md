@@ -32,7 +32,7 @@ is doc/datasheet.rst.
 ## 1. Results
 
 The table below gives the main figures. They come from `signoff run` on
-signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit 4f0f9a4
+signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit b567519
 (an empty HOME, 8 cores), and the datasheet gives every row. The stage, gain,
 ripple, memory, start-up and power benches and the model bench's transistor
 stage simulate the MDAC core extracted whole (lysca_mdac, 1.08 x 0.46 mm),
@@ -48,13 +48,13 @@ VX islands over the sampling capacitance.
 | gain_corners, fitted gain | 3.98 to 4.02 | 3.989 | 3.988 at ss_cold | met |
 | gain_error, 10 mismatch samples | 0.5% | 0.18 to 0.26% | | met |
 | comparator_threshold, mean + 3 sigma of 30 samples | 40 mV | 22.6 mV | | met |
-| noise, input-referred | 200 uV | 75.4 uV | 82.8 uV at ff_hot | met |
+| noise, input-referred | 200 uV | 87.5 uV | 99.4 uV at ff_hot | met |
 | ripple, 20 mV pp at 3.1 MHz on AVDD | 1 mV | 0.25 mV | 0.36 mV at ff_hot | met |
 | power | 2.5 mW | 2.46 mW | | met |
 | loop_margin, cmfb_margin | 60 deg, 45 deg | | 87.8 deg, 88.3 deg | met |
 | opamp_startup | 10 mV | 35.0 mV | 48.2 mV at ss_hot | open |
 | model_agreement (model) | 0.5 mV | 4.65 mV | 4.65 mV at tt | open |
-| sndr (model) | 56 dB | 59.7 dB | 59.1 dB at ff_hot | met |
+| sndr (model) | 56 dB | 59.6 dB | 59.0 dB at ff_hot | met |
 | memory_mv, drift_mv (project rows) | 0.3 mV, 0.3 mV | 0.011, 0.069 mV | 0.298 mV at ss_cold, 0.140 mV at ff_hot | met |
 | zcd_delay, zcd_delay_slow (project rows) | 0.5 ns, 0.43 ns | 0.334 ns | 0.358 ns at ss_hot | met |
 | logic, reset, flow slacks and routing | 0 | 0, 0, 0.059 ns, 0.225 ns, 0 | | met |
@@ -103,34 +103,34 @@ The following tools are needed, each on the PATH:
 
 Each ngspice run is single-threaded, and the whole CI must stay under 200 CPU
 minutes so that it lands on a two-core machine within 120 minutes. In the
-clean-CI run of commit 4f0f9a4, .ci/run printed 177.9 CPU minutes for
-signoff/lysca.toml and 39.3 for signoff/mdac.toml, 217.2 in all, over the
-budget (signoff/pending, ci_cpu_budget), and took 33 wall minutes on eight
+clean-CI run of commit b567519, .ci/run printed 172.5 CPU minutes for
+signoff/lysca.toml and 39.0 for signoff/mdac.toml, 211.5 in all, over the
+budget (signoff/pending, ci_cpu_budget), and took 35 wall minutes on eight
 cores. The minutes of each run below are the wall times of its run folder in
 that run, in which signoff ran eight simulations at once on eight cores, so
 they stand for CPU minutes.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| stage | 4 corners | 10.6 to 12.0 | 44 |
-| ripple | 4 corners | 7.0 to 7.9 | 29 |
-| model | 4 corners | 5.6 to 6.6 | 24 |
+| stage | 4 corners | 10.4 to 11.2 | 43 |
+| model | 4 corners | 6.3 to 6.7 | 26 |
+| ripple | 4 corners | 5.8 to 6.4 | 24 |
 | gain | 10 samples at tt | 1.8 to 2.1 | 19 |
-| subadc | 30 samples at tt | 0.4 to 0.8 | 16 |
-| sndr | 4 corners | 3.1 to 3.6 | 13 |
-| memory | 4 corners | 1.4 to 1.7 | 6 |
+| subadc | 30 samples at tt | 0.3 to 0.6 | 16 |
+| sndr | 4 corners | 2.5 to 2.8 | 11 |
+| memory | 4 corners | 1.9 to 2.2 | 8 |
 | startup | 4 corners | 1.3 to 1.5 | 5 |
-| power | tt | 5.6 | 5.6 |
-| flow, logic | once | 2.2 | 2.2 |
-| zcd, loop, noise | 4 corners each | 0.1 to 0.5 | 2 |
-| planted faults of signoff/lysca.toml | 3 | | 3.1 (wall minutes of the check) |
-| drawn core (signoff/mdac.toml), extraction, DRC, LVS, its benches and fault | | | 39.3 |
+| power | tt | 4.8 | 4.8 |
+| flow, logic | once each | 2.8, under 0.1 | 2.9 |
+| zcd, noise, loop | 4 corners each | 0.3 to 0.5 | 5 |
+| planted faults of signoff/lysca.toml | 3 | | 4.5 (wall minutes of the check) |
+| drawn core (signoff/mdac.toml), extraction, DRC, LVS, its benches and fault | | | 39.0 |
 
 The stage decks simulate Magic's extraction with the parallel fingers of a
 device written as one instance (scripts/merge_fingers.py), the cosimulated
 sequencer takes its clock from a digital oscillator, and the decks run with a
 200 ps largest step (design note 2.6). The sampler bench, which now measures
-the sub-ADC's skew with three sub-ADCs and the drivers, takes 3.5 to 4.5
+the sub-ADC's skew with three sub-ADCs and the drivers, takes 3.7 to 5.0
 minutes a run and runs twelve times (in signoff/mdac.toml and in the model and
 sndr benches), which is what puts CI over its budget.
 
