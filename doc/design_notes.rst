@@ -358,9 +358,9 @@ commit 92a46b6. Later notes name their own runs.
    IBIAS, VBP and the op-amp's bias nodes settle within 0.14 us of AVDD at
    every corner, and the bench reads 28.8, 30.4, 40.3 and 19.9 mV at tt,
    ss_cold, ss_hot and ff_hot (start-up bench, commit f37c2ad's tree), for
-   0.099 mW at tt. The ramp sources' gate biases are not in this bench. Capacitors of 15 um on VCASN and
-   VCASP instead of 31 um were tried and not kept: the cascode gates were
-   kicked by about 170 mV in each fine phase.
+   0.099 mW at tt. The ramp sources' gate biases are not in this bench.
+   Capacitors of 15 um on VCASN and VCASP instead of 31 um were tried and not
+   kept: the cascode gates were kicked by about 170 mV in each fine phase.
 
 3.16 Standing common-mode error after the biases settle (open)
    Symptom: with note 3.15 the first three fine phases after reset end 7 to
