@@ -292,14 +292,15 @@ listed in the following table.
      - bench/loop.sp
      - measure/loop.py
    * - tracking delay at three input levels
-     - bench/sampler.sp
+     - bench/sampler_tracking.sp, the sampler bench without its strobe
+       part
      - figures of the deck
    * - six thresholds
      - bench/subadc.sp
      - measure/thresholds.py
    * - strobe lag less the sub-ADC's input delay, and the CLSA to PHI2E
        window
-     - bench/sequencer.sp, bench/sampler.sp
+     - bench/sequencer.sp, bench/sampler_tracking.sp
      - phase edges, figures of the deck
    * - input-referred noise
      - bench/noise.sp

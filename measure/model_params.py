@@ -244,11 +244,14 @@ def loop_parameters(corner):
 
 
 def sampler_parameters(corner):
-    deck = corner.root / "bench/sampler.sp"
-    match = re.search(r"^\.param\s+low=(\S+)\s+mid=(\S+)\s+high=(\S+)", deck.read_text(), re.MULTILINE)
+    """Tracking delay at three levels and the sub-ADC's matched delay, from
+    the sampler bench's tracking part; the strobe lag comes from the
+    sequencer bench."""
+    circuit = corner.root / "bench/include/sampler_tracking.sp"
+    match = re.search(r"^\.param\s+low=(\S+)\s+mid=(\S+)\s+high=(\S+)", circuit.read_text(), re.MULTILINE)
     if not match:
-        raise ParameterError(f"{deck}: no .param line with the low, mid and high levels")
-    work, _ = corner.deck("sampler", deck)
+        raise ParameterError(f"{circuit}: no .param line with the low, mid and high levels")
+    work, _ = corner.deck("sampler", corner.root / "bench/sampler_tracking.sp")
     found = figures(work, ["tracking_delay_low_ps", "tracking_delay_mid_ps", "tracking_delay_high_ps",
                            "matched_delay_mid_ps"])
     levels = [float(value) for value in match.groups()]

@@ -252,8 +252,8 @@ class FakeCorner:
 
 
 def sampler_corner(tmp_path, log):
-    (tmp_path / "bench").mkdir()
-    (tmp_path / "bench/sampler.sp").write_text("* sampler\n.param low=0.65 mid=0.9 high=1.15\n")
+    (tmp_path / "bench/include").mkdir(parents=True)
+    (tmp_path / "bench/include/sampler_tracking.sp").write_text("* tracking\n.param low=0.65 mid=0.9 high=1.15\n")
     return FakeCorner(tmp_path, log)
 
 
