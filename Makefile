@@ -123,7 +123,7 @@ EXTRACTED := $(addprefix $(BUILD)/extracted/,$(addsuffix .merged.spice,$(DRAWN))
 extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(LAYOUT_GDS) $(wildcard spice/*.spice) scripts/merge_fingers.py
-	signoff extract signoff/mdac.toml $(DRAWN)
+	signoff extract layout/extract.toml $(DRAWN)
 	for cell in $(DRAWN); do \
 	    python3 scripts/merge_fingers.py $(BUILD)/extracted/$$cell.spice \
 	        --output $(BUILD)/extracted/$$cell.merged.spice || exit 1; \

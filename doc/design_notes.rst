@@ -557,19 +557,24 @@ commit 92a46b6. Later notes name their own runs.
    and its capacitance adds to B's. Fix: short straps and the sink placed
    beside its switch (19 fF).
 
-6.11 OUTP ramp source's output resistance below 200 kohm when hot
-   Symptom: the chord output resistance over the swing was 219, 278, 187
+6.11 OUTP ramp source's output resistance below 200 kohm when hot (open)
+   Symptom: the chord output resistance over the swing is 219, 278, 187
    and 159 kohm at tt, ss_cold, ss_hot and ff_hot extracted, against the
    plan's 200 kohm, and 91 kohm at the crossing ss_hot_rclow (make
    crossed). Cause: at 1.71 V the source, enable and cascode share 0.455 V
    above the top of the swing, and the cascode gate's 14 kohm level shift
-   left the source 0.197 V at ss_hot and 0.149 V with low poly, in triode
-   at the top of the swing. A diode bias without the resistor, 1 or 2 um
-   by 0.35 um, read 127 kohm or less at ss_hot. Fix: 20 kohm, near the
-   peak of a sweep of the resistor, which reads 333, 374, 203 and 290
-   kohm (signoff/mdac.toml ramp bench, commit 10b70d4); the OUTN side's 26
-   kohm became 34 kohm for the same reason (156 kohm at ss_hot_rclow
-   before).
+   leaves the source 0.197 V at ss_hot and 0.149 V with low poly, in triode
+   at the top of the swing. A longer level shift saturates the source but
+   brings the cascode to the edge of triode there, and the fast ramp then
+   overshoots less at the high end: with 20 kohm (34 kohm on the OUTN side)
+   the chord read 333, 374, 203 and 290 kohm, but the zcd bench's overshoot
+   spread rose from 6, 5, 34 and 9 mV to 32, 20, 110 and 48 mV and the
+   stage read 4.36 mV of residue error at ff_hot_lv (commit 10b70d4, make
+   crossed and signoff sim runs); with 16 kohm in an edited copy the chord
+   read 275, 330, 225 and 213 kohm, the spread 13, 6, 62 and 22 mV, and the
+   stage 0.86 and 0.84 mV at ss_hot and ff_hot but 3.0 mV at ff_hot_lv. A diode bias without the resistor, 1 or
+   2 um by 0.35 um, read 129 kohm or less at ss_hot. Fix: open, the 14
+   kohm stands (signoff/pending).
 
 6.12 Current steered 0.7 to 0.95 ns after the crossing on the core's wiring
    Symptom: with the core's STOP and STOPB wiring (34.3 and 35.6 fF) as
@@ -645,10 +650,7 @@ commit 92a46b6. Later notes name their own runs.
    99 ns). The OUTN side keeps its 10 uA. Hanging the level shift from the
    source diode made it worse (0.34 and 0.54 mV at tt and ff_hot), because
    the cascode gate's kicks then reached the source gate. ramp_p_rout rose
-   to 219, 278, 187 and 159 kohm with it. The resistor is now 20 kohm
-   (note 6.11); the ripple bench reads a drift of 0.076 and 0.085 mV at tt
-   and ss_hot, time constant 113 and 126 ns (signoff sim runs of commit
-   10b70d4).
+   to 219, 278, 187 and 159 kohm with it.
 
 6.18 ZCD's tail sink kicks IBIAS
    Symptom: in the start-up deck at tt IBIAS rose 37 mV at the rise of RAMP

@@ -20,7 +20,7 @@ set ramp_devices(P) [list \
     [list $nfet XNBC 2    1    4  IBIAS AVSS GC   AVSS] \
     [list $pfet XDS  4.7  0.35 1  GS    AVDD GS   AVDD] \
     [list $pfet XDC  4.7  0.35 2  GCX   AVDD GCX  AVDD] \
-    [list $res  XRC  0.35 20   1  {}    GCX  GC   AVSS] \
+    [list $res  XRC  0.35 14   1  {}    GCX  GC   AVSS] \
     [list $pfet XKS  30   20   1  GS    AVDD AVDD AVDD] \
     [list $pfet XKC  30   20   1  GC    AVDD AVDD AVDD] \
     [list $pfet XMS  22   0.35 20 GS    AVDD S1   AVDD] \
@@ -45,7 +45,7 @@ set ramp_devices(N) [list \
     [list $pfet XPBC 6    1    2  VBP    AVDD GC   AVDD] \
     [list $nfet XDS  2.5  0.5  1  GS     AVSS GS   AVSS] \
     [list $nfet XDC  2.5  0.5  1  GCX    AVSS GCX  AVSS] \
-    [list $res  XRC  0.35 34   1  {}     GC   GCX  AVSS] \
+    [list $res  XRC  0.35 26   1  {}     GC   GCX  AVSS] \
     [list $nfet XKS  30   20   1  GS     AVSS AVSS AVSS] \
     [list $nfet XKC  30   20   1  GC     AVSS AVSS AVSS] \
     [list $nfet XMS  15.4 0.5  10 GS     AVSS S1   AVSS] \

@@ -19,14 +19,12 @@ XPB3     GC     VBP    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1
 
 * source diode, 1/62 of the source by width
 XDS      GS     GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* Cascode gate: a replica of the cascode plus 34 kohm, which leaves the
-* source enough of the 0.455 V below the bottom of the swing at 1.71 V for
-* 200 kohm over the swing with low poly (26 kohm read 156 kohm at ss_hot with
-* low poly). It settles as slowly as the OUTP side's did at 10 uA, but its
-* cascode is a third as wide, so the first conversions after reset move it
-* by a few mV and the residue by under 0.01 mV; it keeps 10 uA for the power.
+* Cascode gate: a replica of the cascode plus 26 kohm. It settles as slowly
+* as the OUTP side's did at 10 uA, but its cascode is a third as wide, so
+* the first conversions after reset move it by a few mV and the residue by
+* under 0.01 mV; it keeps 10 uA for the power.
 XDC      GCX    GCX    AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRC      GC     GCX    AVSS  sky130_fd_pr__res_high_po w=0.35 l=34
+XRC      GC     GCX    AVSS  sky130_fd_pr__res_high_po w=0.35 l=26
 
 * MOS decoupling, 5 pF each
 XKS      AVSS   GS     AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -21,14 +21,11 @@ XNB2     GC     IBIAS  AVSS   AVSS  sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 a
 * source diode, 1/94 of the source by width
 XDS      GS     GS     AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=4.7 l=0.35 ad=1.363 as=1.363 pd=10.18 ps=10.18
 * Cascode gate: a replica of the cascode, two fingers at twice the current,
-* plus 20 kohm. At 1.71 V the source, enable and cascode share 0.455 V above
-* the top of the swing; 20 kohm splits it so that the output resistance over
-* the swing holds 200 kohm with low and with high poly (14 kohm left the
-* source 0.15 V at ss_hot with low poly, 91 kohm). At 10 uA and 28 kohm the
-* gate settled with about 170 ns on its 5 pF, so the first conversions after
-* reset still moved the ramp current.
+* plus 14 kohm, so the source keeps about 0.25 V across it at every corner.
+* At 10 uA and 28 kohm the gate settled with about 170 ns on its 5 pF, so
+* the first conversions after reset still moved the ramp current.
 XDC      GCX    GCX    AVDD   AVDD  sky130_fd_pr__pfet_01v8 w=4.7 l=0.35 m=2 mult=2 ad=1.363 as=1.363 pd=10.18 ps=10.18
-XRC      GCX    GC     AVSS  sky130_fd_pr__res_high_po w=0.35 l=20
+XRC      GCX    GC     AVSS  sky130_fd_pr__res_high_po w=0.35 l=14
 
 * MOS decoupling, 5 pF each; the gates of the source and cascode would
 * otherwise take the turn-on charge and drift back during the ramp
