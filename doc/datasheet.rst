@@ -467,7 +467,8 @@ SNDR at tt), a sequencer whose PHI2 loses its falling-edge copy (row
 logic_bench), and a CLS unit drawn on the wrong side (LVS of the drawn core).
 Each turns a passing item into a failing one.
 
-The block benches were also run once, outside CI, at five crossed corners
-(``make crossed``, table in doc/crossed_corners.md). The review of the plan
+The block benches were also run once, outside CI, at five crossed corners,
+and the stage bench at the three of them where a block bench misses a budget
+of the plan (``make crossed``, tables in doc/crossed_corners.md). The review of the plan
 and of the first cut is kept in doc/design_review.rst, and the design failures
 met so far in doc/design_notes.rst.

@@ -35,7 +35,7 @@ The table below gives the main figures. They come from `signoff run` on
 signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit b567519
 (an empty HOME, 8 cores), and the datasheet gives every row. The stage, gain,
 ripple, memory, start-up and power benches and the model bench's transistor
-stage simulate the MDAC core extracted whole (lysca_mdac, 1.08 x 0.47 mm),
+stage simulate the MDAC core extracted whole (lysca_mdac, 1.08 x 0.46 mm),
 and the sub-ADC, drivers and bias from their schematics. signoff calls such
 rows "schematic" because some block in each bench is not drawn. Noise is an
 estimate from .noise, in which the sampled part is the charge trapped on the
@@ -80,8 +80,9 @@ kit cells, the drawn core with `make layout`, its extracted netlists with
 `make extract` and the model with Verilator), the unit tests of the
 measurement code, then `signoff run` whole on each configuration in signoff/,
 then prints the open items of signoff/pending. `make crossed` runs the block
-benches at the crossed corners, outside CI, and writes their table to
-doc/crossed_corners.md.
+benches at the crossed corners, outside CI, then the stage bench on the whole
+extracted core at the three crossings where a block bench misses a budget of
+the plan, and writes both tables to doc/crossed_corners.md.
 
 The following tools are needed, each on the PATH:
 
