@@ -214,6 +214,22 @@ commit 92a46b6. Later notes name their own runs.
    Raising trtol through xtrtol was measured too and not taken: at 2, 3 and
    7 the residues moved by 0.24, 0.43 and up to 0.60 mV.
 
+2.7 Drawn-core benches on one instance a finger
+   Symptom: the clean CI of commit ca991de printed 166.4 + 37.1 = 203.5 CPU
+   minutes, over the 200 of the budget. Cause: signoff/mdac.toml simulated
+   signoff's own extraction with every finger an instance, where the stage
+   configuration simulates the merged one of note 2.5: a signoff sim of the
+   sampler bench at tt took 3.1 CPU minutes on it, and one of the sampler
+   and op-amp benches together 1.6 CPU minutes on the merged netlists. The
+   model's copies of that bench, which the open item blamed, run on the
+   merged netlist: leaving out their strobe part saved about 20 s a run.
+   Gear integration was measured too and not taken: a 120 ns profile of the
+   stage deck took 33% more time points. Fix: signoff/mdac.toml names the
+   merged netlists, and make extract extracts from layout/extract.toml,
+   which names none. Every figure of the drawn core's benches stayed within
+   0.1%, and the clean CI of commit de82298 printed 163.6 + 13.1 = 176.7
+   CPU minutes.
+
 3. Op-amp
 =========
 

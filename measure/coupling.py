@@ -24,38 +24,51 @@ def parse_value(text):
     return value
 
 
-def read_capacitors(path, cell):
-    """Return [(net, net, farads)] of the C lines in subcircuit `cell`, with
-    continuation lines joined and net names in upper case."""
+def logical_lines(path):
+    """Lines of a SPICE file with continuation lines joined."""
     path = Path(path)
     if not path.is_file():
         raise SpiceDataError(f"{path}: no such file")
-
     lines = []
     for raw in path.read_text().splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
 
-    capacitors = []
-    inside = found = False
-    for line in lines:
+
+def subcircuit_lines(path, cell):
+    """Ports of subcircuit `cell` and its element lines, each split into words."""
+    ports, elements = None, []
+    inside = False
+    for line in logical_lines(path):
         words = line.split()
         if not words:
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
-            found = found or inside
+            if inside:
+                ports = words[2:]
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("c"):
-            if len(words) < 4:
-                raise SpiceDataError(f"{path}: garbled capacitor line {line!r}")
-            capacitors.append((words[1].upper(), words[2].upper(), parse_value(words[3])))
-    if not found:
+        elif inside:
+            elements.append(words)
+    if ports is None:
         raise SpiceDataError(f"{path}: no subcircuit {cell}")
+    return ports, elements
+
+
+def read_capacitors(path, cell):
+    """Return [(net, net, farads)] of the C lines in subcircuit `cell`, with
+    continuation lines joined and net names in upper case."""
+    capacitors = []
+    for words in subcircuit_lines(path, cell)[1]:
+        if words[0].lower().startswith("c"):
+            if len(words) < 4:
+                raise SpiceDataError(f"{path}: garbled capacitor line {' '.join(words)!r}")
+            capacitors.append((words[1].upper(), words[2].upper(), parse_value(words[3])))
     return capacitors
 
 

@@ -13,7 +13,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from measure.coupling import read_capacitors
+from measure.coupling import read_capacitors, subcircuit_lines
 from measure.spice_data import SpiceDataError
 
 NETS = [("VXP, VXN", ["VXP", "VXN"]), ("OUTP, OUTN", ["OUTP", "OUTN"]),
@@ -22,39 +22,10 @@ VX = ["VXP", "VXN"]
 OUT = ["OUTP", "OUTN"]
 
 
-def logical_lines(path):
-    """Lines of a SPICE file with continuations joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceDataError(f"{path}: no such file")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
-
-
 def subcircuit(path, cell):
-    """Ports and instance lines (as word lists) of subcircuit cell."""
-    ports, instances, found, inside = None, [], False, False
-    for line in logical_lines(path):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                found, ports = True, [word.upper() for word in words[2:]]
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            instances.append(words)
-    if not found:
-        raise SpiceDataError(f"{path}: no subcircuit {cell}")
-    return ports, instances
+    """Ports (upper case) and instance lines (as word lists) of subcircuit cell."""
+    ports, elements = subcircuit_lines(path, cell)
+    return [port.upper() for port in ports], [words for words in elements if words[0].lower().startswith("x")]
 
 
 def device_counts(path, cell):

@@ -32,7 +32,7 @@ is doc/datasheet.rst.
 ## 1. Results
 
 The table below gives the main figures. They come from `signoff run` on
-signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit b567519
+signoff/lysca.toml and signoff/mdac.toml in a clean clone of commit de82298
 (an empty HOME, 8 cores), and the datasheet gives every row. The stage, gain,
 ripple, memory, start-up and power benches and the model bench's transistor
 stage simulate the MDAC core extracted whole (lysca_mdac, 1.08 x 0.46 mm),
@@ -66,8 +66,8 @@ VX islands over the sampling capacitance.
 
 The open rows are listed with their figures and attempts in signoff/pending,
 with the plan's budgets that are not met yet (loop gain at the ends of the
-op-amp's excursion, steering delay with slow transistors, the crossed corners)
-and the CPU budget of CI. On the whole core the coarse output overshoots by
+op-amp's excursion, steering delay with slow transistors, the crossed
+corners). On the whole core the coarse output overshoots by
 104 to 234 mV, each op-amp output moves 145 to 292 mV to remove it, and the
 fine phase leaves the residue error above.
 
@@ -104,36 +104,33 @@ The following tools are needed, each on the PATH:
 
 Each ngspice run is single-threaded, and the whole CI must stay under 200 CPU
 minutes so that it lands on a two-core machine within 120 minutes. In the
-clean-CI run of commit b567519, .ci/run printed 172.5 CPU minutes for
-signoff/lysca.toml and 39.0 for signoff/mdac.toml, 211.5 in all, over the
-budget (signoff/pending, ci_cpu_budget), and took 35 wall minutes on eight
-cores. The minutes of each run below are the wall times of its run folder in
-that run, in which signoff ran eight simulations at once on eight cores, so
-they stand for CPU minutes.
+clean-CI run of commit de82298, .ci/run printed 163.6 CPU minutes for
+signoff/lysca.toml and 13.1 for signoff/mdac.toml, 176.7 in all, and took 28
+wall minutes on eight cores. The minutes of each run below are the wall times
+of its run folder in that run, in which signoff ran eight simulations at once
+on eight cores, so they stand for CPU minutes.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| stage | 4 corners | 10.4 to 11.2 | 43 |
-| model | 4 corners | 6.3 to 6.7 | 26 |
-| ripple | 4 corners | 5.8 to 6.4 | 24 |
-| gain | 10 samples at tt | 1.8 to 2.1 | 19 |
-| subadc | 30 samples at tt | 0.3 to 0.6 | 16 |
-| sndr | 4 corners | 2.5 to 2.8 | 11 |
-| memory | 4 corners | 1.9 to 2.2 | 8 |
-| startup | 4 corners | 1.3 to 1.5 | 5 |
-| power | tt | 4.8 | 4.8 |
-| flow, logic | once each | 2.8, under 0.1 | 2.9 |
-| zcd, noise, loop | 4 corners each | 0.3 to 0.5 | 5 |
-| planted faults of signoff/lysca.toml | 3 | | 4.5 (wall minutes of the check) |
-| drawn core (signoff/mdac.toml), extraction, DRC, LVS, its benches and fault | | | 39.0 |
+| stage | 4 corners | 9.9 to 10.7 | 41 |
+| ripple | 4 corners | 7.0 to 7.7 | 29 |
+| model | 4 corners | 5.5 to 6.2 | 23 |
+| gain | 10 samples at tt | 1.4 to 2.2 | 18 |
+| subadc | 30 samples at tt | 0.3 to 0.5 | 13 |
+| sndr | 4 corners | 2.7 to 3.2 | 12 |
+| memory | 4 corners | 1.5 to 1.8 | 7 |
+| power | tt | 5.8 | 5.8 |
+| startup | 4 corners | 1.3 to 1.4 | 5 |
+| flow, logic | once each | 2.5, under 0.1 | 2.5 |
+| zcd, noise, loop | 4 corners each | 0.2 to 0.5 | 4 |
+| planted faults of signoff/lysca.toml | 3 | | 3.6 (wall minutes of the check) |
+| drawn core (signoff/mdac.toml), DRC, LVS, its benches and fault | | | 13.1 |
 
-The stage decks simulate Magic's extraction with the parallel fingers of a
-device written as one instance (scripts/merge_fingers.py), the cosimulated
-sequencer takes its clock from a digital oscillator, and the decks run with a
-200 ps largest step (design note 2.6). The sampler bench, which now measures
-the sub-ADC's skew with three sub-ADCs and the drivers, takes 3.7 to 5.0
-minutes a run and runs twelve times (in signoff/mdac.toml and in the model and
-sndr benches), which is what puts CI over its budget.
+Every bench simulates Magic's extraction with the parallel fingers of a
+device written as one instance (scripts/merge_fingers.py, design notes 2.5
+and 2.7), the cosimulated sequencer takes its clock from a digital
+oscillator, and the stage decks run with a 200 ps largest step (design note
+2.6).
 
 ## 4. Documents
 
