@@ -104,27 +104,29 @@ The following tools are needed, each on the PATH:
 
 Each ngspice run is single-threaded, and the whole CI must stay under 200 CPU
 minutes so that it lands on a two-core machine within 120 minutes. In the
-clean-CI run of commit de82298, .ci/run printed 163.6 CPU minutes for
-signoff/lysca.toml and 13.1 for signoff/mdac.toml, 176.7 in all, and took 28
-wall minutes on eight cores. The minutes of each run below are the wall times
-of its run folder in that run, in which signoff ran eight simulations at once
-on eight cores, so they stand for CPU minutes.
+clean-CI run of commit 80f12e6, .ci/run printed 160.9 CPU minutes for
+signoff/lysca.toml and 13.8 for signoff/mdac.toml, 174.7 in all, and took 28
+wall minutes on eight cores; every figure of that run equals the one of the
+run of commit de82298 that the results above name. The minutes of each run
+below are the wall times of its run folder in the run of commit 80f12e6, in
+which signoff ran eight simulations at once on eight cores, so they stand for
+CPU minutes.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| stage | 4 corners | 9.9 to 10.7 | 41 |
-| ripple | 4 corners | 7.0 to 7.7 | 29 |
-| model | 4 corners | 5.5 to 6.2 | 23 |
-| gain | 10 samples at tt | 1.4 to 2.2 | 18 |
-| subadc | 30 samples at tt | 0.3 to 0.5 | 13 |
-| sndr | 4 corners | 2.7 to 3.2 | 12 |
-| memory | 4 corners | 1.5 to 1.8 | 7 |
-| power | tt | 5.8 | 5.8 |
-| startup | 4 corners | 1.3 to 1.4 | 5 |
-| flow, logic | once each | 2.5, under 0.1 | 2.5 |
-| zcd, noise, loop | 4 corners each | 0.2 to 0.5 | 4 |
-| planted faults of signoff/lysca.toml | 3 | | 3.6 (wall minutes of the check) |
-| drawn core (signoff/mdac.toml), DRC, LVS, its benches and fault | | | 13.1 |
+| stage | 4 corners | 10.0 to 10.9 | 42 |
+| ripple | 4 corners | 6.4 to 7.1 | 27 |
+| model | 4 corners | 5.4 to 6.2 | 23 |
+| gain | 10 samples at tt | 1.9 to 2.2 | 20 |
+| subadc | 30 samples at tt | 0.3 to 0.5 | 12 |
+| sndr | 4 corners | 2.4 to 2.7 | 10 |
+| startup | 4 corners | 1.5 to 1.6 | 6 |
+| memory | 4 corners | 1.1 to 1.7 | 6 |
+| power | tt | 5.4 | 5.4 |
+| flow, logic | once each | 2.4, under 0.1 | 2.4 |
+| zcd, noise, loop | 4 corners each | 0.3 to 0.4 | 4 |
+| planted faults of signoff/lysca.toml | 3 | | 3.3 (wall minutes of the check) |
+| drawn core (signoff/mdac.toml), DRC, LVS, its benches and fault | | | 13.8 |
 
 Every bench simulates Magic's extraction with the parallel fingers of a
 device written as one instance (scripts/merge_fingers.py, design notes 2.5
